@@ -1,0 +1,85 @@
+delay range of both lines at the reset level and at the charge pump floor
+.include $ROOT/cells/tdc_slice.spice
+.include $ROOT/cells/dll_chain.spice
+.include $ROOT/cells/tdc_core.spice
+.include $ROOT/cells/bias_gen.spice
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+vss vss 0 0
+Iib vdd ibias 10u
+
+* PUMP FLOOR
+* a pump copy with down held on against half its current; it settles at its floor
+xpump vss vdd vdd vss vfloor ibias vdd vss charge_pump
+Ihalf vdd vfloor 5u
+
+* CONTROL VOLTAGE
+vcn vcns 0 {vdd}
+Rcn vcns vcn 1k
+xbias vcn vcp ibias vdd vss bias_gen
+
+* LINES
+* one rising edge into each line through a 100 ohm source; the 40 ns window follows it
+vin ins 0 pwl(0 0 1n 0 1.06n {vdd})
+Rin ins in 100
+Rstart ins start 100
+xchain in tap0 tap32 vcn vcp vdd vss dll_chain
+xcore start vss vcn vcp q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 vdd vss tdc_core
+Cw_start start vss 2f
+
+.control
+save v(vdd) v(in) v(start) v(vcn) v(vcp) v(xchain.t0) v(xchain.t32) v(xcore.t0) v(xcore.t16) v(vfloor)
+op
+let vh = 0.5*v(vdd)
+let vsup = v(vdd)
+let floor_v = v(vfloor)
+set vhalf = "$&vh"
+set vsupply = "$&vsup"
+set vfloor = "$&floor_v"
+echo "pump_floor_v = $vfloor"
+
+* RESET LEVEL
+alter vcn dc = $vsupply
+tran 20p 41n
+meas tran t_in when v(in)=$vhalf rise=1
+meas tran t_dll0 when v(xchain.t0)=$vhalf rise=1
+meas tran t_dll32 when v(xchain.t32)=$vhalf rise=1
+meas tran t_tdc0 when v(xcore.t0)=$vhalf rise=1
+meas tran t_tdc16 when v(xcore.t16)=$vhalf rise=1
+meas tran vcp_reset avg v(vcp) from=0 to=1n
+let fastest = (t_dll32 - t_dll0)*1e9
+let dll_unit = (t_dll32 - t_dll0)/32*1e12
+let tdc_unit = (t_tdc16 - t_tdc0)/16*1e12
+echo "fastest_ns = $&fastest"
+echo "dll_unit_fast_ps = $&dll_unit"
+echo "tdc_unit_fast_ps = $&tdc_unit"
+echo "vcp_at_reset_v = $&vcp_reset"
+
+* PUMP FLOOR LEVEL
+* tap 32 may not switch inside the window; the window length is then a lower bound
+alter vcn dc = $vfloor
+tran 20p 41n
+meas tran t_in when v(in)=$vhalf rise=1
+meas tran vcp_floor avg v(vcp) from=0 to=1n
+meas tran v32_max max v(xchain.t32) from=0 to=41n
+meas tran v0_max max v(xchain.t0) from=0 to=41n
+let slowest = (41e-9 - t_in)*1e9
+if v32_max > vh
+  meas tran t_dll32 when v(xchain.t32)=$vhalf rise=1
+  let slowest = (t_dll32 - t_in)*1e9
+  echo "tap 32 switched inside the window"
+else
+  echo "tap 32 did not switch inside the window; slowest_ns is the window length"
+end
+if v0_max > vh
+  meas tran t_dll0 when v(xchain.t0)=$vhalf rise=1
+  if v32_max > vh
+    let dll_unit = (t_dll32 - t_dll0)/32*1e12
+    echo "dll_unit_slow_ps = $&dll_unit"
+  end
+end
+echo "slowest_ns = $&slowest"
+echo "vcp_at_floor_v = $&vcp_floor"
+.endc
+.end

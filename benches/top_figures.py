@@ -1,0 +1,170 @@
+"""Figures of the top bench, from the measures and PFD edges that top.sp writes to its log."""
+import os
+import re
+import sys
+
+LOCK_PS = 60.0        # phase error inside which the loop counts as locked
+PHASE_WINDOW = 200e-9  # static phase error is averaged over this span before the test hits
+BITS = 17
+
+# bin-centre hits and their expected count of ones; edge and none are judged apart
+EXPECTED = {"b0": 1, "b5": 6, "b10": 11, "b15": 16, "over": 17, "none": 0, "power": 8}
+OFFSET_HITS = ("b0", "b5", "b10", "b15")
+
+MEASURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\b", re.M)
+EDGE = re.compile(r"^edge\s+(\d+)\s+(\S+)\s+(\S+)\s*$", re.M)
+
+
+class MeasureError(Exception):
+    pass
+
+
+def parse_log(text):
+    values = {}
+    for name, number in MEASURE.findall(text):
+        values[name] = float(number)
+    edges = []
+    for index, a, b in EDGE.findall(text):
+        try:
+            edges.append((int(index), float(a), float(b)))
+        except ValueError:
+            raise MeasureError(f"edge {index} is not a number: {a} {b}")
+    return values, edges
+
+
+def need(values, name):
+    if name not in values:
+        raise MeasureError(f"measure {name} is missing from the log")
+    return values[name]
+
+
+def code_bits(word):
+    code = int(round(word))
+    if code < 0 or code >= 2 ** BITS or abs(word - code) > 0.01:
+        raise MeasureError(f"code word {word} is not a {BITS}-bit integer")
+    return [(code >> k) & 1 for k in range(BITS)]
+
+
+def code_ok(name, bits):
+    ones = sum(bits)
+    if name == "edge":
+        # bin 0 or no hit, with at most one bubble into q1
+        return ones <= 1 and not any(bits[2:])
+    return bits == [1] * EXPECTED[name] + [0] * (BITS - EXPECTED[name])
+
+
+def pfd_edges(edges):
+    """Tap 0 and tap 32 rising edges, checked for order."""
+    if len(edges) < 3:
+        raise MeasureError("fewer than three PFD edges in the log")
+    indices = [e[0] for e in edges]
+    if indices != list(range(1, len(edges) + 1)):
+        raise MeasureError("PFD edges are not numbered 1, 2, 3 ...")
+    taps0 = [e[1] for e in edges]
+    taps32 = [e[2] for e in edges]
+    for series in (taps0, taps32):
+        if any(later <= earlier for earlier, later in zip(series, series[1:])):
+            raise MeasureError("PFD edges do not increase; a measure failed")
+    return taps0, taps32
+
+
+def loop_figures(values, edges):
+    taps0, taps32 = pfd_edges(edges)
+    t_enable = need(values, "sched_ten")
+    t_test = need(values, "sched_ttest")
+    period = sorted(b - a for a, b in zip(taps0, taps0[1:]))[len(taps0) // 2]
+
+    # edge k at tap 32 against edge k+1 at tap 0
+    errors = [(taps0[k + 1], taps32[k] - taps0[k + 1], taps32[k] - taps0[k])
+              for k in range(len(taps0) - 1) if taps0[k + 1] < t_test]
+    if not errors:
+        raise MeasureError("no PFD comparison before the test hits")
+
+    locked_from = None
+    for time, error, _ in reversed(errors):
+        if abs(error) > LOCK_PS * 1e-12:
+            break
+        locked_from = time
+    if locked_from is None:
+        raise MeasureError("the loop is not locked when the test hits start")
+
+    window = [(e, d) for t, e, d in errors if t >= t_test - PHASE_WINDOW]
+    if not window:
+        raise MeasureError("no PFD edges in the phase window")
+    phase = sum(e for e, _ in window) / len(window)
+    delay = sum(d for _, d in window) / len(window)
+    return {
+        "lock_us": (locked_from - t_enable) * 1e6,
+        "phase_ps": abs(phase) * 1e12,
+        "phase_signed_ps": phase * 1e12,
+        "delay_periods": delay / period,
+        "period_ns": period * 1e9,
+    }
+
+
+def hit_figures(values):
+    errors = 0
+    report = []
+    for name in ("b0", "b5", "b10", "b15", "edge", "over", "none", "power"):
+        bits = code_bits(need(values, f"code_{name}"))
+        ok = code_ok(name, bits)
+        errors += 0 if ok else 1
+        report.append(f"hit {name}: code {''.join(map(str, bits))} ones {sum(bits)} {'ok' if ok else 'WRONG'}")
+    offsets = []
+    for name in OFFSET_HITS:
+        start = need(values, f"t0_{name}") - need(values, f"th_{name}")
+        stop = need(values, f"ts_{name}") - need(values, f"tr_{name}")
+        offsets.append((start - stop) * 1e12)
+    line = need(values, "t16_b15") - need(values, "t0_b15")
+    return {
+        "code_errors": errors,
+        "start_offset_ps": sum(offsets) / len(offsets),
+        "start_offset_worst_ps": max(offsets, key=abs),
+        "bin_ps": line / 16 * 1e12,
+    }, report
+
+
+def supply_figures(values):
+    vdd = need(values, "vdd_level")
+    power = -need(values, "ivdd_power") * vdd
+    idle = -need(values, "ivdd_idle")
+    if power <= 0 or idle <= 0:
+        raise MeasureError("supply current has the wrong sign")
+    ripple = max(need(values, "vcn_max") - need(values, "vcn_min"),
+                 need(values, "vcp_max") - need(values, "vcp_min"))
+    return {
+        "power_mw": power * 1e3,
+        "idle_ua": idle * 1e6,
+        "ripple_mv": ripple * 1e3,
+        "vcn_lock_v": need(values, "vcn_mean"),
+        "vcp_lock_v": need(values, "vcp_mean"),
+    }
+
+
+def figures(text):
+    values, edges = parse_log(text)
+    result = loop_figures(values, edges)
+    hits, report = hit_figures(values)
+    result.update(hits)
+    result.update(supply_figures(values))
+    return result, report
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(folder, "run.log")
+    try:
+        with open(path) as log:
+            result, report = figures(log.read())
+    except (OSError, MeasureError) as error:
+        print(f"top_figures: {error}", file=sys.stderr)
+        return 1
+    for line in report:
+        print(line)
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,142 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import top_figures as tf  # noqa: E402
+
+PERIOD = 10e-9
+T_ENABLE = 20e-9
+T_TEST = 1002.53e-9
+
+
+def thermometer(ones):
+    return sum(1 << k for k in range(ones))
+
+
+def make_log(delay_of_edge, codes=None, offsets=(0.0, 0.0), bin_ps=312.5, ivdd=-300e-6):
+    """A log as top.sp writes it; delay_of_edge(k, t) gives the chain delay of edge k."""
+    lines = []
+    t0 = 45.03e-9
+    k = 1
+    while t0 + k * PERIOD < T_TEST + 170e-9:
+        a = t0 + (k - 1) * PERIOD
+        lines.append(f"edge {k} {a:.6e} {a + delay_of_edge(k, a):.6e}")
+        k += 1
+    values = {"sched_ten": T_ENABLE, "sched_ttest": T_TEST, "sched_tpower": T_TEST + 70e-9,
+              "vdd_level": 1.8, "ivdd_power": ivdd, "ivdd_idle": -50e-6,
+              "vcn_max": 0.931, "vcn_min": 0.930, "vcp_max": 0.522, "vcp_min": 0.520,
+              "vcn_mean": 0.9305, "vcp_mean": 0.521}
+    expected = {"b0": 1, "b5": 6, "b10": 11, "b15": 16, "edge": 0, "over": 17, "none": 0, "power": 8}
+    codes = codes or {}
+    for name, ones in expected.items():
+        values[f"code_{name}"] = codes.get(name, thermometer(ones))
+    start_delay, stop_delay = 1.0e-9 + offsets[0] * 1e-12, 1.0e-9 + offsets[1] * 1e-12
+    for j, name in enumerate(("b0", "b5", "b10", "b15")):
+        ref = T_TEST + j * PERIOD
+        hit = ref - (j * 5 + 0.5) * 312.5e-12
+        values[f"th_{name}"] = hit
+        values[f"tr_{name}"] = ref
+        values[f"ts_{name}"] = ref + stop_delay
+        values[f"t0_{name}"] = hit + start_delay
+    values["t16_b15"] = values["t0_b15"] + 16 * bin_ps * 1e-12
+    lines += [f"{name:20s}= {value:.9e} from= 0 to= 1" for name, value in values.items()]
+    return "\n".join(lines) + "\n"
+
+
+def settle(k, t):
+    # fast chain at enable, exponential approach to one period
+    return PERIOD - 4e-9 * 0.8 ** k + 5e-12
+
+
+def test_locked_loop_figures():
+    result, report = tf.figures(make_log(settle))
+    assert result["code_errors"] == 0
+    assert result["delay_periods"] == pytest.approx(1.0, abs=1e-3)
+    assert result["phase_ps"] == pytest.approx(5.0, abs=0.5)
+    assert result["phase_signed_ps"] > 0
+    assert 0.1 < result["lock_us"] < 0.3
+    assert result["power_mw"] == pytest.approx(0.54)
+    assert result["ripple_mv"] == pytest.approx(2.0)
+    assert result["bin_ps"] == pytest.approx(312.5)
+    assert result["idle_ua"] == pytest.approx(50.0)
+    assert all("ok" in line for line in report)
+
+
+def test_slow_chain_reads_negative_phase_and_half_bin():
+    result, _ = tf.figures(make_log(lambda k, t: PERIOD - 30e-12, bin_ps=156.25))
+    assert result["phase_signed_ps"] == pytest.approx(-30.0, abs=0.1)
+    assert result["phase_ps"] == pytest.approx(30.0, abs=0.1)
+    assert result["bin_ps"] == pytest.approx(156.25)
+
+
+def test_harmonic_lock_is_refused():
+    with pytest.raises(tf.MeasureError):
+        tf.figures(make_log(lambda k, t: 2 * PERIOD))
+
+
+def test_double_period_prints_two():
+    values, edges = tf.parse_log(make_log(lambda k, t: 2 * PERIOD))
+    taps0, taps32 = tf.pfd_edges(edges)
+    delays = [b - a for a, b in zip(taps0, taps32)]
+    assert sum(delays) / len(delays) / PERIOD == pytest.approx(2.0)
+
+
+def test_start_offset_sign_and_size():
+    result, _ = tf.figures(make_log(settle, offsets=(40.0, 0.0)))
+    assert result["start_offset_ps"] == pytest.approx(40.0, abs=0.01)
+    result, _ = tf.figures(make_log(settle, offsets=(0.0, 25.0)))
+    assert result["start_offset_ps"] == pytest.approx(-25.0, abs=0.01)
+
+
+def test_wrong_codes_are_counted():
+    codes = {"b5": thermometer(5), "b10": thermometer(11) | (1 << 14), "edge": thermometer(2)}
+    result, report = tf.figures(make_log(settle, codes=codes))
+    assert result["code_errors"] == 3
+    assert sum("WRONG" in line for line in report) == 3
+
+
+def test_edge_hit_may_read_bin_0_or_one_bubble():
+    for word in (0, 1, 2):
+        result, _ = tf.figures(make_log(settle, codes={"edge": word}))
+        assert result["code_errors"] == 0
+
+
+def test_worst_offset_keeps_its_sign_in_either_order():
+    for order in ((-50.0, 10.0), (10.0, -50.0)):
+        offsets = dict(zip(("b0", "b5"), order))
+        log = make_log(settle)
+        values, _ = tf.parse_log(log)
+        for name, extra in offsets.items():
+            values[f"t0_{name}"] += extra * 1e-12
+        text = log + "\n".join(f"t0_{n} = {values[f't0_{n}']:.9e}" for n in offsets) + "\n"
+        result, _ = tf.figures(text)
+        assert result["start_offset_worst_ps"] == pytest.approx(-50.0, abs=0.01)
+
+
+def test_never_locked_is_refused():
+    with pytest.raises(tf.MeasureError):
+        tf.figures(make_log(lambda k, t: PERIOD - 200e-12))
+
+
+def test_missing_measure_is_refused():
+    log = "\n".join(line for line in make_log(settle).splitlines() if not line.startswith("code_b5"))
+    with pytest.raises(tf.MeasureError):
+        tf.figures(log)
+
+
+def test_garbled_edges_are_refused():
+    log = make_log(settle).replace("edge 3 ", "edge 4 ", 1)
+    with pytest.raises(tf.MeasureError):
+        tf.figures(log)
+
+
+def test_supply_current_sign_is_checked():
+    with pytest.raises(tf.MeasureError):
+        tf.figures(make_log(settle, ivdd=300e-6))
+
+
+def test_code_word_must_be_an_integer():
+    with pytest.raises(tf.MeasureError):
+        tf.code_bits(3.5)
