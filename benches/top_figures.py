@@ -12,7 +12,7 @@ EXPECTED = {"b0": 1, "b5": 6, "b10": 11, "b15": 16, "over": 17, "none": 0, "powe
 OFFSET_HITS = ("b0", "b5", "b10", "b15")
 
 MEASURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\b", re.M)
-EDGE = re.compile(r"^edge\s+(\d+)\s+(\S+)\s+(\S+)\s*$", re.M)
+EDGE = re.compile(r"^e([ab])(\d+)$")
 
 
 class MeasureError(Exception):
@@ -23,12 +23,15 @@ def parse_log(text):
     values = {}
     for name, number in MEASURE.findall(text):
         values[name] = float(number)
-    edges = []
-    for index, a, b in EDGE.findall(text):
-        try:
-            edges.append((int(index), float(a), float(b)))
-        except ValueError:
-            raise MeasureError(f"edge {index} is not a number: {a} {b}")
+    # tap 0 edges are ea1, ea2 ... and tap 32 edges eb1, eb2 ...
+    taps = {"a": {}, "b": {}}
+    for name, value in values.items():
+        match = EDGE.match(name)
+        if match:
+            taps[match.group(1)][int(match.group(2))] = value
+    if sorted(taps["a"]) != sorted(taps["b"]):
+        raise MeasureError("tap 0 and tap 32 edge measures do not pair up")
+    edges = [(k, taps["a"][k], taps["b"][k]) for k in sorted(taps["a"])]
     return values, edges
 
 

@@ -22,7 +22,8 @@ def make_log(delay_of_edge, codes=None, offsets=(0.0, 0.0), bin_ps=312.5, ivdd=-
     k = 1
     while t0 + k * PERIOD < T_TEST + 170e-9:
         a = t0 + (k - 1) * PERIOD
-        lines.append(f"edge {k} {a:.6e} {a + delay_of_edge(k, a):.6e}")
+        lines.append(f"ea{k:<18d}=  {a:.6e} targ= {a:.6e} trig= 0")
+        lines.append(f"eb{k:<18d}=  {a + delay_of_edge(k, a):.6e} targ= 0 trig= 0")
         k += 1
     values = {"sched_ten": T_ENABLE, "sched_ttest": T_TEST, "sched_tpower": T_TEST + 70e-9,
               "vdd_level": 1.8, "ivdd_power": ivdd, "ivdd_idle": -50e-6,
@@ -127,7 +128,7 @@ def test_missing_measure_is_refused():
 
 
 def test_garbled_edges_are_refused():
-    log = make_log(settle).replace("edge 3 ", "edge 4 ", 1)
+    log = "\n".join(line for line in make_log(settle).splitlines() if not line.startswith("eb3 "))
     with pytest.raises(tf.MeasureError):
         tf.figures(log)
 
