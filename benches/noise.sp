@@ -26,34 +26,42 @@ Itest 0 xs1.xunit.mid dc 0 ac 0
 .control
 op
 let vh = 0.5*v(vdd)
+set vhalf = "$&vh"
 
 * SWITCHING POINT
-dc vin 0 1.98 0.001
-meas dc vtrip when v(xs1.xunit.mid)=$&vh fall=1
-alter vin dc = $&vtrip
+dc vin 0 2 0.002
+meas dc vtrip when v(xs1.xunit.mid)=$vhalf fall=1
+set vtrip = "$&vtrip"
+alter vin dc = $vtrip
 op
 let istage = abs(@m.xs1.xunit.xns1.msky130_fd_pr__nfet_01v8[id])
-echo "stage_current_ua = $&istage"
+set istage = "$&istage"
+let istage_ua = istage*1e6
+echo "stage_current_ua = $&istage_ua"
 
 * NOISE CURRENT AT THE SWITCHING NODE
-* output noise over the node impedance squared, read at 10 MHz, above the flicker corner
+* Output noise over the node impedance squared, read near 200 MHz (one over the 5 ns range).
+* Slower noise, flicker most of all, moves an edge little within one measurement.
 noise v(xs1.xunit.mid) vin dec 10 1e6 1e9
-let const.sv = onoise_spectrum[10]
+* the spectra are the plot before the integrated noise
+setplot previous
+let sv = onoise_spectrum[23]
+set sv = "$&sv"
 alter vin ac = 0
 alter Itest ac = 1
 ac dec 10 1e6 1e9
-let zout = abs(v(xs1.xunit.mid))[10]
-let si = const.sv*const.sv/(zout*zout)
-echo "noise_current_pa_rthz = $&si"
+let zout = abs(v(xs1.xunit.mid))[23]
+let si = $sv*$sv/(zout*zout)
+echo "noise_current_a2_hz = $&si"
 
 * JITTER ESTIMATE
 * The node integrates the noise current over one stage delay, so
 * sigma_t^2 = si * t_stage / (2 I^2). A locked unit is 312.5 ps, two stages.
 * The end of the range is 34 stages from the hit: input dummy and 16 units.
 let tstage = 156.25e-12
-let sigma_stage = sqrt(si*tstage/2)/istage
-let jitter = sqrt(34)*sigma_stage*1e12
+let sigma_stage = sqrt(si*tstage/2)/$istage
 let stage_ps = sigma_stage*1e12
+let jitter = sqrt(34)*stage_ps
 echo "jitter_stage_ps = $&stage_ps"
 echo "jitter_ps = $&jitter"
 .endc

@@ -12,7 +12,6 @@ vss vss 0 0
 Iib vdd ibias 10u
 
 * SCHEDULE
-* 50 ps steps put the 32-unit delay within 0.8 % of a 5 ps run, at a third of its CPU time
 * ref rises at tref0 + k*10n; test periods start at ktest
 .param tref0 = 2.53n
 .param ktest = 75
@@ -305,11 +304,8 @@ Bcode codeword 0 V = 1*u(v(q0)-{vdd/2}) + 2*u(v(q1)-{vdd/2}) + 4*u(v(q2)-{vdd/2}
 .meas tran ea85 when v(xdut.tap0)={vdd/2} rise=85
 .meas tran eb85 when v(xdut.tap32)={vdd/2} rise=85
 
+* 50 ps steps keep the 32-unit delay within 0.8 % of a 5 ps run, at a third of its CPU time
 .tran 50p {tstop}
 
-.control
-save v(vdd) v(ref) v(hit) v(vcn) v(vcp) i(vdd) v(codeword) v(xdut.tap0) v(xdut.tap32) v(xdut.stop) v(xdut.xcore.t0) v(xdut.xcore.t16)
-run
-
-.endc
+.save v(vdd) v(ref) v(hit) v(vcn) v(vcp) i(vdd) v(codeword) v(xdut.tap0) v(xdut.tap32) v(xdut.stop) v(xdut.xcore.t0) v(xdut.xcore.t16)
 .end
