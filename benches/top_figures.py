@@ -13,6 +13,8 @@ OFFSET_HITS = ("b0", "b5", "b10", "b15")
 
 MEASURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\b", re.M)
 EDGE = re.compile(r"^e([ab])(\d+)$")
+# ngspice's progress report shares the log with the measures, without line breaks
+PROGRESS = re.compile(r"Reference value\s*:\s*[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?")
 
 
 class MeasureError(Exception):
@@ -20,6 +22,7 @@ class MeasureError(Exception):
 
 
 def parse_log(text):
+    text = PROGRESS.sub("\n", text)
     values = {}
     for name, number in MEASURE.findall(text):
         values[name] = float(number)

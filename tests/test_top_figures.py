@@ -141,3 +141,9 @@ def test_supply_current_sign_is_checked():
 def test_code_word_must_be_an_integer():
     with pytest.raises(tf.MeasureError):
         tf.code_bits(3.5)
+
+
+def test_progress_report_between_measures():
+    log = make_log(settle).replace("code_b5", "Reference value :  7.61e-07Reference value :  7.62e-07code_b5", 1)
+    result, _ = tf.figures(log)
+    assert result["code_errors"] == 0
