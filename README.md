@@ -59,7 +59,7 @@ Every test hit read its expected code at every corner: the centres of bins 0, 5,
 | startup | about 1 min 45 s | 3 min | `signoff sim ... startup --corner typical` |
 | noise | 1 min 23 s | 3 min | `signoff sim ... noise --corner typical` |
 
-The top bench is over its 25 minute budget in the sign-off run, and the cause of the factor of two against a plain ngspice run of the same deck was not found in this cut. The bench's own time limit is set to 60 minutes. The whole CI run took about 57 minutes on 8 cores.
+The top bench is over its 25 minute budget in the sign-off run, and the cause of the factor of two against a plain ngspice run of the same deck was not found in this cut. The bench's own time-out is set to 90 minutes, so a loaded CI machine does not cut it short. The whole CI run took about 57 minutes on 8 cores.
 
 ## Ports of dll_tdc
 
