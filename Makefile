@@ -2,9 +2,14 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/dll_tdc.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
+CORNERS := typical,slow_cold,fast_hot
+JOBS ?= 3
+RUNS := runs/loop.toml
 
-.PHONY: all tables check-tables unit-tests signoff pending test demo sim clean
+.PHONY: all tables check-tables decks check-decks unit-tests signoff pending test demo sim clean \
+	run-sf-fs run-load run-powerup run-gaps run-mismatch
 
 all: test
 
@@ -18,11 +23,19 @@ check-tables:
 	$(PYTHON) sizing/gmid.py --out build/gmid_tables.txt
 	diff -u sizing/gmid_tables.txt build/gmid_tables.txt
 
+# GENERATED DECKS
+decks:
+	$(PYTHON) benches/top_deck.py
+
+check-decks:
+	$(PYTHON) benches/top_deck.py --check
+
 # MEASUREMENT CODE
 unit-tests:
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF
+# every configuration in signoff/ runs whole; the verdict of each must be PASS or OPEN
 pending:
 	@echo "=== signoff/pending (open items) ==="
 	@cat signoff/pending
@@ -30,11 +43,18 @@ pending:
 signoff:
 	signoff run $(CONFIG)
 
-test: check-tables unit-tests pending
-	signoff run $(CONFIG) | tee build/signoff.log; \
-	status=$${PIPESTATUS[0]}; \
+test: check-tables check-decks unit-tests pending
+	mkdir -p build
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config | tee build/signoff-$$name.log; \
+	  code=$${PIPESTATUS[0]}; \
+	  tail -n 1 build/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || code=1; \
+	  [ $$code -eq 0 ] || status=1; \
+	done; \
 	$(MAKE) --no-print-directory pending; \
-	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	for config in $(CONFIGS); do tail -n 1 build/signoff-$$(basename $$config .toml).log; done; \
 	exit $$status
 
 # ONE BENCH AT ONE CORNER
@@ -43,6 +63,23 @@ demo:
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# RECORDED RUNS
+# longer than CI allows; their results go into doc/loop_runs.md with these commands
+run-sf-fs:
+	signoff sim $(RUNS) top --corner sf,fs -j 2 --out build/runs/top_sf_fs
+
+run-load:
+	signoff sim $(RUNS) top_load --corner $(CORNERS) -j $(JOBS) --out build/runs/top_load
+
+run-powerup:
+	signoff sim $(RUNS) top_powerup --corner $(CORNERS) -j $(JOBS) --out build/runs/top_powerup
+
+run-gaps:
+	signoff sim $(RUNS) top_gap --corner $(CORNERS) -j $(JOBS) --out build/runs/top_gap
+
+run-mismatch:
+	signoff sim $(RUNS) top_mismatch --corner slow_cold --samples 3 -j $(JOBS) --out build/runs/top_mismatch
 
 clean:
 	rm -rf build spec

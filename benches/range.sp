@@ -11,7 +11,7 @@ Iib vdd ibias 10u
 
 * PUMP FLOOR
 * a pump copy with down held on against half its current; it settles at its floor
-xpump vss vdd vdd vss vfloor ibias vdd vss charge_pump
+xpump vss vdd vdd vss vss vfloor ibias vdd vss charge_pump
 Ihalf vdd vfloor 5u
 
 * CONTROL VOLTAGE
@@ -20,11 +20,11 @@ Rcn vcns vcn 1k
 xbias vcn vcp ibias vdd vss bias_gen
 
 * LINES
-* one rising edge into each line through a 100 ohm source; the 40 ns window follows it
+* one rising edge into each line through a 100 ohm source; the 15 ns window follows it
 vin ins 0 pwl(0 0 1n 0 1.06n {vdd})
 Rin ins in 100
 Rstart ins start 100
-xchain in tap0 tap32 vcn vcp vdd vss dll_chain
+xchain in tap0 tap32 q23 vcn vcp vdd vss dll_chain
 xcore start vss vcn vcp q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 vdd vss tdc_core
 Cw_start start vss 2f
 
@@ -48,7 +48,7 @@ echo "pump_floor_v = $vfloor"
 
 * RESET LEVEL
 alter vcn dc = $vsupply
-tran 20p 41n
+tran 20p 16n
 meas tran t_in when v(in)=$vhalf rise=1
 meas tran t_dll0 when v(xchain.t0)=$vhalf rise=1
 meas tran t_dll32 when v(xchain.t32)=$vhalf rise=1
@@ -66,12 +66,12 @@ echo "vcp_at_reset_v = $&vcp_reset"
 * PUMP FLOOR LEVEL
 * tap 32 may not switch inside the window; the window length is then a lower bound
 alter vcn dc = $vfloor
-tran 20p 41n
+tran 20p 16n
 meas tran t_in when v(in)=$vhalf rise=1
 meas tran vcp_floor avg v(vcp) from=0 to=1n
-meas tran v32_max max v(xchain.t32) from=0 to=41n
-meas tran v0_max max v(xchain.t0) from=0 to=41n
-let slowest = (41e-9 - t_in)*1e9
+meas tran v32_max max v(xchain.t32) from=0 to=16n
+meas tran v0_max max v(xchain.t0) from=0 to=16n
+let slowest = (16e-9 - t_in)*1e9
 if v32_max > $vhalf
   meas tran t_dll32 when v(xchain.t32)=$vhalf rise=1
   let slowest = (t_dll32 - t_in)*1e9

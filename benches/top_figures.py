@@ -4,11 +4,13 @@ import re
 import sys
 
 LOCK_PS = 60.0        # phase error inside which the loop counts as locked
-PHASE_WINDOW = 200e-9  # static phase error is averaged over this span before the test hits
+PHASE_LEAD = 100e-9   # the static phase error is averaged from this long before the test hits to the end
 BITS = 17
 
-# bin-centre hits and their expected count of ones; edge and none are judged apart
-EXPECTED = {"b0": 1, "b5": 6, "b10": 11, "b15": 16, "over": 17, "none": 0, "power": 8}
+# expected count of ones for each test period; edge and clear are judged apart
+EXPECTED = {"enlow": 0, "b0": 1, "b5": 6, "b10": 11, "b15": 16, "over": 17, "none": 0,
+            "double": 13, "power": 8}
+HITS = ("enlow", "b0", "b5", "b10", "b15", "edge", "over", "none", "clear", "double", "power")
 OFFSET_HITS = ("b0", "b5", "b10", "b15")
 
 MEASURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\b", re.M)
@@ -56,6 +58,9 @@ def code_ok(name, bits):
     if name == "edge":
         # bin 0 or no hit, with at most one bubble into q1
         return ones <= 1 and not any(bits[2:])
+    if name == "clear":
+        # lost in the clear, or taken after it and read as overflow; never an in-range code
+        return ones in (0, BITS) and bits == [1] * ones + [0] * (BITS - ones)
     return bits == [1] * EXPECTED[name] + [0] * (BITS - EXPECTED[name])
 
 
@@ -82,21 +87,22 @@ def loop_figures(values, edges):
 
     # edge k at tap 32 against edge k+1 at tap 0
     errors = [(taps0[k + 1], taps32[k] - taps0[k + 1], taps32[k] - taps0[k])
-              for k in range(len(taps0) - 1) if taps0[k + 1] < t_test]
-    if not errors:
+              for k in range(len(taps0) - 1)]
+    before = [e for e in errors if e[0] < t_test]
+    if not before:
         raise MeasureError("no PFD comparison before the test hits")
 
     locked_from = None
-    for time, error, _ in reversed(errors):
+    for time, error, _ in reversed(before):
         if abs(error) > LOCK_PS * 1e-12:
             break
         locked_from = time
     if locked_from is None:
         raise MeasureError("the loop is not locked when the test hits start")
 
-    window = [(e, d) for t, e, d in errors if t >= t_test - PHASE_WINDOW]
-    if not window:
-        raise MeasureError("no PFD edges in the phase window")
+    window = [(e, d) for t, e, d in errors if t >= t_test - PHASE_LEAD]
+    if len(window) < 10:
+        raise MeasureError("fewer than ten PFD comparisons in the phase window")
     phase = sum(e for e, _ in window) / len(window)
     delay = sum(d for _, d in window) / len(window)
     return {
@@ -111,7 +117,7 @@ def loop_figures(values, edges):
 def hit_figures(values):
     errors = 0
     report = []
-    for name in ("b0", "b5", "b10", "b15", "edge", "over", "none", "power"):
+    for name in HITS:
         bits = code_bits(need(values, f"code_{name}"))
         ok = code_ok(name, bits)
         errors += 0 if ok else 1
@@ -144,6 +150,7 @@ def supply_figures(values):
         "ripple_mv": ripple * 1e3,
         "vcn_lock_v": need(values, "vcn_mean"),
         "vcp_lock_v": need(values, "vcp_mean"),
+        "ready_us": (need(values, "ready_at") - need(values, "sched_ten")) * 1e6,
     }
 
 

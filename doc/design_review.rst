@@ -5,6 +5,8 @@ The plan was read against the specification before any circuit was drawn, and
 each fault below was shown with a failing case. Figures in the "case" column are
 hand estimates from that reading. The "covered by" column names the run that
 checks the fix; where that run belongs to a later part of the work, it says so.
+R11 to R21 and M6 to M8 come from the review of the first cut and of the plan's
+changes that followed it.
 
 .. list-table::
    :header-rows: 1
@@ -66,8 +68,11 @@ checks the fix; where that run belongs to a later part of the work, it says so.
    * - R8
      - After a 250 ns reference gap the loop can relock at two periods.
      - serious
-     - loop_ctrl restarts the enable sequence when the reference is lost.
-     - reference-gap make target (not built in this cut; on the pending list)
+     - loop_ctrl restarts the counted hold when dn has been held for about
+       40 ns (a timer on a copy of ibias and a MIM capacitor), or on a slip
+       (R19, R21).
+     - ``make run-gaps``: the 250 ns gap at every locked corner, recorded in
+       doc/loop_runs.md
    * - R9
      - The extracted core and a chain with estimated wires see different tap
        loads, and each fF moves the bin by 4 to 6 %.
@@ -114,13 +119,114 @@ checks the fix; where that run belongs to a later part of the work, it says so.
      - minor
      - The model keeps only the first hit after each re-arm.
      - a model test at a known rate (model work, still to come)
+   * - R11
+     - The loop could start with vcn far below vdd (after a pump-down, at
+       power-up with en high, or with en raised early), because the reset
+       switch needed about 1 us to refill the loop capacitor.
+     - serious
+     - run is held low for 16 counted reference periods after en, after
+       every restart and after the power-on reset. The reset switch is
+       W 4 um, L 0.5 um (about 95 uA at slow_cold, about 50 pA of leakage at
+       fast_hot).
+     - ``make run-powerup``: vcn at 0 V, vcp at vdd and en high at power-up,
+       every locked corner
+   * - R12
+     - While run was low the stop path was held too, so the latches kept the
+       last code, valid included.
+     - serious
+     - The replica flop is cleared by the stop alone; only the capture flop
+       is held while run is low. The latches read an empty line.
+     - top: the code read while en is low (test hit ``enlow``)
+   * - R13
+     - ota, startup and noise took vcn from a typed-in table, up to a third
+       of the real replica current off at some corners.
+     - serious
+     - benches/lock_point.inc trims a 32-unit DLL chain to one period in the
+       deck; the benches run at that point and above it.
+     - ota, startup and noise at every corner
+   * - R14
+     - The extracted core's taps couple to the stop tree, and the start path
+       carried a typed estimate of the tree.
+     - serious once drawn
+     - The stop tree is shielded from the taps inside the slice, and the start
+       net carries a drawn copy of the tree.
+     - range (TDC unit against DLL unit, extracted), bin_mean and the function
+       rows, extracted
+   * - R15
+     - CI's CPU time depended on the machine and did not fit 2 cores.
+     - serious
+     - Extra pump current before lock only, a 16-period hold, a shorter
+       schedule, and the CPU time of each bench in the README from the
+       landing's own run.
+     - the README's CPU table
+   * - R16
+     - The bias loop oscillated at fs, 1.8 V, 27 C.
+     - serious
+     - Compensation designed over sf and fs as well as the locked corners,
+       over vcn from lock to vdd, bare and loaded.
+     - signoff/bias_crossed.toml (ota at sf and fs, in CI) and
+       ``make run-sf-fs`` (top at sf and fs)
+   * - R17
+     - At sf the loop was still settling inside the phase window, and vcp
+       left its rail with a step in the delay.
+     - serious
+     - Faster acquisition, a phase window that starts 100 ns before the test
+       hits and runs to the end of the run, and the bias generator of R16.
+     - phase_error at every corner; ``make run-sf-fs``
+   * - R18
+     - A loss rule on tap 0 edges fired in every hold, and a counter clocked
+       by the reference froze when the reference stopped.
+     - serious
+     - The loss timer runs on a copy of ibias and a MIM capacitor while dn is
+       high, so it depends on neither the reference nor vcn.
+     - top at every corner (no restart); ``make run-gaps``
+   * - R19
+     - The hold covered neither power-up nor vcp.
+     - serious
+     - A power-on reset clears the counter; an up-led first comparison after
+       release, or tap 23 reading low at a tap 0 edge once ready is high,
+       restarts the hold.
+     - ``make run-powerup``
+   * - R20
+     - A shield drawn in the core but not in the slice loaded only the core's
+       taps.
+     - serious once drawn
+     - Shield and clock stub are drawn inside tdc_slice, which both lines use.
+     - range: TDC unit within 1.5 % of the DLL unit, extracted
+   * - R21
+     - A fast loop turns one missing reference edge into a two-period lock.
+     - serious
+     - The locked pump current is unchanged (loop gain about 0.15 to 0.25 a
+       cycle); three times that current flows only between release and the
+       first up-led comparison, for at most 16 periods.
+     - ``make run-gaps``: one, two and three missing edges, the peak delay
+       after each
    * - C1
      - vcn and vcp are offered to other channels with no load limit. Eight
        more 18-unit lines add about 1.8 pF on vcp, which lowers the bias
        loop's output pole and its phase margin, slows its settling, and
        lowers the DLL loop gain through vcn.
      - serious
-     - The port table states a maximum external load (2 pF on vcp, 1 pF on
-       vcn). The ota and startup benches run with and without it.
-     - ota and startup print their figures for both loads; top with the
-       maximum load is on the pending list
+     - The port table states at most 1 pF on vcn and 2 pF on vcp. The ota and
+       startup benches run with and without it.
+     - ota and startup at every corner; ``make run-load`` (top with the load)
+   * - M6
+     - No test hit fell in the clear after a stop or as the second hit of a
+       period.
+     - minor
+     - Both are test hits of top: the first must be lost or read as overflow,
+       the second must leave the first hit's code.
+     - top: test hits ``clear`` and ``double``
+   * - M7
+     - vcp sits near the OTA's output floor at slow_cold.
+     - minor
+     - top prints vcp at lock at every corner; the ota bench prints its margin
+       above the output sink's saturation.
+     - top (vcp_lock_v) and ota (vcp_margin_mv)
+   * - M8
+     - At power-up the code holds random states until the stop path is
+       biased.
+     - minor
+     - A ``ready`` output rises 32 periods after run; the logic counts only
+       while it is high.
+     - top prints ready_us

@@ -28,8 +28,9 @@ def make_log(delay_of_edge, codes=None, offsets=(0.0, 0.0), bin_ps=312.5, ivdd=-
     values = {"sched_ten": T_ENABLE, "sched_ttest": T_TEST, "sched_tpower": T_TEST + 70e-9,
               "vdd_level": 1.8, "ivdd_power": ivdd, "ivdd_idle": -50e-6,
               "vcn_max": 0.931, "vcn_min": 0.930, "vcp_max": 0.522, "vcp_min": 0.520,
-              "vcn_mean": 0.9305, "vcp_mean": 0.521}
-    expected = {"b0": 1, "b5": 6, "b10": 11, "b15": 16, "edge": 0, "over": 17, "none": 0, "power": 8}
+              "vcn_mean": 0.9305, "vcp_mean": 0.521, "ready_at": T_ENABLE + 0.55e-6}
+    expected = {"enlow": 0, "b0": 1, "b5": 6, "b10": 11, "b15": 16, "edge": 0, "over": 17, "none": 0,
+                "clear": 0, "double": 13, "power": 8}
     codes = codes or {}
     for name, ones in expected.items():
         values[f"code_{name}"] = codes.get(name, thermometer(ones))
@@ -96,6 +97,27 @@ def test_wrong_codes_are_counted():
     result, report = tf.figures(make_log(settle, codes=codes))
     assert result["code_errors"] == 3
     assert sum("WRONG" in line for line in report) == 3
+
+
+def test_hit_in_the_clear_may_be_lost_or_overflow_only():
+    for word, errors in ((0, 0), (thermometer(17), 0), (thermometer(5), 1), (thermometer(17) - 4, 1)):
+        result, _ = tf.figures(make_log(settle, codes={"clear": word}))
+        assert result["code_errors"] == errors
+
+
+def test_second_hit_of_a_period_is_not_measured():
+    result, _ = tf.figures(make_log(settle, codes={"double": thermometer(4)}))
+    assert result["code_errors"] == 1
+
+
+def test_code_while_enable_is_low_must_be_empty():
+    result, _ = tf.figures(make_log(settle, codes={"enlow": thermometer(1)}))
+    assert result["code_errors"] == 1
+
+
+def test_ready_time_from_enable():
+    result, _ = tf.figures(make_log(settle))
+    assert result["ready_us"] == pytest.approx(0.55)
 
 
 def test_edge_hit_may_read_bin_0_or_one_bubble():
