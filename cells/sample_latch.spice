@@ -6,8 +6,6 @@ XNI e d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 * complement for the sense amplifier
 XPF f e vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNF f e vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cwe e vss 0.3f
-Cwf f vss 0.3f
 
 * SENSE AMPLIFIER
 * tail wider than the pair for a short integration window
@@ -23,8 +21,6 @@ XPCB outb outa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * precharge while clk is low
 XPPA outa clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPPB outb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cwouta outa vss 0.3f
-Cwoutb outb vss 0.3f
 
 * OUTPUT LATCH
 * NAND pair holds q through the precharge phase. The q side is wider for its 5 fF load
@@ -36,5 +32,4 @@ XPR1 qb outb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XPR2 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNR1 qb outb nr vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNR2 nr q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cwqb qb vss 0.3f
 .ends

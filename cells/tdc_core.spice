@@ -22,7 +22,4 @@ xs15 t14 t15 stop q15 vcn vcp vdd vss tdc_slice
 xs16 t15 t16 stop q16 vcn vcp vdd vss tdc_slice
 xs17 t16 t17 vss qdummy vcn vcp vdd vss tdc_slice
 
-* STOP TREE
-* balanced tree drawn later; lumped here as trunk plus 17 equal branches
-Cw_stop stop vss 14.5f
 .ends

@@ -1,7 +1,5 @@
 * one line slice: delay unit, tap wire and sampling latch
 .subckt tdc_slice in out clk q vcn vcp vdd vss
 xunit in out vcn vcp vdd vss delay_unit
-* tap to latch d, same length in every slice
-Cw_tap out vss 1f
 xlatch out clk q vdd vss sample_latch
 .ends
