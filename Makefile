@@ -2,9 +2,11 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/dll_tdc.toml
+CORE := signoff/tdc_core.toml
 CORNER ?= typical
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: all tables check-tables unit-tests signoff pending test demo sim clean
+.PHONY: all tables check-tables unit-tests layout signoff pending test demo sim clean
 
 all: test
 
@@ -18,6 +20,13 @@ check-tables:
 	$(PYTHON) sizing/gmid.py --out build/gmid_tables.txt
 	diff -u sizing/gmid_tables.txt build/gmid_tables.txt
 
+# LAYOUT
+# GDS of the drawn slice and core (never committed) and the core's picture in doc/
+layout:
+	$(PYTHON) layout/tdc_core.py build/gds
+	klayout -zz -r layout/core_png.py -rd gds=build/gds/tdc_core.gds -rd png=doc/tdc_core.png \
+		-rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
 # MEASUREMENT CODE
 unit-tests:
 	$(PYTHON) -m pytest -q tests
@@ -30,11 +39,15 @@ pending:
 signoff:
 	signoff run $(CONFIG)
 
-test: check-tables unit-tests pending
+test: check-tables unit-tests layout pending
+	signoff run $(CORE) | tee build/signoff_tdc_core.log; \
+	core=$${PIPESTATUS[0]}; \
 	signoff run $(CONFIG) | tee build/signoff.log; \
 	status=$${PIPESTATUS[0]}; \
 	$(MAKE) --no-print-directory pending; \
+	tail -n 1 build/signoff_tdc_core.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	[ $$core -eq 0 ] || exit $$core; \
 	exit $$status
 
 # ONE BENCH AT ONE CORNER
