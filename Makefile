@@ -6,7 +6,7 @@ CORE := signoff/tdc_core.toml
 CORNER ?= typical
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all tables check-tables unit-tests layout signoff pending test demo sim clean
+.PHONY: all tables check-tables unit-tests layout slice-row signoff pending test demo sim clean
 
 all: test
 
@@ -26,6 +26,12 @@ layout:
 	$(PYTHON) layout/tdc_core.py build/gds
 	klayout -zz -r layout/core_png.py -rd gds=build/gds/tdc_core.gds -rd png=doc/tdc_core.png \
 		-rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+# lone slice against the middle of three and a slice of the core, net by net
+slice-row: layout
+	signoff extract tests/cases/slice_row.toml tdc_slice tdc_row3
+	signoff extract $(CORE) tdc_core
+	$(PYTHON) layout/slice_row.py build/extracted/tdc_slice.spice build/extracted/tdc_row3.spice build/extracted/tdc_core.spice
 
 # MEASUREMENT CODE
 unit-tests:

@@ -435,6 +435,22 @@ def build(folder):
     draw_core(core, slice_cell)
     library.write_gds(folder / "tdc_core.gds")
 
+    # three slices in a row, for the check that the lone slice extracts as the middle one does
+    row = gdstk.Library(unit=1e-6, precision=1e-9)
+    row.add(slice_cell)
+    three = row.new_cell("tdc_row3")
+    for k in range(3):
+        three.add(gdstk.Reference(slice_cell, (k * PITCH, 0)))
+    high_a, low_3 = HIGH_P_TOP + 0.40, LOW_N_TOP + 1.15
+    for name, x in (("a", 0.1), ("b", PITCH + 0.1), ("c", 2 * PITCH + 0.1), ("d", 3 * PITCH - 0.1)):
+        label(three, "met1", name, x, high_a)
+    for k in range(3):
+        label(three, "met2", f"clk{k}", k * PITCH + CLOCK_X, 0.1)
+        label(three, "met2", f"q{k}", k * PITCH + LATCH_X + 0.70, low_3)
+    for name, y in (("vss", Y_VSS_LOW), ("vdd", Y_VDD), ("vcp", Y_VCP), ("vcn", Y_VCN)):
+        label(three, "met1", name, PITCH / 2, y)
+    row.write_gds(folder / "tdc_row3.gds")
+
 
 if __name__ == "__main__":
     build(Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds"))
