@@ -186,7 +186,7 @@ def draw_slice(cell):
         box(cell, "npc", 0, low, PITCH, high)
 
     # RAILS
-    box(cell, "met1", 0, 0.25, PITCH, 0.65)
+    box(cell, "met1", 0, Y_VSS_LOW - 0.2, PITCH, Y_VSS_LOW + 0.2)
     box(cell, "met1", 0, Y_VDD - 0.2, PITCH, Y_VDD + 0.2)
     box(cell, "met1", 0, Y_VCP - 0.15, PITCH, Y_VCP + 0.15)
     box(cell, "met1", 0, Y_VCN - 0.15, PITCH, Y_VCN + 0.15)
@@ -287,7 +287,7 @@ def draw_slice(cell):
     poly_contact(cell, CLOCK_X, low_4)
     for yc in (Y_CLOCK_GATE, low_4):
         li_to_met2(cell, CLOCK_X, yc)
-    wire(cell, "met2", [(CLOCK_X, 0), (CLOCK_X, low_4)], 0.3)
+    box(cell, "met2", CLOCK_X - 0.15, 0, CLOCK_X + 0.15, low_4)
 
     # outa on its met1 track at low_1, outb at low_2
     strap(cell, n_contacts[0], low_1)
