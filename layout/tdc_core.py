@@ -87,7 +87,7 @@ def row(cell, x0, edge, sign, parts):
 
     parts: ("c", length, width or (left, right)) contacted, ("s", length, (left, right)) uncontacted,
     ("g", L, W) a gate. An end contact is ("c", END, W). A step in width sits in the middle of its region,
-    so the wider side keeps 0.25 of diffusion past its gate. Returns the gates and the contacts' li strips.
+    so the wider side keeps 0.25 um of diffusion past its gate. Returns the gates and the contacts' li strips.
     """
     gates, contacts, x = [], [], x0
     for n, (kind, length, width) in enumerate(parts):
@@ -138,6 +138,8 @@ Y_VSS_HIGH = Y_VCN + 0.53
 HEIGHT = Y_VSS_HIGH + 0.47
 UNIT_X, INVERTER_X, AMP_X, LATCH_X = 0.6, 4.0, 0.3, 3.5
 CLOCK_X = AMP_X + 1.45                        # clock stub
+Y_TAP = HIGH_P_TOP + 0.40                     # tap wire track in the upper gap
+Y_Q, Q_X = LOW_N_TOP + 1.15, LATCH_X + 0.70   # q track in the lower gap, and its met2 pin
 
 
 def shared_gate(cell, gate, low, high):
@@ -170,8 +172,8 @@ def tap_row(cell, yc, x0, x1):
 
 
 def draw_slice(cell):
-    high_a, high_b = HIGH_P_TOP + 0.40, HIGH_P_TOP + 0.75
-    low_1, low_2, low_3, low_4 = (LOW_N_TOP + offset for offset in (0.35, 0.75, 1.15, 1.55))
+    high_a, high_b = Y_TAP, HIGH_P_TOP + 0.75
+    low_1, low_2, low_3, low_4 = LOW_N_TOP + 0.35, LOW_N_TOP + 0.75, Y_Q, LOW_N_TOP + 1.55
 
     # WELLS, IMPLANTS AND TAPS
     box(cell, "nwell", 0, LOW_P_BOTTOM - 0.18, PITCH, HIGH_P_TOP + 0.18)
@@ -334,7 +336,7 @@ def draw_slice(cell):
     for xc in (left[0][0], left[2][0], x + 2.42):
         mcon(cell, xc, low_3, pad=False)
     box(cell, "met1", left[0][0] - 0.145, low_3 - 0.115, x + 2.565, low_3 + 0.115)
-    via1(cell, x + 0.70, low_3)
+    via1(cell, Q_X, low_3)
     strap(cell, right[0], low_2)
     strap(cell, right[2], n_contacts[2][1])
     gate_contact(cell, gate_qb, x + 1.13, low_2)
@@ -348,8 +350,7 @@ def draw_slice(cell):
         via2(cell, PITCH / 2, yc)
         via1(cell, PITCH - 0.35, yc)
     wire(cell, "met2", [(PITCH - 0.35, Y_VSS_LOW), (PITCH - 0.35, Y_VSS_HIGH)], 0.3)
-    return {"in": (0.1, high_a), "out": (PITCH - 0.1, high_a), "clk": (CLOCK_X, 0.1),
-            "q": (LATCH_X + 0.70, low_3)}
+    return {"in": (0.1, Y_TAP), "out": (PITCH - 0.1, Y_TAP), "clk": (CLOCK_X, 0.1), "q": (Q_X, Y_Q)}
 
 
 # CORE
@@ -397,8 +398,6 @@ def draw_tree(cell, edge, sign):
 def draw_core(cell, slice_cell):
     for k in range(SLICES):
         cell.add(gdstk.Reference(slice_cell, (k * PITCH, 0)))
-    high_a = HIGH_P_TOP + 0.40
-    low_3 = LOW_N_TOP + 1.15
 
     # the output dummy's latch clock on vss
     via1(cell, 17 * PITCH + CLOCK_X, Y_VSS_LOW)
@@ -407,15 +406,15 @@ def draw_core(cell, slice_cell):
     start = draw_tree(cell, HEIGHT, 1)
 
     # start riser to the input dummy
-    wire(cell, "met2", [start, (ROOT_X, high_a)], 0.3)
+    wire(cell, "met2", [start, (ROOT_X, Y_TAP)], 0.3)
     via2(cell, *start)
-    via1(cell, ROOT_X, high_a)
-    box(cell, "met1", ROOT_X - 0.16, high_a - 0.115, 0, high_a + 0.115)
+    via1(cell, ROOT_X, Y_TAP)
+    box(cell, "met1", ROOT_X - 0.16, Y_TAP - 0.115, 0, Y_TAP + 0.115)
 
     label(cell, "met3", "stop", *stop)
     label(cell, "met3", "start", *start)
     for k in range(17):
-        label(cell, "met2", f"q{k}", k * PITCH + LATCH_X + 0.70, low_3)
+        label(cell, "met2", f"q{k}", k * PITCH + Q_X, Y_Q)
     for name, y in (("vss", Y_VSS_LOW), ("vdd", Y_VDD), ("vcp", Y_VCP), ("vcn", Y_VCN)):
         label(cell, "met1", name, PITCH / 2, y)
 
@@ -441,12 +440,11 @@ def build(folder):
     three = row.new_cell("tdc_row3")
     for k in range(3):
         three.add(gdstk.Reference(slice_cell, (k * PITCH, 0)))
-    high_a, low_3 = HIGH_P_TOP + 0.40, LOW_N_TOP + 1.15
     for name, x in (("a", 0.1), ("b", PITCH + 0.1), ("c", 2 * PITCH + 0.1), ("d", 3 * PITCH - 0.1)):
-        label(three, "met1", name, x, high_a)
+        label(three, "met1", name, x, Y_TAP)
     for k in range(3):
         label(three, "met2", f"clk{k}", k * PITCH + CLOCK_X, 0.1)
-        label(three, "met2", f"q{k}", k * PITCH + LATCH_X + 0.70, low_3)
+        label(three, "met2", f"q{k}", k * PITCH + Q_X, Y_Q)
     for name, y in (("vss", Y_VSS_LOW), ("vdd", Y_VDD), ("vcp", Y_VCP), ("vcn", Y_VCN)):
         label(three, "met1", name, PITCH / 2, y)
     row.write_gds(folder / "tdc_row3.gds")
