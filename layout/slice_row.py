@@ -29,15 +29,14 @@ def compare(lone, row, core):
     """
     inner = [net for net in sorted(lone) if net not in RAILS | {"in", "out", "clk", "q"}]
     pairs = [(net, [net], [f"x1_{net}"], [f"xs{CORE_SLICE}_{net}"]) for net in inner]
-    pairs += [("clk", ["clk"], ["clk1"], None), ("q", ["q"], ["q1"], [f"q{CORE_SLICE}"]),
+    pairs += [("clk", ["clk"], ["clk1"], []), ("q", ["q"], ["q1"], [f"q{CORE_SLICE}"]),
               ("tap before", ["in", "out"], ["b"], [f"t{CORE_SLICE - 1}"]),
               ("tap after", ["in", "out"], ["c"], [f"t{CORE_SLICE}"])]
-    wanted = [(net, table) for _, *columns in pairs for names, table in zip(columns, (lone, row, core))
-              for net in names or []]
-    missing = [net for net, table in wanted if net not in table]
+    tables = (lone, row, core)
+    missing = [net for _, *columns in pairs for names, table in zip(columns, tables) for net in names if net not in table]
     if missing:
         raise ValueError(f"nets missing from the extracted netlists: {missing}")
-    return [(name, *(sum(table[net] for net in names) if names else None for names, table in zip(columns, (lone, row, core))))
+    return [(name, *(sum(table[net] for net in names) if names else None for names, table in zip(columns, tables)))
             for name, *columns in pairs]
 
 

@@ -1,4 +1,3 @@
-# Extraction of the lone slice and of three slices in a row, compared by layout/slice_row.py.
 include = "signoff/tdc_core.limits.toml"
 
 [library]
