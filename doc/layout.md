@@ -81,6 +81,8 @@ With `tdc_slice` and `tdc_core` given their layouts in the channel's configurati
 
 The TDC unit stays within the 1.5 % budget of the DLL unit, as it was on the schematic (-0.8 %). Extraction makes the fastest 32 units 16 to 20 % slower than the schematic with its wire estimates (4.49 ns at typical and 7.22 ns at slow_cold in the README's schematic sign-off run), so range_fastest keeps 1.37 ns of margin at slow_cold, -40 C, and misses its 7 ns design target by more than before. Of the wiring, the tap carries 1.8 fF against the 1 fF estimate and mid 0.9 fF against 0.5 fF.
 
+The extracted lines cost simulation time. At typical, range took 19.4 min of CPU for its two temperatures with both lines extracted, against 11.0 min on the schematics without wire estimates, both by `signoff sim` on this machine. The extracted slice carries 116 capacitors, most of them coupling ones.
+
 ## Sign-off of the core
 
 `signoff/tdc_core.toml` is of kind analog and includes the locked corners. It holds `tdc_slice` and `tdc_core` to DRC in the kit's KLayout deck and in Magic's full rules, and to LVS, and holds one row on the core alone: the stop's spread over the 17 latch clock pins, extracted, at most 10 ps.
@@ -102,7 +104,7 @@ The core is extracted with `parasitics = "rc"`. With capacitance alone the 17 cl
 | Mean delay from the buffer's input to the clock pins | 107.7 ps | 160.8 ps | 84.1 ps |
 | Earliest and latest pin | 16 and 6 | 16 and 6 | 16 and 6 |
 
-The run ends in SIGNOFF PASS. Slice 16 is the earliest pin at every corner, because its eight-pitch branch carries one pin while the other branch carries sixteen. The stop tree bench took 59 s of CPU at typical (`signoff sim signoff/tdc_core.toml stop_tree --corner typical`); the other corners were not timed on their own.
+The run ends in SIGNOFF PASS, after 3.2 min of CPU (2.1 min on two cores). Slice 16 is the earliest pin at every corner, because its eight-pitch branch carries one pin while the other branch carries sixteen. The stop tree bench took 59 s of CPU at typical (`signoff sim signoff/tdc_core.toml stop_tree --corner typical`); the other corners were not timed on their own.
 
 The planted fault (`tests/faults/core_start_via.patch`) removes the via2 at the root of the start tree copy, a slip that the first drawing really had. `make layout` rebuilds the GDS in the fault's copy, and LVS of `tdc_core` fails on the open start.
 
