@@ -7,9 +7,10 @@ CORNER ?= typical
 CORNERS := typical,slow_cold,fast_hot
 JOBS ?= 3
 RUNS := runs/loop.toml
+CORE := signoff/tdc_core.toml
 
-.PHONY: all tables check-tables decks check-decks unit-tests signoff pending test demo sim clean \
-	run-sf-fs run-load run-powerup run-gaps run-mismatch
+.PHONY: all tables check-tables decks check-decks unit-tests layout slice-row signoff pending test demo \
+	sim clean run-sf-fs run-load run-powerup run-gaps run-mismatch
 
 all: test
 
@@ -30,6 +31,20 @@ decks:
 check-decks:
 	$(PYTHON) benches/top_deck.py --check
 
+# LAYOUT
+# GDS of the drawn slice and core (never committed) and the core's picture in doc/
+layout:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	$(PYTHON) layout/tdc_core.py build/gds
+	klayout -zz -r layout/core_png.py -rd gds=build/gds/tdc_core.gds -rd png=doc/tdc_core.png \
+		-rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+# lone slice against the middle of three and a slice of the core, net by net
+slice-row: layout
+	signoff extract tests/cases/slice_row.toml tdc_slice tdc_row3
+	signoff extract $(CORE) tdc_core
+	$(PYTHON) layout/slice_row.py build/extracted/tdc_slice.spice build/extracted/tdc_row3.spice build/extracted/tdc_core.spice
+
 # MEASUREMENT CODE
 unit-tests:
 	$(PYTHON) -m pytest -q tests
@@ -43,7 +58,7 @@ pending:
 signoff:
 	signoff run $(CONFIG)
 
-test: check-tables check-decks unit-tests pending
+test: check-tables check-decks unit-tests layout pending
 	mkdir -p build
 	status=0; \
 	for config in $(CONFIGS); do \
