@@ -35,6 +35,8 @@ Cw_start start vss 2f
 .ic v(xchain.t17)=0 v(xchain.t18)=0 v(xchain.t19)=0 v(xchain.t20)=0 v(xchain.t21)=0 v(xchain.t22)=0 v(xchain.t23)=0 v(xchain.t24)=0 v(xchain.t25)=0 v(xchain.t26)=0 v(xchain.t27)=0 v(xchain.t28)=0 v(xchain.t29)=0 v(xchain.t30)=0 v(xchain.t31)=0 v(xchain.t32)=0 v(xchain.t33)=0
 .ic v(xcore.t0)=0 v(xcore.t1)=0 v(xcore.t2)=0 v(xcore.t3)=0 v(xcore.t4)=0 v(xcore.t5)=0 v(xcore.t6)=0 v(xcore.t7)=0 v(xcore.t8)=0 v(xcore.t9)=0 v(xcore.t10)=0 v(xcore.t11)=0 v(xcore.t12)=0 v(xcore.t13)=0 v(xcore.t14)=0 v(xcore.t15)=0 v(xcore.t16)=0 v(xcore.t17)=0
 
+.options klu
+
 .control
 save v(vdd) v(in) v(start) v(vcn) v(vcp) v(xchain.t0) v(xchain.t32) v(xcore.t0) v(xcore.t16) v(vfloor)
 op

@@ -80,18 +80,18 @@ XDSN2 vss start_mid vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 * 17 latch clock pins
 XDCP vdd start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=34 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDCN vss start vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=17 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* drawn as a copy of the stop tree wire, and must follow the core's estimate for it
-Cw_start_tree start vss 14.5f
+* The core draws a copy of the stop tree on start. The 17 clock stubs inside the slices are not
+* in that copy: extracted, the stop net carries 46.7 fF of wiring and the start net 23.1 fF.
+Cw_start_stubs start vss 23.6f
 
 * STOP PATH
-xdelay replica delayed vcn vcp vdd vss delay_unit
+* a line slice with its latch idle, so the stop's unit, tap wire and latch load are drawn and
+* extracted as the line's own input dummy is
+xdelay replica delayed vss delayed_q vcn vcp vdd vss tdc_slice
 
 * tap 0 load
-* delayed carries 2.1 um of gate against 2.52 um on tap 0. The lighter load speeds the locked unit
-* by about what B1 loses to the unit's slow edge, which A1 never sees. The start offset is more
-* sensitive to this node than to any other, so it must be drawn like a tap.
-XDLN vss delayed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cw_delayed delayed vss 1f
+* Tap 0 goes on to the next unit's input (1.26 um of gate); delayed goes to B1 (1.68 um), which
+* switches early on the unit's slow edge as the next unit does not.
 
 * clock tree buffers
 XB1P stop_mid delayed vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; N-heavy so it switches early on the unit's slow edge
