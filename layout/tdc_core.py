@@ -131,7 +131,7 @@ LOW_P_BOTTOM = LOW_N_TOP + 1.9
 Y_NTAP = LOW_P_BOTTOM + 0.64 + 0.405          # 0.27 above the widest lower pFET
 Y_VDD = Y_NTAP - 0.075
 Y_VCP = Y_NTAP + 0.415                        # starve gate contacts under the vcp rail
-HIGH_P_TOP = Y_VCP + 2.32
+HIGH_P_TOP = Y_VCP + 4.32
 HIGH_N_BOTTOM = HIGH_P_TOP + 1.5
 Y_VCN = HIGH_N_BOTTOM + 0.8 + 0.31
 Y_VSS_HIGH = Y_VCN + 0.53
@@ -197,8 +197,8 @@ def draw_slice(cell):
     # DELAY UNIT
     x = UNIT_X
     p_gates, p_contacts = row(cell, x, HIGH_P_TOP, -1, [
-        ("c", END, .84), ("g", .15, .84), ("s", .6, (.84, 2.0)), ("g", .3, 2.0), ("c", .32, 2.0),
-        ("g", .3, 2.0), ("s", .6, (2.0, .84)), ("g", .15, .84), ("c", END, .84)])
+        ("c", END, 1.0), ("g", .15, 1.0), ("s", .6, (1.0, 4.0)), ("g", .15, 4.0), ("c", .62, 4.0),
+        ("g", .15, 4.0), ("s", .6, (4.0, 1.0)), ("g", .15, 1.0), ("c", END, 1.0)])
     n_gates, n_contacts = row(cell, x, HIGH_N_BOTTOM, 1, [
         ("c", END, .42), ("g", .15, .42), ("s", .6, (.42, .8)), ("g", .3, .8), ("c", .32, .8),
         ("g", .3, .8), ("s", .6, (.8, .42)), ("g", .15, .42), ("c", END, .42)])
@@ -206,7 +206,7 @@ def draw_slice(cell):
     for gate in (gate_in, gate_mid):
         shared_gate(cell, gate, HIGH_P_TOP, HIGH_N_BOTTOM)
     for gate, xc in ((p_gates[1], x + 0.85), (p_gates[2], x + 2.15)):
-        shared_gate(cell, gate, Y_VCP, HIGH_P_TOP - 2.0)
+        shared_gate(cell, gate, Y_VCP, HIGH_P_TOP - 4.0)
         gate_contact(cell, gate, xc, Y_VCP)
         mcon(cell, xc, Y_VCP)
     for gate, xc in ((n_gates[1], x + 0.85), (n_gates[2], x + 2.15)):
