@@ -1,5 +1,5 @@
-* 32-unit DLL chain between two dummy slices; latch clocks held low but on taps 23 and 33
-.subckt dll_chain in tap0 tap32 q23 vcn vcp vdd vss
+* 32-unit DLL chain between two dummy slices; latch clocks held low but on taps 21, 22, 23 and 33
+.subckt dll_chain in tap0 tap32 q23 q33 vcn vcp vdd vss
 
 * SLICES
 xs0 in t0 vss q0 vcn vcp vdd vss tdc_slice
@@ -23,9 +23,10 @@ xs17 t16 t17 vss q17 vcn vcp vdd vss tdc_slice
 xs18 t17 t18 vss q18 vcn vcp vdd vss tdc_slice
 xs19 t18 t19 vss q19 vcn vcp vdd vss tdc_slice
 xs20 t19 t20 vss q20 vcn vcp vdd vss tdc_slice
-xs21 t20 t21 vss q21 vcn vcp vdd vss tdc_slice
-xs22 t21 t22 vss q22 vcn vcp vdd vss tdc_slice
-* tap 23 is sampled at each tap 0 edge for the slip check in loop_ctrl
+* clocked by tap 32 only to load both PFD inputs alike
+xs21 t20 t21 tap32 q21 vcn vcp vdd vss tdc_slice
+xs22 t21 t22 tap32 q22 vcn vcp vdd vss tdc_slice
+* taps 23 and 33 are sampled at each tap 0 edge for the slip check and the end of acquisition
 xs23 t22 t23 tap0 q23 vcn vcp vdd vss tdc_slice
 xs24 t23 t24 vss q24 vcn vcp vdd vss tdc_slice
 xs25 t24 t25 vss q25 vcn vcp vdd vss tdc_slice
@@ -36,8 +37,7 @@ xs29 t28 t29 vss q29 vcn vcp vdd vss tdc_slice
 xs30 t29 t30 vss q30 vcn vcp vdd vss tdc_slice
 xs31 t30 t31 vss q31 vcn vcp vdd vss tdc_slice
 xs32 t31 t32 vss q32 vcn vcp vdd vss tdc_slice
-* clocked by tap 32 only to load both PFD inputs alike
-xs33 t32 t33 tap32 q33 vcn vcp vdd vss tdc_slice
+xs33 t32 t33 tap0 q33 vcn vcp vdd vss tdc_slice
 
 * TAP BUFFERS
 * identical pairs on tap 0 and tap 32, so both PFD paths match
