@@ -145,14 +145,16 @@ def first_run_edge(t_enable):
     return k + HOLD
 
 
-def top_deck(vcn_load="", vcp_load="", k_test=45, powerup=False, title=None):
+def top_deck(vcn_load="", vcp_load="", k_start=45, powerup=False, title=None):
+    """Lock, then the 100 ns power window at 10 Mhit/s, which is also the phase window, then the tests."""
     t_enable = 0.0 if powerup else 30e-9
+    t_power = ref_edge(k_start)
+    power_hit = ref_edge(k_start + POWER_PERIODS // 2) - (POWER_HIT_BIN + 0.5) * BIN
+    k_test = k_start + POWER_PERIODS
     hits = test_hits(k_test)
-    t_power = ref_edge(k_test + len(TESTS))
-    power_hit = ref_edge(k_test + len(TESTS) + POWER_PERIODS // 2) - (POWER_HIT_BIN + 0.5) * BIN
     t_enlow_hit = ref_edge(2) - 3.5e-9
-    t_stop = t_power + POWER_PERIODS * PERIOD + 2e-9
-    deck = Deck(title or "dll_tdc channel from enable: lock, test hits, power",
+    t_stop = ref_edge(k_test + len(TESTS) - 1) + 6e-9
+    deck = Deck(title or "dll_tdc channel from enable: lock, power, test hits",
                 "written by benches/top_deck.py; edit the generator, not this deck")
     header(deck, ("tdc_slice", "dll_chain", "tdc_core", "hit_ctrl", "bias_gen", "dll_tdc"))
     deck.add("vdd vdd 0 {vdd}", "vss vss 0 0", "Iib vdd ibias 10u")
@@ -164,7 +166,7 @@ def top_deck(vcn_load="", vcp_load="", k_test=45, powerup=False, title=None):
     else:
         deck.add(*pwl("ven", "ens", [(0.0, 0), (t_enable, 0), (t_enable + EDGE, 1)]))
     deck.add("Ren ens en 1k")
-    times = [t_enlow_hit] + [t for name in hits for t in hits[name]] + [power_hit]
+    times = [t_enlow_hit, power_hit] + [t for name in hits for t in hits[name]]
     deck.add(*pwl("vhit", "hits", pulse_points(times)))
     deck.add("Rhit hits hit 100")
     channel(deck, vcn_load, vcp_load)
@@ -173,11 +175,23 @@ def top_deck(vcn_load="", vcp_load="", k_test=45, powerup=False, title=None):
                  "* vcn empty, vcp at the supply and the power-on reset capacitor empty, with en high",
                  ".ic v(vcn)=0 v(vcp)={vdd} v(xdut.xctrl.pork)=0")
 
+    window = f"from={fmt(t_power)} to={fmt(t_power + POWER_PERIODS * PERIOD)}"
     deck.add("", "* MEASURES",
+             "* the power window, at 10 Mhit/s, is also the window of the static phase error",
              f".meas tran sched_ten param='{t_enable:.6e}'",
-             f".meas tran sched_ttest param='{ref_edge(k_test):.6e}'",
-             f".meas tran sched_tpower param='{t_power:.6e}'",
+             f".meas tran sched_tphase param='{t_power:.6e}'",
+             f".meas tran sched_tphase_end param='{t_power + POWER_PERIODS * PERIOD:.6e}'",
              f".meas tran code_enlow find v(codeword) at={fmt(ref_edge(2) + 5e-9)}")
+    stop = ref_edge(k_start + POWER_PERIODS // 2)
+    deck.add(f".meas tran code_power find v(codeword) at={fmt(stop + 5e-9)}")
+    for node in ("vcn", "vcp"):
+        deck.add(f".meas tran {node}_max max v({node}) {window}",
+                 f".meas tran {node}_min min v({node}) {window}",
+                 f".meas tran {node}_mean avg v({node}) {window}")
+    deck.add(f".meas tran ivdd_power avg i(vdd) {window}",
+             f".meas tran ivdd_idle avg i(vdd) from=2n to={fmt(max(t_enable, 20e-9))}",
+             ".meas tran vdd_level find v(vdd) at=1n",
+             f".meas tran ready_at when v(ready)={{vdd/2}} rise=1")
     for offset, (name, _, _) in enumerate(TESTS):
         stop = ref_edge(k_test + offset)
         if name in OFFSET_HITS:
@@ -189,17 +203,6 @@ def top_deck(vcn_load="", vcp_load="", k_test=45, powerup=False, title=None):
             if name == "b15":
                 deck.add(f".meas tran t16_{name} when v(xdut.xcore.t16)={{vdd/2}} rise=1 td={fmt(hit)}")
         deck.add(f".meas tran code_{name} find v(codeword) at={fmt(stop + 5e-9)}")
-    stop = ref_edge(k_test + len(TESTS) + POWER_PERIODS // 2)
-    deck.add(f".meas tran code_power find v(codeword) at={fmt(stop + 5e-9)}")
-    window = f"from={fmt(t_power)} to={fmt(t_power + POWER_PERIODS * PERIOD)}"
-    for node in ("vcn", "vcp"):
-        deck.add(f".meas tran {node}_max max v({node}) {window}",
-                 f".meas tran {node}_min min v({node}) {window}",
-                 f".meas tran {node}_mean avg v({node}) {window}")
-    deck.add(f".meas tran ivdd_power avg i(vdd) {window}",
-             f".meas tran ivdd_idle avg i(vdd) from=2n to={fmt(max(t_enable, 20e-9))}",
-             ".meas tran vdd_level find v(vdd) at=1n",
-             f".meas tran ready_at when v(ready)={{vdd/2}} rise=1")
 
     first = first_run_edge(t_enable)
     if powerup:

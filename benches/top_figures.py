@@ -4,7 +4,6 @@ import re
 import sys
 
 LOCK_PS = 60.0        # phase error inside which the loop counts as locked
-PHASE_LEAD = 100e-9   # the static phase error is averaged from this long before the test hits to the end
 BITS = 17
 
 # expected count of ones for each test period; edge and clear are judged apart
@@ -82,15 +81,16 @@ def pfd_edges(edges):
 def loop_figures(values, edges):
     taps0, taps32 = pfd_edges(edges)
     t_enable = need(values, "sched_ten")
-    t_test = need(values, "sched_ttest")
+    t_phase = need(values, "sched_tphase")
+    t_phase_end = need(values, "sched_tphase_end")
     period = sorted(b - a for a, b in zip(taps0, taps0[1:]))[len(taps0) // 2]
 
     # edge k at tap 32 against edge k+1 at tap 0
     errors = [(taps0[k + 1], taps32[k] - taps0[k + 1], taps32[k] - taps0[k])
               for k in range(len(taps0) - 1)]
-    before = [e for e in errors if e[0] < t_test]
+    before = [e for e in errors if e[0] < t_phase]
     if not before:
-        raise MeasureError("no PFD comparison before the test hits")
+        raise MeasureError("no PFD comparison before the phase window")
 
     locked_from = None
     for time, error, _ in reversed(before):
@@ -98,11 +98,11 @@ def loop_figures(values, edges):
             break
         locked_from = time
     if locked_from is None:
-        raise MeasureError("the loop is not locked when the test hits start")
+        raise MeasureError("the loop is not locked when the phase window starts")
 
-    window = [(e, d) for t, e, d in errors if t >= t_test - PHASE_LEAD]
-    if len(window) < 10:
-        raise MeasureError("fewer than ten PFD comparisons in the phase window")
+    window = [(e, d) for t, e, d in errors if t_phase <= t <= t_phase_end]
+    if len(window) < 9:
+        raise MeasureError("fewer than nine PFD comparisons in the phase window")
     phase = sum(e for e, _ in window) / len(window)
     delay = sum(d for _, d in window) / len(window)
     return {

@@ -25,7 +25,7 @@ def make_log(delay_of_edge, codes=None, offsets=(0.0, 0.0), bin_ps=312.5, ivdd=-
         lines.append(f"ea{k:<18d}=  {a:.6e} targ= {a:.6e} trig= 0")
         lines.append(f"eb{k:<18d}=  {a + delay_of_edge(k, a):.6e} targ= 0 trig= 0")
         k += 1
-    values = {"sched_ten": T_ENABLE, "sched_ttest": T_TEST, "sched_tpower": T_TEST + 70e-9,
+    values = {"sched_ten": T_ENABLE, "sched_tphase": T_TEST, "sched_tphase_end": T_TEST + 100e-9,
               "vdd_level": 1.8, "ivdd_power": ivdd, "ivdd_idle": -50e-6,
               "vcn_max": 0.931, "vcn_min": 0.930, "vcp_max": 0.522, "vcp_min": 0.520,
               "vcn_mean": 0.9305, "vcp_mean": 0.521, "ready_at": T_ENABLE + 0.55e-6}
@@ -169,3 +169,17 @@ def test_progress_report_between_measures():
     log = make_log(settle).replace("code_b5", "Reference value :  7.61e-07Reference value :  7.62e-07code_b5", 1)
     result, _ = tf.figures(log)
     assert result["code_errors"] == 0
+
+
+def test_phase_window_ends_before_the_test_hits():
+    def disturbed(k, t):
+        return settle(k, t) + (80e-12 if t > T_TEST + 105e-9 else 0.0)
+    result, _ = tf.figures(make_log(disturbed))
+    assert result["phase_ps"] == pytest.approx(5.0, abs=0.5)
+
+
+def test_phase_window_sees_an_offset_inside_it():
+    def offset(k, t):
+        return settle(k, t) + (40e-12 if T_TEST - 15e-9 < t < T_TEST + 105e-9 else 0.0)
+    result, _ = tf.figures(make_log(offset))
+    assert result["phase_ps"] == pytest.approx(45.0, abs=1.0)
