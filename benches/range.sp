@@ -62,7 +62,9 @@ let dll_unit = (t_dll32 - t_dll0)/32*1e12
 let tdc_unit = (t_tdc16 - t_tdc0)/16*1e12
 echo "fastest_ns = $&fastest"
 echo "dll_unit_fast_ps = $&dll_unit"
+let unit_error = 100*abs(tdc_unit - dll_unit)/dll_unit
 echo "tdc_unit_fast_ps = $&tdc_unit"
+echo "unit_match_pct = $&unit_error"
 echo "vcp_at_reset_v = $&vcp_reset"
 
 * PUMP FLOOR LEVEL

@@ -145,7 +145,7 @@ def first_run_edge(t_enable):
     return k + HOLD
 
 
-def top_deck(vcn_load="", vcp_load="", k_start=45, powerup=False, title=None):
+def top_deck(vcn_load="", vcp_load="", k_start=55, powerup=False, title=None):
     """Lock, then the 100 ns power window at 10 Mhit/s, which is also the phase window, then the tests."""
     t_enable = 0.0 if powerup else 30e-9
     t_power = ref_edge(k_start)
@@ -223,7 +223,7 @@ def gap_deck():
     first = first_run_edge(t_enable)
     settle = 30          # periods between events
     events = []
-    k = first + 40
+    k = first + 50
     for missing in (1, 2, 3):
         events.append((f"gap{missing}", list(range(k, k + missing))))
         k += missing + settle
@@ -269,7 +269,7 @@ DECKS = {
     "benches/top.sp": lambda: top_deck(),
     "runs/top_load.sp": lambda: top_deck(vcn_load="1p", vcp_load="2p",
                                          title="dll_tdc channel with 1 pF on vcn and 2 pF on vcp: lock, test hits, power"),
-    "runs/top_powerup.sp": lambda: top_deck(powerup=True,
+    "runs/top_powerup.sp": lambda: top_deck(powerup=True, k_start=80,
                                             title="dll_tdc channel from power-up with en high, vcn at 0 V and vcp at vdd"),
     "runs/top_gap.sp": gap_deck,
 }

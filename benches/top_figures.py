@@ -88,8 +88,11 @@ def loop_figures(values, edges):
     # edge k at tap 32 against edge k+1 at tap 0
     errors = [(taps0[k + 1], taps32[k] - taps0[k + 1], taps32[k] - taps0[k])
               for k in range(len(taps0) - 1)]
-    before = [e for e in errors if e[0] < t_phase]
-    if not before:
+    # Lock is judged up to the end of the phase window, before the test hits disturb the
+    # loop. A loop that locks inside the window keeps its late lock time, and the window's
+    # mean then holds the comparisons that were still settling.
+    before = [e for e in errors if e[0] <= t_phase_end]
+    if not before or before[0][0] >= t_phase:
         raise MeasureError("no PFD comparison before the phase window")
 
     locked_from = None
@@ -98,7 +101,7 @@ def loop_figures(values, edges):
             break
         locked_from = time
     if locked_from is None:
-        raise MeasureError("the loop is not locked when the phase window starts")
+        raise MeasureError("the loop is not locked at the end of the phase window")
 
     window = [(e, d) for t, e, d in errors if t_phase <= t <= t_phase_end]
     if len(window) < 9:
@@ -107,6 +110,7 @@ def loop_figures(values, edges):
     delay = sum(d for _, d in window) / len(window)
     return {
         "lock_us": (locked_from - t_enable) * 1e6,
+        "locked_in_window": 1 if locked_from > t_phase else 0,
         "phase_ps": abs(phase) * 1e12,
         "phase_signed_ps": phase * 1e12,
         "delay_periods": delay / period,

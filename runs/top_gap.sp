@@ -52,14 +52,14 @@ vref refs 0 pwl(0.00000n 0 2.50000n 0 2.56000n {vdd} 7.50000n {vdd} 7.56000n 0 1
 + 537.56000n 0 542.50000n 0 542.56000n {vdd} 547.50000n {vdd} 547.56000n 0 552.50000n 0
 + 552.56000n {vdd} 557.50000n {vdd} 557.56000n 0 562.50000n 0 562.56000n {vdd} 567.50000n {vdd}
 + 567.56000n 0 572.50000n 0 572.56000n {vdd} 577.50000n {vdd} 577.56000n 0 582.50000n 0
-+ 582.56000n {vdd} 587.50000n {vdd} 587.56000n 0 602.50000n 0 602.56000n {vdd} 607.50000n {vdd}
-+ 607.56000n 0 612.50000n 0 612.56000n {vdd} 617.50000n {vdd} 617.56000n 0 622.50000n 0
-+ 622.56000n {vdd} 627.50000n {vdd} 627.56000n 0 632.50000n 0 632.56000n {vdd} 637.50000n {vdd}
-+ 637.56000n 0 642.50000n 0 642.56000n {vdd} 647.50000n {vdd} 647.56000n 0 652.50000n 0
-+ 652.56000n {vdd} 657.50000n {vdd} 657.56000n 0 662.50000n 0 662.56000n {vdd} 667.50000n {vdd}
-+ 667.56000n 0 672.50000n 0 672.56000n {vdd} 677.50000n {vdd} 677.56000n 0 682.50000n 0
-+ 682.56000n {vdd} 687.50000n {vdd} 687.56000n 0 692.50000n 0 692.56000n {vdd} 697.50000n {vdd}
-+ 697.56000n 0 702.50000n 0 702.56000n {vdd} 707.50000n {vdd} 707.56000n 0 712.50000n 0
++ 582.56000n {vdd} 587.50000n {vdd} 587.56000n 0 592.50000n 0 592.56000n {vdd} 597.50000n {vdd}
++ 597.56000n 0 602.50000n 0 602.56000n {vdd} 607.50000n {vdd} 607.56000n 0 612.50000n 0
++ 612.56000n {vdd} 617.50000n {vdd} 617.56000n 0 622.50000n 0 622.56000n {vdd} 627.50000n {vdd}
++ 627.56000n 0 632.50000n 0 632.56000n {vdd} 637.50000n {vdd} 637.56000n 0 642.50000n 0
++ 642.56000n {vdd} 647.50000n {vdd} 647.56000n 0 652.50000n 0 652.56000n {vdd} 657.50000n {vdd}
++ 657.56000n 0 662.50000n 0 662.56000n {vdd} 667.50000n {vdd} 667.56000n 0 672.50000n 0
++ 672.56000n {vdd} 677.50000n {vdd} 677.56000n 0 682.50000n 0 682.56000n {vdd} 687.50000n {vdd}
++ 687.56000n 0 702.50000n 0 702.56000n {vdd} 707.50000n {vdd} 707.56000n 0 712.50000n 0
 + 712.56000n {vdd} 717.50000n {vdd} 717.56000n 0 722.50000n 0 722.56000n {vdd} 727.50000n {vdd}
 + 727.56000n 0 732.50000n 0 732.56000n {vdd} 737.50000n {vdd} 737.56000n 0 742.50000n 0
 + 742.56000n {vdd} 747.50000n {vdd} 747.56000n 0 752.50000n 0 752.56000n {vdd} 757.50000n {vdd}
@@ -72,14 +72,14 @@ vref refs 0 pwl(0.00000n 0 2.50000n 0 2.56000n {vdd} 7.50000n {vdd} 7.56000n 0 1
 + 847.56000n 0 852.50000n 0 852.56000n {vdd} 857.50000n {vdd} 857.56000n 0 862.50000n 0
 + 862.56000n {vdd} 867.50000n {vdd} 867.56000n 0 872.50000n 0 872.56000n {vdd} 877.50000n {vdd}
 + 877.56000n 0 882.50000n 0 882.56000n {vdd} 887.50000n {vdd} 887.56000n 0 892.50000n 0
-+ 892.56000n {vdd} 897.50000n {vdd} 897.56000n 0 922.50000n 0 922.56000n {vdd} 927.50000n {vdd}
-+ 927.56000n 0 932.50000n 0 932.56000n {vdd} 937.50000n {vdd} 937.56000n 0 942.50000n 0
-+ 942.56000n {vdd} 947.50000n {vdd} 947.56000n 0 952.50000n 0 952.56000n {vdd} 957.50000n {vdd}
-+ 957.56000n 0 962.50000n 0 962.56000n {vdd} 967.50000n {vdd} 967.56000n 0 972.50000n 0
-+ 972.56000n {vdd} 977.50000n {vdd} 977.56000n 0 982.50000n 0 982.56000n {vdd} 987.50000n {vdd}
-+ 987.56000n 0 992.50000n 0 992.56000n {vdd} 997.50000n {vdd} 997.56000n 0 1002.50000n 0
-+ 1002.56000n {vdd} 1007.50000n {vdd} 1007.56000n 0 1012.50000n 0 1012.56000n {vdd} 1017.50000n {vdd}
-+ 1017.56000n 0 1022.50000n 0 1022.56000n {vdd} 1027.50000n {vdd} 1027.56000n 0 1032.50000n 0
++ 892.56000n {vdd} 897.50000n {vdd} 897.56000n 0 902.50000n 0 902.56000n {vdd} 907.50000n {vdd}
++ 907.56000n 0 912.50000n 0 912.56000n {vdd} 917.50000n {vdd} 917.56000n 0 922.50000n 0
++ 922.56000n {vdd} 927.50000n {vdd} 927.56000n 0 932.50000n 0 932.56000n {vdd} 937.50000n {vdd}
++ 937.56000n 0 942.50000n 0 942.56000n {vdd} 947.50000n {vdd} 947.56000n 0 952.50000n 0
++ 952.56000n {vdd} 957.50000n {vdd} 957.56000n 0 962.50000n 0 962.56000n {vdd} 967.50000n {vdd}
++ 967.56000n 0 972.50000n 0 972.56000n {vdd} 977.50000n {vdd} 977.56000n 0 982.50000n 0
++ 982.56000n {vdd} 987.50000n {vdd} 987.56000n 0 992.50000n 0 992.56000n {vdd} 997.50000n {vdd}
++ 997.56000n 0 1022.50000n 0 1022.56000n {vdd} 1027.50000n {vdd} 1027.56000n 0 1032.50000n 0
 + 1032.56000n {vdd} 1037.50000n {vdd} 1037.56000n 0 1042.50000n 0 1042.56000n {vdd} 1047.50000n {vdd}
 + 1047.56000n 0 1052.50000n 0 1052.56000n {vdd} 1057.50000n {vdd} 1057.56000n 0 1062.50000n 0
 + 1062.56000n {vdd} 1067.50000n {vdd} 1067.56000n 0 1072.50000n 0 1072.56000n {vdd} 1077.50000n {vdd}
@@ -92,14 +92,14 @@ vref refs 0 pwl(0.00000n 0 2.50000n 0 2.56000n {vdd} 7.50000n {vdd} 7.56000n 0 1
 + 1167.56000n 0 1172.50000n 0 1172.56000n {vdd} 1177.50000n {vdd} 1177.56000n 0 1182.50000n 0
 + 1182.56000n {vdd} 1187.50000n {vdd} 1187.56000n 0 1192.50000n 0 1192.56000n {vdd} 1197.50000n {vdd}
 + 1197.56000n 0 1202.50000n 0 1202.56000n {vdd} 1207.50000n {vdd} 1207.56000n 0 1212.50000n 0
-+ 1212.56000n {vdd} 1217.50000n {vdd} 1217.56000n 0 1252.50000n 0 1252.56000n {vdd} 1257.50000n {vdd}
++ 1212.56000n {vdd} 1217.50000n {vdd} 1217.56000n 0 1222.50000n 0 1222.56000n {vdd} 1227.50000n {vdd}
++ 1227.56000n 0 1232.50000n 0 1232.56000n {vdd} 1237.50000n {vdd} 1237.56000n 0 1242.50000n 0
++ 1242.56000n {vdd} 1247.50000n {vdd} 1247.56000n 0 1252.50000n 0 1252.56000n {vdd} 1257.50000n {vdd}
 + 1257.56000n 0 1262.50000n 0 1262.56000n {vdd} 1267.50000n {vdd} 1267.56000n 0 1272.50000n 0
 + 1272.56000n {vdd} 1277.50000n {vdd} 1277.56000n 0 1282.50000n 0 1282.56000n {vdd} 1287.50000n {vdd}
 + 1287.56000n 0 1292.50000n 0 1292.56000n {vdd} 1297.50000n {vdd} 1297.56000n 0 1302.50000n 0
 + 1302.56000n {vdd} 1307.50000n {vdd} 1307.56000n 0 1312.50000n 0 1312.56000n {vdd} 1317.50000n {vdd}
-+ 1317.56000n 0 1322.50000n 0 1322.56000n {vdd} 1327.50000n {vdd} 1327.56000n 0 1332.50000n 0
-+ 1332.56000n {vdd} 1337.50000n {vdd} 1337.56000n 0 1342.50000n 0 1342.56000n {vdd} 1347.50000n {vdd}
-+ 1347.56000n 0 1352.50000n 0 1352.56000n {vdd} 1357.50000n {vdd} 1357.56000n 0 1362.50000n 0
++ 1317.56000n 0 1352.50000n 0 1352.56000n {vdd} 1357.50000n {vdd} 1357.56000n 0 1362.50000n 0
 + 1362.56000n {vdd} 1367.50000n {vdd} 1367.56000n 0 1372.50000n 0 1372.56000n {vdd} 1377.50000n {vdd}
 + 1377.56000n 0 1382.50000n 0 1382.56000n {vdd} 1387.50000n {vdd} 1387.56000n 0 1392.50000n 0
 + 1392.56000n {vdd} 1397.50000n {vdd} 1397.56000n 0 1402.50000n 0 1402.56000n {vdd} 1407.50000n {vdd}
@@ -112,14 +112,14 @@ vref refs 0 pwl(0.00000n 0 2.50000n 0 2.56000n {vdd} 7.50000n {vdd} 7.56000n 0 1
 + 1497.56000n 0 1502.50000n 0 1502.56000n {vdd} 1507.50000n {vdd} 1507.56000n 0 1512.50000n 0
 + 1512.56000n {vdd} 1517.50000n {vdd} 1517.56000n 0 1522.50000n 0 1522.56000n {vdd} 1527.50000n {vdd}
 + 1527.56000n 0 1532.50000n 0 1532.56000n {vdd} 1537.50000n {vdd} 1537.56000n 0 1542.50000n 0
-+ 1542.56000n {vdd} 1547.50000n {vdd} 1547.56000n 0 1802.50000n 0 1802.56000n {vdd} 1807.50000n {vdd}
-+ 1807.56000n 0 1812.50000n 0 1812.56000n {vdd} 1817.50000n {vdd} 1817.56000n 0 1822.50000n 0
-+ 1822.56000n {vdd} 1827.50000n {vdd} 1827.56000n 0 1832.50000n 0 1832.56000n {vdd} 1837.50000n {vdd}
-+ 1837.56000n 0 1842.50000n 0 1842.56000n {vdd} 1847.50000n {vdd} 1847.56000n 0 1852.50000n 0
-+ 1852.56000n {vdd} 1857.50000n {vdd} 1857.56000n 0 1862.50000n 0 1862.56000n {vdd} 1867.50000n {vdd}
-+ 1867.56000n 0 1872.50000n 0 1872.56000n {vdd} 1877.50000n {vdd} 1877.56000n 0 1882.50000n 0
-+ 1882.56000n {vdd} 1887.50000n {vdd} 1887.56000n 0 1892.50000n 0 1892.56000n {vdd} 1897.50000n {vdd}
-+ 1897.56000n 0 1902.50000n 0 1902.56000n {vdd} 1907.50000n {vdd} 1907.56000n 0 1912.50000n 0
++ 1542.56000n {vdd} 1547.50000n {vdd} 1547.56000n 0 1552.50000n 0 1552.56000n {vdd} 1557.50000n {vdd}
++ 1557.56000n 0 1562.50000n 0 1562.56000n {vdd} 1567.50000n {vdd} 1567.56000n 0 1572.50000n 0
++ 1572.56000n {vdd} 1577.50000n {vdd} 1577.56000n 0 1582.50000n 0 1582.56000n {vdd} 1587.50000n {vdd}
++ 1587.56000n 0 1592.50000n 0 1592.56000n {vdd} 1597.50000n {vdd} 1597.56000n 0 1602.50000n 0
++ 1602.56000n {vdd} 1607.50000n {vdd} 1607.56000n 0 1612.50000n 0 1612.56000n {vdd} 1617.50000n {vdd}
++ 1617.56000n 0 1622.50000n 0 1622.56000n {vdd} 1627.50000n {vdd} 1627.56000n 0 1632.50000n 0
++ 1632.56000n {vdd} 1637.50000n {vdd} 1637.56000n 0 1642.50000n 0 1642.56000n {vdd} 1647.50000n {vdd}
++ 1647.56000n 0 1902.50000n 0 1902.56000n {vdd} 1907.50000n {vdd} 1907.56000n 0 1912.50000n 0
 + 1912.56000n {vdd} 1917.50000n {vdd} 1917.56000n 0 1922.50000n 0 1922.56000n {vdd} 1927.50000n {vdd}
 + 1927.56000n 0 1932.50000n 0 1932.56000n {vdd} 1937.50000n {vdd} 1937.56000n 0 1942.50000n 0
 + 1942.56000n {vdd} 1947.50000n {vdd} 1947.56000n 0 1952.50000n 0 1952.56000n {vdd} 1957.50000n {vdd}
@@ -163,7 +163,14 @@ vref refs 0 pwl(0.00000n 0 2.50000n 0 2.56000n {vdd} 7.50000n {vdd} 7.56000n 0 1
 + 2512.56000n {vdd} 2517.50000n {vdd} 2517.56000n 0 2522.50000n 0 2522.56000n {vdd} 2527.50000n {vdd}
 + 2527.56000n 0 2532.50000n 0 2532.56000n {vdd} 2537.50000n {vdd} 2537.56000n 0 2542.50000n 0
 + 2542.56000n {vdd} 2547.50000n {vdd} 2547.56000n 0 2552.50000n 0 2552.56000n {vdd} 2557.50000n {vdd}
-+ 2557.56000n 0 2562.50000n 0 2562.56000n {vdd} 2567.50000n {vdd} 2567.56000n 0)
++ 2557.56000n 0 2562.50000n 0 2562.56000n {vdd} 2567.50000n {vdd} 2567.56000n 0 2572.50000n 0
++ 2572.56000n {vdd} 2577.50000n {vdd} 2577.56000n 0 2582.50000n 0 2582.56000n {vdd} 2587.50000n {vdd}
++ 2587.56000n 0 2592.50000n 0 2592.56000n {vdd} 2597.50000n {vdd} 2597.56000n 0 2602.50000n 0
++ 2602.56000n {vdd} 2607.50000n {vdd} 2607.56000n 0 2612.50000n 0 2612.56000n {vdd} 2617.50000n {vdd}
++ 2617.56000n 0 2622.50000n 0 2622.56000n {vdd} 2627.50000n {vdd} 2627.56000n 0 2632.50000n 0
++ 2632.56000n {vdd} 2637.50000n {vdd} 2637.56000n 0 2642.50000n 0 2642.56000n {vdd} 2647.50000n {vdd}
++ 2647.56000n 0 2652.50000n 0 2652.56000n {vdd} 2657.50000n {vdd} 2657.56000n 0 2662.50000n 0
++ 2662.56000n {vdd} 2667.50000n {vdd} 2667.56000n 0)
 Rref refs ref 100
 ven ens 0 pwl(0.00000n 0 30.00000n 0 30.06000n {vdd})
 Ren ens en 1k
@@ -201,16 +208,16 @@ Bcode codeword 0 V = 1*u(v(q0)-{vdd/2}) + 2*u(v(q1)-{vdd/2}) + 4*u(v(q2)-{vdd/2}
 
 * MEASURES
 .meas tran sched_ten param='3.000000e-08'
-.meas tran sched_gap1_start param='5.925300e-07'
-.meas tran sched_gap1_end param='9.025300e-07'
-.meas tran sched_gap2_start param='9.025300e-07'
-.meas tran sched_gap2_end param='1.222530e-06'
-.meas tran sched_gap3_start param='1.222530e-06'
-.meas tran sched_gap3_end param='1.552530e-06'
-.meas tran sched_gap250_start param='1.552530e-06'
-.meas tran sched_gap250_end param='2.562530e-06'
-.meas tran sched_first param='5.925300e-07'
-.meas tran ready_last find v(ready) at=2561.53000n
+.meas tran sched_gap1_start param='6.925300e-07'
+.meas tran sched_gap1_end param='1.002530e-06'
+.meas tran sched_gap2_start param='1.002530e-06'
+.meas tran sched_gap2_end param='1.322530e-06'
+.meas tran sched_gap3_start param='1.322530e-06'
+.meas tran sched_gap3_end param='1.652530e-06'
+.meas tran sched_gap250_start param='1.652530e-06'
+.meas tran sched_gap250_end param='2.662530e-06'
+.meas tran sched_first param='6.925300e-07'
+.meas tran ready_last find v(ready) at=2661.53000n
 .meas tran ready_falls when v(ready)={vdd/2} fall=1
 
 * CHAIN DELAY
@@ -617,9 +624,29 @@ Bcode codeword 0 V = 1*u(v(q0)-{vdd/2}) + 2*u(v(q1)-{vdd/2}) + 4*u(v(q2)-{vdd/2}
 .meas tran eb200 when v(xdut.tap32)={vdd/2} rise=200
 .meas tran ea201 when v(xdut.tap0)={vdd/2} rise=201
 .meas tran eb201 when v(xdut.tap32)={vdd/2} rise=201
+.meas tran ea202 when v(xdut.tap0)={vdd/2} rise=202
+.meas tran eb202 when v(xdut.tap32)={vdd/2} rise=202
+.meas tran ea203 when v(xdut.tap0)={vdd/2} rise=203
+.meas tran eb203 when v(xdut.tap32)={vdd/2} rise=203
+.meas tran ea204 when v(xdut.tap0)={vdd/2} rise=204
+.meas tran eb204 when v(xdut.tap32)={vdd/2} rise=204
+.meas tran ea205 when v(xdut.tap0)={vdd/2} rise=205
+.meas tran eb205 when v(xdut.tap32)={vdd/2} rise=205
+.meas tran ea206 when v(xdut.tap0)={vdd/2} rise=206
+.meas tran eb206 when v(xdut.tap32)={vdd/2} rise=206
+.meas tran ea207 when v(xdut.tap0)={vdd/2} rise=207
+.meas tran eb207 when v(xdut.tap32)={vdd/2} rise=207
+.meas tran ea208 when v(xdut.tap0)={vdd/2} rise=208
+.meas tran eb208 when v(xdut.tap32)={vdd/2} rise=208
+.meas tran ea209 when v(xdut.tap0)={vdd/2} rise=209
+.meas tran eb209 when v(xdut.tap32)={vdd/2} rise=209
+.meas tran ea210 when v(xdut.tap0)={vdd/2} rise=210
+.meas tran eb210 when v(xdut.tap32)={vdd/2} rise=210
+.meas tran ea211 when v(xdut.tap0)={vdd/2} rise=211
+.meas tran eb211 when v(xdut.tap32)={vdd/2} rise=211
 
 .options klu
-.tran 50p 2562.53000n
+.tran 50p 2662.53000n
 
 .save v(vdd) v(ref) v(vcn) v(vcp) v(ready) v(xdut.run) v(xdut.tap0) v(xdut.tap32)
 .end

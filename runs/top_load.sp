@@ -18,14 +18,14 @@ vref refs 0 pulse(0 {vdd} 2.50000n 60p 60p 4.94000n 10n)
 Rref refs ref 100
 ven ens 0 pwl(0.00000n 0 30.00000n 0 30.06000n {vdd})
 Ren ens en 1k
-vhit hits 0 pwl(0.00000n 0 19.00000n 0 19.06000n {vdd} 21.03000n {vdd} 21.09000n 0 500.15625n 0
-+ 500.21625n {vdd} 502.18625n {vdd} 502.24625n 0 552.34375n 0 552.40375n {vdd} 554.37375n {vdd}
-+ 554.43375n 0 560.78125n 0 560.84125n {vdd} 562.81125n {vdd} 562.87125n 0 569.21875n 0
-+ 569.27875n {vdd} 571.24875n {vdd} 571.30875n 0 577.65625n 0 577.71625n {vdd} 579.68625n {vdd}
-+ 579.74625n 0 592.50000n 0 592.56000n {vdd} 594.53000n {vdd} 594.59000n 0 595.50000n 0
-+ 595.56000n {vdd} 597.53000n {vdd} 597.59000n 0 613.30000n 0 613.36000n {vdd} 615.33000n {vdd}
-+ 615.39000n 0 628.59375n 0 628.65375n {vdd} 630.62375n {vdd} 630.68375n 0 631.40625n 0
-+ 631.46625n {vdd} 633.43625n {vdd} 633.49625n 0)
+vhit hits 0 pwl(0.00000n 0 19.00000n 0 19.06000n {vdd} 21.03000n {vdd} 21.09000n 0 600.15625n 0
++ 600.21625n {vdd} 602.18625n {vdd} 602.24625n 0 652.34375n 0 652.40375n {vdd} 654.37375n {vdd}
++ 654.43375n 0 660.78125n 0 660.84125n {vdd} 662.81125n {vdd} 662.87125n 0 669.21875n 0
++ 669.27875n {vdd} 671.24875n {vdd} 671.30875n 0 677.65625n 0 677.71625n {vdd} 679.68625n {vdd}
++ 679.74625n 0 692.50000n 0 692.56000n {vdd} 694.53000n {vdd} 694.59000n 0 695.50000n 0
++ 695.56000n {vdd} 697.53000n {vdd} 697.59000n 0 713.30000n 0 713.36000n {vdd} 715.33000n {vdd}
++ 715.39000n 0 728.59375n 0 728.65375n {vdd} 730.62375n {vdd} 730.68375n 0 731.40625n 0
++ 731.46625n {vdd} 733.43625n {vdd} 733.49625n 0)
 Rhit hits hit 100
 
 * CHANNEL
@@ -63,49 +63,49 @@ Bcode codeword 0 V = 1*u(v(q0)-{vdd/2}) + 2*u(v(q1)-{vdd/2}) + 4*u(v(q2)-{vdd/2}
 * MEASURES
 * the power window, at 10 Mhit/s, is also the window of the static phase error
 .meas tran sched_ten param='3.000000e-08'
-.meas tran sched_tphase param='4.525300e-07'
-.meas tran sched_tphase_end param='5.525300e-07'
+.meas tran sched_tphase param='5.525300e-07'
+.meas tran sched_tphase_end param='6.525300e-07'
 .meas tran code_enlow find v(codeword) at=27.53000n
-.meas tran code_power find v(codeword) at=507.53000n
-.meas tran vcn_max max v(vcn) from=452.53000n to=552.53000n
-.meas tran vcn_min min v(vcn) from=452.53000n to=552.53000n
-.meas tran vcn_mean avg v(vcn) from=452.53000n to=552.53000n
-.meas tran vcp_max max v(vcp) from=452.53000n to=552.53000n
-.meas tran vcp_min min v(vcp) from=452.53000n to=552.53000n
-.meas tran vcp_mean avg v(vcp) from=452.53000n to=552.53000n
-.meas tran ivdd_power avg i(vdd) from=452.53000n to=552.53000n
+.meas tran code_power find v(codeword) at=607.53000n
+.meas tran vcn_max max v(vcn) from=552.53000n to=652.53000n
+.meas tran vcn_min min v(vcn) from=552.53000n to=652.53000n
+.meas tran vcn_mean avg v(vcn) from=552.53000n to=652.53000n
+.meas tran vcp_max max v(vcp) from=552.53000n to=652.53000n
+.meas tran vcp_min min v(vcp) from=552.53000n to=652.53000n
+.meas tran vcp_mean avg v(vcp) from=552.53000n to=652.53000n
+.meas tran ivdd_power avg i(vdd) from=552.53000n to=652.53000n
 .meas tran ivdd_idle avg i(vdd) from=2n to=30.00000n
 .meas tran vdd_level find v(vdd) at=1n
 .meas tran ready_at when v(ready)={vdd/2} rise=1
-.meas tran th_b0 when v(hit)={vdd/2} rise=1 td=551.37375n
-.meas tran tr_b0 when v(ref)={vdd/2} rise=1 td=551.53000n
-.meas tran ts_b0 when v(xdut.stop)={vdd/2} rise=1 td=552.03000n
-.meas tran t0_b0 when v(xdut.xcore.t0)={vdd/2} rise=1 td=552.37375n
-.meas tran code_b0 find v(codeword) at=557.53000n
-.meas tran th_b5 when v(hit)={vdd/2} rise=1 td=559.81125n
-.meas tran tr_b5 when v(ref)={vdd/2} rise=1 td=561.53000n
-.meas tran ts_b5 when v(xdut.stop)={vdd/2} rise=1 td=562.03000n
-.meas tran t0_b5 when v(xdut.xcore.t0)={vdd/2} rise=1 td=560.81125n
-.meas tran code_b5 find v(codeword) at=567.53000n
-.meas tran th_b10 when v(hit)={vdd/2} rise=1 td=568.24875n
-.meas tran tr_b10 when v(ref)={vdd/2} rise=1 td=571.53000n
-.meas tran ts_b10 when v(xdut.stop)={vdd/2} rise=1 td=572.03000n
-.meas tran t0_b10 when v(xdut.xcore.t0)={vdd/2} rise=1 td=569.24875n
-.meas tran code_b10 find v(codeword) at=577.53000n
-.meas tran th_b15 when v(hit)={vdd/2} rise=1 td=576.68625n
-.meas tran tr_b15 when v(ref)={vdd/2} rise=1 td=581.53000n
-.meas tran ts_b15 when v(xdut.stop)={vdd/2} rise=1 td=582.03000n
-.meas tran t0_b15 when v(xdut.xcore.t0)={vdd/2} rise=1 td=577.68625n
-.meas tran t16_b15 when v(xdut.xcore.t16)={vdd/2} rise=1 td=577.68625n
-.meas tran code_b15 find v(codeword) at=587.53000n
-.meas tran code_edge find v(codeword) at=597.53000n
-.meas tran code_over find v(codeword) at=607.53000n
-.meas tran code_none find v(codeword) at=617.53000n
-.meas tran code_clear find v(codeword) at=627.53000n
-.meas tran code_double find v(codeword) at=637.53000n
+.meas tran th_b0 when v(hit)={vdd/2} rise=1 td=651.37375n
+.meas tran tr_b0 when v(ref)={vdd/2} rise=1 td=651.53000n
+.meas tran ts_b0 when v(xdut.stop)={vdd/2} rise=1 td=652.03000n
+.meas tran t0_b0 when v(xdut.xcore.t0)={vdd/2} rise=1 td=652.37375n
+.meas tran code_b0 find v(codeword) at=657.53000n
+.meas tran th_b5 when v(hit)={vdd/2} rise=1 td=659.81125n
+.meas tran tr_b5 when v(ref)={vdd/2} rise=1 td=661.53000n
+.meas tran ts_b5 when v(xdut.stop)={vdd/2} rise=1 td=662.03000n
+.meas tran t0_b5 when v(xdut.xcore.t0)={vdd/2} rise=1 td=660.81125n
+.meas tran code_b5 find v(codeword) at=667.53000n
+.meas tran th_b10 when v(hit)={vdd/2} rise=1 td=668.24875n
+.meas tran tr_b10 when v(ref)={vdd/2} rise=1 td=671.53000n
+.meas tran ts_b10 when v(xdut.stop)={vdd/2} rise=1 td=672.03000n
+.meas tran t0_b10 when v(xdut.xcore.t0)={vdd/2} rise=1 td=669.24875n
+.meas tran code_b10 find v(codeword) at=677.53000n
+.meas tran th_b15 when v(hit)={vdd/2} rise=1 td=676.68625n
+.meas tran tr_b15 when v(ref)={vdd/2} rise=1 td=681.53000n
+.meas tran ts_b15 when v(xdut.stop)={vdd/2} rise=1 td=682.03000n
+.meas tran t0_b15 when v(xdut.xcore.t0)={vdd/2} rise=1 td=677.68625n
+.meas tran t16_b15 when v(xdut.xcore.t16)={vdd/2} rise=1 td=677.68625n
+.meas tran code_b15 find v(codeword) at=687.53000n
+.meas tran code_edge find v(codeword) at=697.53000n
+.meas tran code_over find v(codeword) at=707.53000n
+.meas tran code_none find v(codeword) at=717.53000n
+.meas tran code_clear find v(codeword) at=727.53000n
+.meas tran code_double find v(codeword) at=737.53000n
 
 * PFD INPUT EDGES
-* edge k at tap 32 left tap 0 as edge k; 42 edges stay inside the run
+* edge k at tap 32 left tap 0 as edge k; 52 edges stay inside the run
 .meas tran ea1 when v(xdut.tap0)={vdd/2} rise=1
 .meas tran eb1 when v(xdut.tap32)={vdd/2} rise=1
 .meas tran ea2 when v(xdut.tap0)={vdd/2} rise=2
@@ -190,11 +190,31 @@ Bcode codeword 0 V = 1*u(v(q0)-{vdd/2}) + 2*u(v(q1)-{vdd/2}) + 4*u(v(q2)-{vdd/2}
 .meas tran eb41 when v(xdut.tap32)={vdd/2} rise=41
 .meas tran ea42 when v(xdut.tap0)={vdd/2} rise=42
 .meas tran eb42 when v(xdut.tap32)={vdd/2} rise=42
+.meas tran ea43 when v(xdut.tap0)={vdd/2} rise=43
+.meas tran eb43 when v(xdut.tap32)={vdd/2} rise=43
+.meas tran ea44 when v(xdut.tap0)={vdd/2} rise=44
+.meas tran eb44 when v(xdut.tap32)={vdd/2} rise=44
+.meas tran ea45 when v(xdut.tap0)={vdd/2} rise=45
+.meas tran eb45 when v(xdut.tap32)={vdd/2} rise=45
+.meas tran ea46 when v(xdut.tap0)={vdd/2} rise=46
+.meas tran eb46 when v(xdut.tap32)={vdd/2} rise=46
+.meas tran ea47 when v(xdut.tap0)={vdd/2} rise=47
+.meas tran eb47 when v(xdut.tap32)={vdd/2} rise=47
+.meas tran ea48 when v(xdut.tap0)={vdd/2} rise=48
+.meas tran eb48 when v(xdut.tap32)={vdd/2} rise=48
+.meas tran ea49 when v(xdut.tap0)={vdd/2} rise=49
+.meas tran eb49 when v(xdut.tap32)={vdd/2} rise=49
+.meas tran ea50 when v(xdut.tap0)={vdd/2} rise=50
+.meas tran eb50 when v(xdut.tap32)={vdd/2} rise=50
+.meas tran ea51 when v(xdut.tap0)={vdd/2} rise=51
+.meas tran eb51 when v(xdut.tap32)={vdd/2} rise=51
+.meas tran ea52 when v(xdut.tap0)={vdd/2} rise=52
+.meas tran eb52 when v(xdut.tap32)={vdd/2} rise=52
 
 * 50 ps steps keep the 32-unit delay within 0.8 % of a 5 ps run, at a third of its CPU time.
 * KLU takes about a quarter less time than the default solver on this deck, with the same steps.
 .options klu
-.tran 50p 638.53000n
+.tran 50p 738.53000n
 
 .save v(vdd) v(ref) v(hit) v(vcn) v(vcp) i(vdd) v(codeword) v(ready) v(xdut.tap0) v(xdut.tap32) v(xdut.stop) v(xdut.xcore.t0) v(xdut.xcore.t16)
 .end

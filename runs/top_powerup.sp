@@ -18,14 +18,14 @@ vref refs 0 pulse(0 {vdd} 2.50000n 60p 60p 4.94000n 10n)
 Rref refs ref 100
 ven ens 0 {vdd}
 Ren ens en 1k
-vhit hits 0 pwl(0.00000n 0 19.00000n 0 19.06000n {vdd} 21.03000n {vdd} 21.09000n 0 500.15625n 0
-+ 500.21625n {vdd} 502.18625n {vdd} 502.24625n 0 552.34375n 0 552.40375n {vdd} 554.37375n {vdd}
-+ 554.43375n 0 560.78125n 0 560.84125n {vdd} 562.81125n {vdd} 562.87125n 0 569.21875n 0
-+ 569.27875n {vdd} 571.24875n {vdd} 571.30875n 0 577.65625n 0 577.71625n {vdd} 579.68625n {vdd}
-+ 579.74625n 0 592.50000n 0 592.56000n {vdd} 594.53000n {vdd} 594.59000n 0 595.50000n 0
-+ 595.56000n {vdd} 597.53000n {vdd} 597.59000n 0 613.30000n 0 613.36000n {vdd} 615.33000n {vdd}
-+ 615.39000n 0 628.59375n 0 628.65375n {vdd} 630.62375n {vdd} 630.68375n 0 631.40625n 0
-+ 631.46625n {vdd} 633.43625n {vdd} 633.49625n 0)
+vhit hits 0 pwl(0.00000n 0 19.00000n 0 19.06000n {vdd} 21.03000n {vdd} 21.09000n 0 850.15625n 0
++ 850.21625n {vdd} 852.18625n {vdd} 852.24625n 0 902.34375n 0 902.40375n {vdd} 904.37375n {vdd}
++ 904.43375n 0 910.78125n 0 910.84125n {vdd} 912.81125n {vdd} 912.87125n 0 919.21875n 0
++ 919.27875n {vdd} 921.24875n {vdd} 921.30875n 0 927.65625n 0 927.71625n {vdd} 929.68625n {vdd}
++ 929.74625n 0 942.50000n 0 942.56000n {vdd} 944.53000n {vdd} 944.59000n 0 945.50000n 0
++ 945.56000n {vdd} 947.53000n {vdd} 947.59000n 0 963.30000n 0 963.36000n {vdd} 965.33000n {vdd}
++ 965.39000n 0 978.59375n 0 978.65375n {vdd} 980.62375n {vdd} 980.68375n 0 981.40625n 0
++ 981.46625n {vdd} 983.43625n {vdd} 983.49625n 0)
 Rhit hits hit 100
 
 * CHANNEL
@@ -64,49 +64,49 @@ Bcode codeword 0 V = 1*u(v(q0)-{vdd/2}) + 2*u(v(q1)-{vdd/2}) + 4*u(v(q2)-{vdd/2}
 * MEASURES
 * the power window, at 10 Mhit/s, is also the window of the static phase error
 .meas tran sched_ten param='0.000000e+00'
-.meas tran sched_tphase param='4.525300e-07'
-.meas tran sched_tphase_end param='5.525300e-07'
+.meas tran sched_tphase param='8.025300e-07'
+.meas tran sched_tphase_end param='9.025300e-07'
 .meas tran code_enlow find v(codeword) at=27.53000n
-.meas tran code_power find v(codeword) at=507.53000n
-.meas tran vcn_max max v(vcn) from=452.53000n to=552.53000n
-.meas tran vcn_min min v(vcn) from=452.53000n to=552.53000n
-.meas tran vcn_mean avg v(vcn) from=452.53000n to=552.53000n
-.meas tran vcp_max max v(vcp) from=452.53000n to=552.53000n
-.meas tran vcp_min min v(vcp) from=452.53000n to=552.53000n
-.meas tran vcp_mean avg v(vcp) from=452.53000n to=552.53000n
-.meas tran ivdd_power avg i(vdd) from=452.53000n to=552.53000n
+.meas tran code_power find v(codeword) at=857.53000n
+.meas tran vcn_max max v(vcn) from=802.53000n to=902.53000n
+.meas tran vcn_min min v(vcn) from=802.53000n to=902.53000n
+.meas tran vcn_mean avg v(vcn) from=802.53000n to=902.53000n
+.meas tran vcp_max max v(vcp) from=802.53000n to=902.53000n
+.meas tran vcp_min min v(vcp) from=802.53000n to=902.53000n
+.meas tran vcp_mean avg v(vcp) from=802.53000n to=902.53000n
+.meas tran ivdd_power avg i(vdd) from=802.53000n to=902.53000n
 .meas tran ivdd_idle avg i(vdd) from=2n to=20.00000n
 .meas tran vdd_level find v(vdd) at=1n
 .meas tran ready_at when v(ready)={vdd/2} rise=1
-.meas tran th_b0 when v(hit)={vdd/2} rise=1 td=551.37375n
-.meas tran tr_b0 when v(ref)={vdd/2} rise=1 td=551.53000n
-.meas tran ts_b0 when v(xdut.stop)={vdd/2} rise=1 td=552.03000n
-.meas tran t0_b0 when v(xdut.xcore.t0)={vdd/2} rise=1 td=552.37375n
-.meas tran code_b0 find v(codeword) at=557.53000n
-.meas tran th_b5 when v(hit)={vdd/2} rise=1 td=559.81125n
-.meas tran tr_b5 when v(ref)={vdd/2} rise=1 td=561.53000n
-.meas tran ts_b5 when v(xdut.stop)={vdd/2} rise=1 td=562.03000n
-.meas tran t0_b5 when v(xdut.xcore.t0)={vdd/2} rise=1 td=560.81125n
-.meas tran code_b5 find v(codeword) at=567.53000n
-.meas tran th_b10 when v(hit)={vdd/2} rise=1 td=568.24875n
-.meas tran tr_b10 when v(ref)={vdd/2} rise=1 td=571.53000n
-.meas tran ts_b10 when v(xdut.stop)={vdd/2} rise=1 td=572.03000n
-.meas tran t0_b10 when v(xdut.xcore.t0)={vdd/2} rise=1 td=569.24875n
-.meas tran code_b10 find v(codeword) at=577.53000n
-.meas tran th_b15 when v(hit)={vdd/2} rise=1 td=576.68625n
-.meas tran tr_b15 when v(ref)={vdd/2} rise=1 td=581.53000n
-.meas tran ts_b15 when v(xdut.stop)={vdd/2} rise=1 td=582.03000n
-.meas tran t0_b15 when v(xdut.xcore.t0)={vdd/2} rise=1 td=577.68625n
-.meas tran t16_b15 when v(xdut.xcore.t16)={vdd/2} rise=1 td=577.68625n
-.meas tran code_b15 find v(codeword) at=587.53000n
-.meas tran code_edge find v(codeword) at=597.53000n
-.meas tran code_over find v(codeword) at=607.53000n
-.meas tran code_none find v(codeword) at=617.53000n
-.meas tran code_clear find v(codeword) at=627.53000n
-.meas tran code_double find v(codeword) at=637.53000n
+.meas tran th_b0 when v(hit)={vdd/2} rise=1 td=901.37375n
+.meas tran tr_b0 when v(ref)={vdd/2} rise=1 td=901.53000n
+.meas tran ts_b0 when v(xdut.stop)={vdd/2} rise=1 td=902.03000n
+.meas tran t0_b0 when v(xdut.xcore.t0)={vdd/2} rise=1 td=902.37375n
+.meas tran code_b0 find v(codeword) at=907.53000n
+.meas tran th_b5 when v(hit)={vdd/2} rise=1 td=909.81125n
+.meas tran tr_b5 when v(ref)={vdd/2} rise=1 td=911.53000n
+.meas tran ts_b5 when v(xdut.stop)={vdd/2} rise=1 td=912.03000n
+.meas tran t0_b5 when v(xdut.xcore.t0)={vdd/2} rise=1 td=910.81125n
+.meas tran code_b5 find v(codeword) at=917.53000n
+.meas tran th_b10 when v(hit)={vdd/2} rise=1 td=918.24875n
+.meas tran tr_b10 when v(ref)={vdd/2} rise=1 td=921.53000n
+.meas tran ts_b10 when v(xdut.stop)={vdd/2} rise=1 td=922.03000n
+.meas tran t0_b10 when v(xdut.xcore.t0)={vdd/2} rise=1 td=919.24875n
+.meas tran code_b10 find v(codeword) at=927.53000n
+.meas tran th_b15 when v(hit)={vdd/2} rise=1 td=926.68625n
+.meas tran tr_b15 when v(ref)={vdd/2} rise=1 td=931.53000n
+.meas tran ts_b15 when v(xdut.stop)={vdd/2} rise=1 td=932.03000n
+.meas tran t0_b15 when v(xdut.xcore.t0)={vdd/2} rise=1 td=927.68625n
+.meas tran t16_b15 when v(xdut.xcore.t16)={vdd/2} rise=1 td=927.68625n
+.meas tran code_b15 find v(codeword) at=937.53000n
+.meas tran code_edge find v(codeword) at=947.53000n
+.meas tran code_over find v(codeword) at=957.53000n
+.meas tran code_none find v(codeword) at=967.53000n
+.meas tran code_clear find v(codeword) at=977.53000n
+.meas tran code_double find v(codeword) at=987.53000n
 
 * PFD INPUT EDGES
-* edge k at tap 32 left tap 0 as edge k; 20 edges stay inside the run
+* edge k at tap 32 left tap 0 as edge k; 55 edges stay inside the run
 .meas tran ea1 when v(xdut.tap0)={vdd/2} rise=1
 .meas tran eb1 when v(xdut.tap32)={vdd/2} rise=1
 .meas tran ea2 when v(xdut.tap0)={vdd/2} rise=2
@@ -147,11 +147,81 @@ Bcode codeword 0 V = 1*u(v(q0)-{vdd/2}) + 2*u(v(q1)-{vdd/2}) + 4*u(v(q2)-{vdd/2}
 .meas tran eb19 when v(xdut.tap32)={vdd/2} rise=19
 .meas tran ea20 when v(xdut.tap0)={vdd/2} rise=20
 .meas tran eb20 when v(xdut.tap32)={vdd/2} rise=20
+.meas tran ea21 when v(xdut.tap0)={vdd/2} rise=21
+.meas tran eb21 when v(xdut.tap32)={vdd/2} rise=21
+.meas tran ea22 when v(xdut.tap0)={vdd/2} rise=22
+.meas tran eb22 when v(xdut.tap32)={vdd/2} rise=22
+.meas tran ea23 when v(xdut.tap0)={vdd/2} rise=23
+.meas tran eb23 when v(xdut.tap32)={vdd/2} rise=23
+.meas tran ea24 when v(xdut.tap0)={vdd/2} rise=24
+.meas tran eb24 when v(xdut.tap32)={vdd/2} rise=24
+.meas tran ea25 when v(xdut.tap0)={vdd/2} rise=25
+.meas tran eb25 when v(xdut.tap32)={vdd/2} rise=25
+.meas tran ea26 when v(xdut.tap0)={vdd/2} rise=26
+.meas tran eb26 when v(xdut.tap32)={vdd/2} rise=26
+.meas tran ea27 when v(xdut.tap0)={vdd/2} rise=27
+.meas tran eb27 when v(xdut.tap32)={vdd/2} rise=27
+.meas tran ea28 when v(xdut.tap0)={vdd/2} rise=28
+.meas tran eb28 when v(xdut.tap32)={vdd/2} rise=28
+.meas tran ea29 when v(xdut.tap0)={vdd/2} rise=29
+.meas tran eb29 when v(xdut.tap32)={vdd/2} rise=29
+.meas tran ea30 when v(xdut.tap0)={vdd/2} rise=30
+.meas tran eb30 when v(xdut.tap32)={vdd/2} rise=30
+.meas tran ea31 when v(xdut.tap0)={vdd/2} rise=31
+.meas tran eb31 when v(xdut.tap32)={vdd/2} rise=31
+.meas tran ea32 when v(xdut.tap0)={vdd/2} rise=32
+.meas tran eb32 when v(xdut.tap32)={vdd/2} rise=32
+.meas tran ea33 when v(xdut.tap0)={vdd/2} rise=33
+.meas tran eb33 when v(xdut.tap32)={vdd/2} rise=33
+.meas tran ea34 when v(xdut.tap0)={vdd/2} rise=34
+.meas tran eb34 when v(xdut.tap32)={vdd/2} rise=34
+.meas tran ea35 when v(xdut.tap0)={vdd/2} rise=35
+.meas tran eb35 when v(xdut.tap32)={vdd/2} rise=35
+.meas tran ea36 when v(xdut.tap0)={vdd/2} rise=36
+.meas tran eb36 when v(xdut.tap32)={vdd/2} rise=36
+.meas tran ea37 when v(xdut.tap0)={vdd/2} rise=37
+.meas tran eb37 when v(xdut.tap32)={vdd/2} rise=37
+.meas tran ea38 when v(xdut.tap0)={vdd/2} rise=38
+.meas tran eb38 when v(xdut.tap32)={vdd/2} rise=38
+.meas tran ea39 when v(xdut.tap0)={vdd/2} rise=39
+.meas tran eb39 when v(xdut.tap32)={vdd/2} rise=39
+.meas tran ea40 when v(xdut.tap0)={vdd/2} rise=40
+.meas tran eb40 when v(xdut.tap32)={vdd/2} rise=40
+.meas tran ea41 when v(xdut.tap0)={vdd/2} rise=41
+.meas tran eb41 when v(xdut.tap32)={vdd/2} rise=41
+.meas tran ea42 when v(xdut.tap0)={vdd/2} rise=42
+.meas tran eb42 when v(xdut.tap32)={vdd/2} rise=42
+.meas tran ea43 when v(xdut.tap0)={vdd/2} rise=43
+.meas tran eb43 when v(xdut.tap32)={vdd/2} rise=43
+.meas tran ea44 when v(xdut.tap0)={vdd/2} rise=44
+.meas tran eb44 when v(xdut.tap32)={vdd/2} rise=44
+.meas tran ea45 when v(xdut.tap0)={vdd/2} rise=45
+.meas tran eb45 when v(xdut.tap32)={vdd/2} rise=45
+.meas tran ea46 when v(xdut.tap0)={vdd/2} rise=46
+.meas tran eb46 when v(xdut.tap32)={vdd/2} rise=46
+.meas tran ea47 when v(xdut.tap0)={vdd/2} rise=47
+.meas tran eb47 when v(xdut.tap32)={vdd/2} rise=47
+.meas tran ea48 when v(xdut.tap0)={vdd/2} rise=48
+.meas tran eb48 when v(xdut.tap32)={vdd/2} rise=48
+.meas tran ea49 when v(xdut.tap0)={vdd/2} rise=49
+.meas tran eb49 when v(xdut.tap32)={vdd/2} rise=49
+.meas tran ea50 when v(xdut.tap0)={vdd/2} rise=50
+.meas tran eb50 when v(xdut.tap32)={vdd/2} rise=50
+.meas tran ea51 when v(xdut.tap0)={vdd/2} rise=51
+.meas tran eb51 when v(xdut.tap32)={vdd/2} rise=51
+.meas tran ea52 when v(xdut.tap0)={vdd/2} rise=52
+.meas tran eb52 when v(xdut.tap32)={vdd/2} rise=52
+.meas tran ea53 when v(xdut.tap0)={vdd/2} rise=53
+.meas tran eb53 when v(xdut.tap32)={vdd/2} rise=53
+.meas tran ea54 when v(xdut.tap0)={vdd/2} rise=54
+.meas tran eb54 when v(xdut.tap32)={vdd/2} rise=54
+.meas tran ea55 when v(xdut.tap0)={vdd/2} rise=55
+.meas tran eb55 when v(xdut.tap32)={vdd/2} rise=55
 
 * 50 ps steps keep the 32-unit delay within 0.8 % of a 5 ps run, at a third of its CPU time.
 * KLU takes about a quarter less time than the default solver on this deck, with the same steps.
 .options klu
-.tran 50p 638.53000n
+.tran 50p 988.53000n
 
 .save v(vdd) v(ref) v(hit) v(vcn) v(vcp) i(vdd) v(codeword) v(ready) v(xdut.tap0) v(xdut.tap32) v(xdut.stop) v(xdut.xcore.t0) v(xdut.xcore.t16)
 .end

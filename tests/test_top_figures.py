@@ -183,3 +183,12 @@ def test_phase_window_sees_an_offset_inside_it():
         return settle(k, t) + (40e-12 if T_TEST - 15e-9 < t < T_TEST + 105e-9 else 0.0)
     result, _ = tf.figures(make_log(offset))
     assert result["phase_ps"] == pytest.approx(45.0, abs=1.0)
+
+
+def test_late_lock_keeps_its_time_and_the_settling_phase():
+    def late(k, t):
+        return PERIOD - (300e-12 if t < T_TEST + 30e-9 else 0.0)
+    result, _ = tf.figures(make_log(late))
+    assert result["locked_in_window"] == 1
+    assert result["lock_us"] == pytest.approx((T_TEST + 40e-9 - T_ENABLE) * 1e6, abs=0.011)
+    assert result["phase_ps"] > 60.0
