@@ -63,12 +63,14 @@ test: check-tables check-decks unit-tests layout pending
 	status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  signoff run $$config | tee build/signoff-$$name.log; \
+	  /usr/bin/time -f '%U %S %e' -o build/cpu-$$name.txt signoff run $$config | tee build/signoff-$$name.log; \
 	  code=$${PIPESTATUS[0]}; \
 	  tail -n 1 build/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || code=1; \
 	  [ $$code -eq 0 ] || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
+	echo "=== time taken on $$(nproc) cores ==="; \
+	$(PYTHON) benches/cpu_report.py --cpu $(foreach c,$(CONFIGS),build/cpu-$(basename $(notdir $(c))).txt) || status=1; \
 	for config in $(CONFIGS); do tail -n 1 build/signoff-$$(basename $$config .toml).log; done; \
 	exit $$status
 

@@ -79,6 +79,7 @@ def pfd_edges(edges):
 
 
 def loop_figures(values, edges):
+    """Loop figures, and the reason lock_us is left out when the loop has not locked."""
     taps0, taps32 = pfd_edges(edges)
     t_enable = need(values, "sched_ten")
     t_phase = need(values, "sched_tphase")
@@ -88,34 +89,34 @@ def loop_figures(values, edges):
     # edge k at tap 32 against edge k+1 at tap 0
     errors = [(taps0[k + 1], taps32[k] - taps0[k + 1], taps32[k] - taps0[k])
               for k in range(len(taps0) - 1)]
+    window = [(e, d) for t, e, d in errors if t_phase <= t <= t_phase_end]
+    if len(window) < 9:
+        raise MeasureError("fewer than nine PFD comparisons in the phase window")
+    phase = sum(e for e, _ in window) / len(window)
+    delay = sum(d for _, d in window) / len(window)
+    result = {
+        "phase_ps": abs(phase) * 1e12,
+        "phase_signed_ps": phase * 1e12,
+        "delay_periods": delay / period,
+        "period_ns": period * 1e9,
+    }
+
     # Lock is judged up to the end of the phase window, before the test hits disturb the
     # loop. A loop that locks inside the window keeps its late lock time, and the window's
     # mean then holds the comparisons that were still settling.
     before = [e for e in errors if e[0] <= t_phase_end]
-    if not before or before[0][0] >= t_phase:
+    if before[0][0] >= t_phase:
         raise MeasureError("no PFD comparison before the phase window")
-
     locked_from = None
     for time, error, _ in reversed(before):
         if abs(error) > LOCK_PS * 1e-12:
             break
         locked_from = time
     if locked_from is None:
-        raise MeasureError("the loop is not locked at the end of the phase window")
-
-    window = [(e, d) for t, e, d in errors if t_phase <= t <= t_phase_end]
-    if len(window) < 9:
-        raise MeasureError("fewer than nine PFD comparisons in the phase window")
-    phase = sum(e for e, _ in window) / len(window)
-    delay = sum(d for _, d in window) / len(window)
-    return {
-        "lock_us": (locked_from - t_enable) * 1e6,
-        "locked_in_window": 1 if locked_from > t_phase else 0,
-        "phase_ps": abs(phase) * 1e12,
-        "phase_signed_ps": phase * 1e12,
-        "delay_periods": delay / period,
-        "period_ns": period * 1e9,
-    }
+        return result, "the loop is not locked at the end of the phase window, so lock_us is not given"
+    result["lock_us"] = (locked_from - t_enable) * 1e6
+    result["locked_in_window"] = 1 if locked_from > t_phase else 0
+    return result, None
 
 
 def hit_figures(values):
@@ -160,8 +161,10 @@ def supply_figures(values):
 
 def figures(text):
     values, edges = parse_log(text)
-    result = loop_figures(values, edges)
+    result, unlocked = loop_figures(values, edges)
     hits, report = hit_figures(values)
+    if unlocked:
+        report.append(f"loop: {unlocked}")
     result.update(hits)
     result.update(supply_figures(values))
     return result, report

@@ -73,9 +73,11 @@ def test_slow_chain_reads_negative_phase_and_half_bin():
     assert result["bin_ps"] == pytest.approx(156.25)
 
 
-def test_harmonic_lock_is_refused():
-    with pytest.raises(tf.MeasureError):
-        tf.figures(make_log(lambda k, t: 2 * PERIOD))
+def test_harmonic_lock_reads_two_periods_and_no_lock_time():
+    result, report = tf.figures(make_log(lambda k, t: 2 * PERIOD))
+    assert result["delay_periods"] == pytest.approx(2.0, abs=1e-3)
+    assert "lock_us" not in result
+    assert any("not locked" in line for line in report)
 
 
 def test_double_period_prints_two():
@@ -138,9 +140,12 @@ def test_worst_offset_keeps_its_sign_in_either_order():
         assert result["start_offset_worst_ps"] == pytest.approx(-50.0, abs=0.01)
 
 
-def test_never_locked_is_refused():
-    with pytest.raises(tf.MeasureError):
-        tf.figures(make_log(lambda k, t: PERIOD - 200e-12))
+def test_never_locked_gives_no_loop_figures():
+    result, report = tf.figures(make_log(lambda k, t: PERIOD - 200e-12))
+    assert "lock_us" not in result
+    assert result["phase_ps"] == pytest.approx(200.0, abs=0.1)
+    assert result["code_errors"] == 0
+    assert any("not locked" in line for line in report)
 
 
 def test_missing_measure_is_refused():
