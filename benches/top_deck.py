@@ -166,7 +166,8 @@ def top_deck(vcn_load="", vcp_load="", k_start=55, powerup=False, title=None):
     else:
         deck.add(*pwl("ven", "ens", [(0.0, 0), (t_enable, 0), (t_enable + EDGE, 1)]))
     deck.add("Ren ens en 1k")
-    times = [t_enlow_hit, power_hit] + [t for name in hits for t in hits[name]]
+    # en is high from power-up in the power-up run, so it has no read while en is low
+    times = ([] if powerup else [t_enlow_hit]) + [power_hit] + [t for name in hits for t in hits[name]]
     deck.add(*pwl("vhit", "hits", pulse_points(times)))
     deck.add("Rhit hits hit 100")
     channel(deck, vcn_load, vcp_load)
@@ -180,8 +181,11 @@ def top_deck(vcn_load="", vcp_load="", k_start=55, powerup=False, title=None):
              "* the power window, at 10 Mhit/s, is also the window of the static phase error",
              f".meas tran sched_ten param='{t_enable:.6e}'",
              f".meas tran sched_tphase param='{t_power:.6e}'",
-             f".meas tran sched_tphase_end param='{t_power + POWER_PERIODS * PERIOD:.6e}'",
-             f".meas tran code_enlow find v(codeword) at={fmt(ref_edge(2) + 5e-9)}")
+             f".meas tran sched_tphase_end param='{t_power + POWER_PERIODS * PERIOD:.6e}'")
+    if powerup:
+        deck.add(".meas tran sched_no_enlow param='1'")
+    else:
+        deck.add(f".meas tran code_enlow find v(codeword) at={fmt(ref_edge(2) + 5e-9)}")
     stop = ref_edge(k_start + POWER_PERIODS // 2)
     deck.add(f".meas tran code_power find v(codeword) at={fmt(stop + 5e-9)}")
     for node in ("vcn", "vcp"):

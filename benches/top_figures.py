@@ -123,6 +123,9 @@ def hit_figures(values):
     errors = 0
     report = []
     for name in HITS:
+        if name == "enlow" and values.get("sched_no_enlow") == 1:
+            report.append("hit enlow: none, en is high from power-up in this run")
+            continue
         bits = code_bits(need(values, f"code_{name}"))
         ok = code_ok(name, bits)
         errors += 0 if ok else 1

@@ -18,14 +18,13 @@ vref refs 0 pulse(0 {vdd} 2.50000n 60p 60p 4.94000n 10n)
 Rref refs ref 100
 ven ens 0 {vdd}
 Ren ens en 1k
-vhit hits 0 pwl(0.00000n 0 19.00000n 0 19.06000n {vdd} 21.03000n {vdd} 21.09000n 0 850.15625n 0
-+ 850.21625n {vdd} 852.18625n {vdd} 852.24625n 0 902.34375n 0 902.40375n {vdd} 904.37375n {vdd}
-+ 904.43375n 0 910.78125n 0 910.84125n {vdd} 912.81125n {vdd} 912.87125n 0 919.21875n 0
-+ 919.27875n {vdd} 921.24875n {vdd} 921.30875n 0 927.65625n 0 927.71625n {vdd} 929.68625n {vdd}
-+ 929.74625n 0 942.50000n 0 942.56000n {vdd} 944.53000n {vdd} 944.59000n 0 945.50000n 0
-+ 945.56000n {vdd} 947.53000n {vdd} 947.59000n 0 963.30000n 0 963.36000n {vdd} 965.33000n {vdd}
-+ 965.39000n 0 978.59375n 0 978.65375n {vdd} 980.62375n {vdd} 980.68375n 0 981.40625n 0
-+ 981.46625n {vdd} 983.43625n {vdd} 983.49625n 0)
+vhit hits 0 pwl(0.00000n 0 850.15625n 0 850.21625n {vdd} 852.18625n {vdd} 852.24625n 0 902.34375n 0
++ 902.40375n {vdd} 904.37375n {vdd} 904.43375n 0 910.78125n 0 910.84125n {vdd} 912.81125n {vdd}
++ 912.87125n 0 919.21875n 0 919.27875n {vdd} 921.24875n {vdd} 921.30875n 0 927.65625n 0
++ 927.71625n {vdd} 929.68625n {vdd} 929.74625n 0 942.50000n 0 942.56000n {vdd} 944.53000n {vdd}
++ 944.59000n 0 945.50000n 0 945.56000n {vdd} 947.53000n {vdd} 947.59000n 0 963.30000n 0
++ 963.36000n {vdd} 965.33000n {vdd} 965.39000n 0 978.59375n 0 978.65375n {vdd} 980.62375n {vdd}
++ 980.68375n 0 981.40625n 0 981.46625n {vdd} 983.43625n {vdd} 983.49625n 0)
 Rhit hits hit 100
 
 * CHANNEL
@@ -66,7 +65,7 @@ Bcode codeword 0 V = 1*u(v(q0)-{vdd/2}) + 2*u(v(q1)-{vdd/2}) + 4*u(v(q2)-{vdd/2}
 .meas tran sched_ten param='0.000000e+00'
 .meas tran sched_tphase param='8.025300e-07'
 .meas tran sched_tphase_end param='9.025300e-07'
-.meas tran code_enlow find v(codeword) at=27.53000n
+.meas tran sched_no_enlow param='1'
 .meas tran code_power find v(codeword) at=857.53000n
 .meas tran vcn_max max v(vcn) from=802.53000n to=902.53000n
 .meas tran vcn_min min v(vcn) from=802.53000n to=902.53000n

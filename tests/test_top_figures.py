@@ -197,3 +197,12 @@ def test_late_lock_keeps_its_time_and_the_settling_phase():
     assert result["locked_in_window"] == 1
     assert result["lock_us"] == pytest.approx((T_TEST + 40e-9 - T_ENABLE) * 1e6, abs=0.011)
     assert result["phase_ps"] > 60.0
+
+
+def test_power_up_run_has_no_enable_low_read():
+    log = "\n".join(line for line in make_log(settle).splitlines() if not line.startswith("code_enlow"))
+    with pytest.raises(tf.MeasureError):
+        tf.figures(log)
+    result, report = tf.figures(log + "\nsched_no_enlow      = 1.000000000e+00\n")
+    assert result["code_errors"] == 0
+    assert any(line.startswith("hit enlow: none") for line in report)
