@@ -1,0 +1,129 @@
+TDC core alone at its lock control: unit delays, latch sampling points and stop skew, one mismatch sample
+.include $ROOT/cells/tdc_slice.spice
+.include $ROOT/cells/tdc_core.spice
+.include $ROOT/cells/bias_gen.spice
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+vss vss 0 0
+Iib vdd ibias 10u
+* the pump holds the channel's ibias diode; its output is parked on its own node
+xpump vss vdd vss vdd vpark ibias vdd vss charge_pump
+vpark vpark 0 {0.5*vdd}
+
+* CONTROL VOLTAGES
+* vcp follows vcn through the channel's own generator
+vcn vcns 0 1.0
+Rcn vcns vcn 1k
+xbias vcn vcp ibias vdd vss bias_gen
+Cw_vcn vcn vss 40f
+Cw_vcp vcp vss 60f
+
+* OPERATING POINT GUESSES
+* Without them every run's operating point takes about 1,000 iterations of gmin stepping on the
+* bias loop. The values are the loop's nodes near lock at each corner, told apart by vdd; a
+* wrong guess costs time, not accuracy.
+.nodeset v(vcp)={vdd < 1.71 ? 0.2 : (vdd > 1.89 ? 0.79 : 0.55)}
+.nodeset v(xbias.x)={vdd < 1.71 ? 1.04 : (vdd > 1.89 ? 0.745 : 0.916)}
+.nodeset v(xbias.vref)={vdd < 1.71 ? 1.04 : (vdd > 1.89 ? 0.745 : 0.916)}
+.nodeset v(xbias.xota.o1)={vdd < 1.71 ? 0.51 : (vdd > 1.89 ? 1.2 : 0.83)}
+.nodeset v(xbias.xota.d1)={vdd < 1.71 ? 0.51 : (vdd > 1.89 ? 1.2 : 0.83)}
+
+.control
+* LOCK CONTROL
+* Secant on the logarithm of the 16-unit delay, aimed at half a reference period, which is
+* where a line equal to the DLL chain is locked. It starts from the corner's lock point without
+* mismatch, told apart by vdd, and takes its second point from a slope of -4.5 per volt. A
+* point where tap 16 has not switched by the end of the window takes the window as its delay,
+* a lower bound. Every point runs at 20 ps steps, because 50 ps points read about 1 % slow and
+* mislead the secant.
+set num_threads=1
+op
+let trim_half = 0.5*v(vdd)
+set trim_half = "$&trim_half"
+let trim_high = 0.8*v(vdd)
+set trim_high = "$&trim_high"
+let trim_top = v(vdd)
+set trim_top = "$&trim_top"
+destroy all
+save v(xcore.t0) v(xcore.t16)
+stop when v(xcore.t16) > $trim_high
+set trim_x = 0.94
+if $trim_top < 1.71
+  set trim_x = 1.02
+end
+if $trim_top > 1.89
+  set trim_x = 0.905
+end
+set trim_x0 = "$trim_x"
+set trim_step = 0
+set trim_done = 0
+while $trim_step < 8
+  if $trim_step = 1
+    let trim_new = $trim_x0 + $trim_g0/4.5
+    set trim_x1 = "$&trim_new"
+    set trim_x = "$trim_x1"
+  end
+  if $trim_step > 1
+    let trim_new = $trim_x1 + $trim_g1/4.5
+    if $trim_g1 <> $trim_g0
+      let trim_new = $trim_x1 - $trim_g1*($trim_x1 - $trim_x0)/($trim_g1 - $trim_g0)
+    end
+    if trim_new > $trim_top
+      let trim_new = $trim_top
+    end
+    if trim_new < 0.45
+      let trim_new = 0.45
+    end
+    set trim_x0 = "$trim_x1"
+    set trim_g0 = "$trim_g1"
+    set trim_x1 = "$&trim_new"
+    set trim_x = "$trim_x1"
+  end
+
+  alter vcn dc = $trim_x
+  set trim_window = 12e-9
+  tran 10p 12n 0 20p
+  let trim_t0 = $trim_window
+  let trim_t16 = $trim_window
+  if vecmax(v(xcore.t0)) > $trim_half
+    meas tran trim_e0 when v(xcore.t0)=$trim_half rise=1
+    let trim_t0 = trim_e0
+  end
+  if vecmax(v(xcore.t16)) > $trim_half
+    meas tran trim_e16 when v(xcore.t16)=$trim_half rise=1
+    let trim_t16 = trim_e16
+  end
+  let trim_delay = trim_t16 - trim_t0 + 1e-12
+  let trim_g = ln(trim_delay/5e-9)
+  let trim_err = abs(trim_delay - 5e-9)
+  let trim_ns = trim_delay*1e9
+  echo "lock search: vcn $trim_x V, 16 units $&trim_ns ns"
+  if $trim_step = 0
+    set trim_g0 = "$&trim_g"
+  end
+  if $trim_step > 0
+    set trim_g1 = "$&trim_g"
+  end
+  if trim_err < 2.5e-12
+    set trim_done = 1
+  end
+  destroy all
+  if $trim_done = 1
+    break
+  end
+  let trim_next = $trim_step + 1
+  set trim_step = "$&trim_next"
+end
+delete all
+if $trim_done = 0
+  echo "lock search: no lock point within 2.5 ps after 8 steps"
+  quit 1
+end
+
+* the measurement below runs with vcn at the lock point
+alter vcn dc = $trim_x
+.endc
+
+.include $ROOT/benches/core_measure.inc
+.end
