@@ -264,8 +264,9 @@ echo "stop_skew_ps = $&stop_skew_ps"
 * crossing seen in a test run depends on the reading. The offset of a test edge is therefore
 * taken as its source time plus the slice's own delay from the first run, where every edge is
 * placed 60 ps ahead of the clock, less the clock crossing. Both points of every latch are
-* bisected in each run, from +-60 ps, until every interval is 1 ps or less with a reading on
-* each side.
+* bisected in each run, from -70 to 50 ps holding 0 and from -60 to 60 ps holding 1, until
+* every interval is 1 ps or less with a reading on each side. A side counts only once a
+* reading has been taken there.
 let latch_c0 = 0.5e-9
 let latch_c1 = 1.8e-9
 let latch_c2 = 5.0e-9
@@ -276,8 +277,8 @@ let latch_read0 = latch_c1 + latch_test - 0.2e-9
 let latch_read1 = latch_c3 + latch_test - 0.2e-9
 let latch_end = latch_c3 + latch_test + 0.1e-9
 set latch_end = "$&latch_end"
-let latch_lo0 = vector(17)*0 - 60e-12
-let latch_hi0 = vector(17)*0 + 60e-12
+let latch_lo0 = vector(17)*0 - 70e-12
+let latch_hi0 = vector(17)*0 + 50e-12
 let latch_lo1 = vector(17)*0 - 60e-12
 let latch_hi1 = vector(17)*0 + 60e-12
 let latch_lok0 = vector(17)*0
@@ -405,9 +406,15 @@ while $latch_step < 14
       if offset0 > latch_lo0[$k]
         let const.latch_lo0[$k] = offset0
       end
+      if latch_lok0[$k] < 1
+        let const.latch_lo0[$k] = offset0
+      end
       let const.latch_lok0[$k] = 1
     else
       if offset0 < latch_hi0[$k]
+        let const.latch_hi0[$k] = offset0
+      end
+      if latch_hik0[$k] < 1
         let const.latch_hi0[$k] = offset0
       end
       let const.latch_hik0[$k] = 1
@@ -416,9 +423,15 @@ while $latch_step < 14
       if offset1 > latch_lo1[$k]
         let const.latch_lo1[$k] = offset1
       end
+      if latch_lok1[$k] < 1
+        let const.latch_lo1[$k] = offset1
+      end
       let const.latch_lok1[$k] = 1
     else
       if offset1 < latch_hi1[$k]
+        let const.latch_hi1[$k] = offset1
+      end
+      if latch_hik1[$k] < 1
         let const.latch_hi1[$k] = offset1
       end
       let const.latch_hik1[$k] = 1
