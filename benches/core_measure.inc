@@ -263,10 +263,12 @@ echo "stop_skew_ps = $&stop_skew_ps"
 * Near its boundary a deciding latch kicks its own tap by a picosecond or more, so the tap
 * crossing seen in a test run depends on the reading. The offset of a test edge is therefore
 * taken as its source time plus the slice's own delay from the first run, where every edge is
-* placed 60 ps ahead of the clock, less the clock crossing. Both points of every latch are
-* bisected in each run, from -70 to 50 ps holding 0 and from -60 to 60 ps holding 1, until
-* every interval is 1 ps or less with a reading on each side. A side counts only once a
-* reading has been taken there.
+* placed 60 ps ahead of the clock, less that run's clock crossing. The row's latches load the
+* clock differently from run to run, which moves its crossing by up to about 1 ps, so both
+* points of every latch are bisected on the source time, from offsets of -70 to 50 ps holding
+* 0 and -60 to 60 ps holding 1, until every interval is 1 ps or less with a reading on each
+* side. A side counts only once a reading has been taken there. The runs take 20 ps steps,
+* because at 50 ps the interpolated crossings moved the mean sampling point by 2 ps.
 let latch_c0 = 0.5e-9
 let latch_c1 = 1.8e-9
 let latch_c2 = 5.0e-9
@@ -277,20 +279,22 @@ let latch_read0 = latch_c1 + latch_test - 0.2e-9
 let latch_read1 = latch_c3 + latch_test - 0.2e-9
 let latch_end = latch_c3 + latch_test + 0.1e-9
 set latch_end = "$&latch_end"
-let latch_lo0 = vector(17)*0 - 70e-12
-let latch_hi0 = vector(17)*0 + 50e-12
-let latch_lo1 = vector(17)*0 - 60e-12
-let latch_hi1 = vector(17)*0 + 60e-12
+let latch_lo0 = vector(17)*0
+let latch_hi0 = vector(17)*0
+let latch_lo1 = vector(17)*0
+let latch_hi1 = vector(17)*0
+let latch_ulo0 = vector(17)*0
+let latch_uhi0 = vector(17)*0
+let latch_ulo1 = vector(17)*0
+let latch_uhi1 = vector(17)*0
 let latch_lok0 = vector(17)*0
 let latch_hik0 = vector(17)*0
 let latch_lok1 = vector(17)*0
 let latch_hik1 = vector(17)*0
 let latch_delay0 = vector(17)*0 + unit_mean - 25e-12
 let latch_delay1 = vector(17)*0 + unit_mean - 25e-12
-let latch_src0 = vector(17)*0
-let latch_src1 = vector(17)*0
-let latch_try0 = vector(17)*0 - 60e-12
-let latch_try1 = vector(17)*0 - 60e-12
+let latch_src0 = vector(17)*0 + latch_c1 - 60e-12 - latch_delay0
+let latch_src1 = vector(17)*0 + latch_c3 - 60e-12 - latch_delay1
 let latch_kick = 0
 let latch_undecided = 0
 
@@ -342,8 +346,6 @@ set latch_done = 0
 while $latch_step < 14
   setplot const
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-    let latch_src0[$k] = clock1 + latch_try0[$k] - latch_delay0[$k]
-    let latch_src1[$k] = clock3 + latch_try1[$k] - latch_delay1[$k]
     let rise0 = latch_src0[$k] - 30e-12
     let top0 = rise0 + 60e-12
     let fall = latch_c2 + 0.3e-9
@@ -353,7 +355,7 @@ while $latch_step < 14
     alter vrow$k pwl = [ 0 0 $&rise0 0 $&top0 $line_vdd $&fall $line_vdd $&bottom 0 $&rise1 0 $&top1 $line_vdd ]
   end
 
-  tran 10p $latch_end 0 50p
+  tran 10p $latch_end 0 20p
 
   let cross = -1
   meas tran cross when v(row_stop)=$line_half rise=2
@@ -391,6 +393,14 @@ while $latch_step < 14
     if $latch_step = 0
       let const.latch_delay0[$k] = tap0 - latch_src0[$k]
       let const.latch_delay1[$k] = tap1 - latch_src1[$k]
+      let const.latch_lo0[$k] = clock1 - 70e-12 - latch_delay0[$k]
+      let const.latch_hi0[$k] = clock1 + 50e-12 - latch_delay0[$k]
+      let const.latch_lo1[$k] = clock3 - 60e-12 - latch_delay1[$k]
+      let const.latch_hi1[$k] = clock3 + 60e-12 - latch_delay1[$k]
+      let const.latch_ulo0[$k] = -70e-12
+      let const.latch_uhi0[$k] = 50e-12
+      let const.latch_ulo1[$k] = -60e-12
+      let const.latch_uhi1[$k] = 60e-12
     end
     let offset0 = latch_src0[$k] + latch_delay0[$k] - clock1
     let offset1 = latch_src1[$k] + latch_delay1[$k] - clock3
@@ -403,36 +413,44 @@ while $latch_step < 14
     end
 
     if level0 > $line_half
-      if offset0 > latch_lo0[$k]
-        let const.latch_lo0[$k] = offset0
+      if latch_src0[$k] > latch_lo0[$k]
+        let const.latch_lo0[$k] = latch_src0[$k]
+        let const.latch_ulo0[$k] = offset0
       end
       if latch_lok0[$k] < 1
-        let const.latch_lo0[$k] = offset0
+        let const.latch_lo0[$k] = latch_src0[$k]
+        let const.latch_ulo0[$k] = offset0
       end
       let const.latch_lok0[$k] = 1
     else
-      if offset0 < latch_hi0[$k]
-        let const.latch_hi0[$k] = offset0
+      if latch_src0[$k] < latch_hi0[$k]
+        let const.latch_hi0[$k] = latch_src0[$k]
+        let const.latch_uhi0[$k] = offset0
       end
       if latch_hik0[$k] < 1
-        let const.latch_hi0[$k] = offset0
+        let const.latch_hi0[$k] = latch_src0[$k]
+        let const.latch_uhi0[$k] = offset0
       end
       let const.latch_hik0[$k] = 1
     end
     if level1 > $line_half
-      if offset1 > latch_lo1[$k]
-        let const.latch_lo1[$k] = offset1
+      if latch_src1[$k] > latch_lo1[$k]
+        let const.latch_lo1[$k] = latch_src1[$k]
+        let const.latch_ulo1[$k] = offset1
       end
       if latch_lok1[$k] < 1
-        let const.latch_lo1[$k] = offset1
+        let const.latch_lo1[$k] = latch_src1[$k]
+        let const.latch_ulo1[$k] = offset1
       end
       let const.latch_lok1[$k] = 1
     else
-      if offset1 < latch_hi1[$k]
-        let const.latch_hi1[$k] = offset1
+      if latch_src1[$k] < latch_hi1[$k]
+        let const.latch_hi1[$k] = latch_src1[$k]
+        let const.latch_uhi1[$k] = offset1
       end
       if latch_hik1[$k] < 1
-        let const.latch_hi1[$k] = offset1
+        let const.latch_hi1[$k] = latch_src1[$k]
+        let const.latch_uhi1[$k] = offset1
       end
       let const.latch_hik1[$k] = 1
     end
@@ -451,7 +469,7 @@ while $latch_step < 14
   end
   destroy all
 
-  * NEXT OFFSETS
+  * NEXT SOURCES
   * An interval that has closed with one side never read moves that side out by 60 ps.
   setplot const
   set latch_open = 0
@@ -459,17 +477,21 @@ while $latch_step < 14
     if latch_hi0[$k] - latch_lo0[$k] < 1.001e-12
       if latch_lok0[$k] < 1
         let latch_lo0[$k] = latch_hi0[$k] - 60e-12
+        let latch_ulo0[$k] = latch_uhi0[$k] - 60e-12
       end
       if latch_hik0[$k] < 1
         let latch_hi0[$k] = latch_lo0[$k] + 60e-12
+        let latch_uhi0[$k] = latch_ulo0[$k] + 60e-12
       end
     end
     if latch_hi1[$k] - latch_lo1[$k] < 1.001e-12
       if latch_lok1[$k] < 1
         let latch_lo1[$k] = latch_hi1[$k] - 60e-12
+        let latch_ulo1[$k] = latch_uhi1[$k] - 60e-12
       end
       if latch_hik1[$k] < 1
         let latch_hi1[$k] = latch_lo1[$k] + 60e-12
+        let latch_uhi1[$k] = latch_ulo1[$k] + 60e-12
       end
     end
     if latch_hi0[$k] - latch_lo0[$k] > 1.001e-12
@@ -478,8 +500,8 @@ while $latch_step < 14
     if latch_hi1[$k] - latch_lo1[$k] > 1.001e-12
       set latch_open = 1
     end
-    let latch_try0[$k] = (latch_lo0[$k] + latch_hi0[$k])/2
-    let latch_try1[$k] = (latch_lo1[$k] + latch_hi1[$k])/2
+    let latch_src0[$k] = (latch_lo0[$k] + latch_hi0[$k])/2
+    let latch_src1[$k] = (latch_lo1[$k] + latch_hi1[$k])/2
   end
 
   let latch_widest = vecmax(latch_hi0 - latch_lo0)
@@ -504,8 +526,8 @@ if $latch_done = 0
   echo "latch search: an interval is still open after $latch_step runs"
   quit 1
 end
-let point0 = (latch_lo0 + latch_hi0)/2
-let point1 = (latch_lo1 + latch_hi1)/2
+let point0 = (latch_ulo0 + latch_uhi0)/2
+let point1 = (latch_ulo1 + latch_uhi1)/2
 let point = (point0 + point1)/2
 let shift = point1 - point0
 let point_dev = point - mean(point)
@@ -514,9 +536,9 @@ let latch_worst_ps = 1e12*vecmax(abs(point_dev))
 let history_ps = 1e12*vecmax(abs(shift))
 let history_mean_ps = 1e12*mean(shift)
 let latch_mean_ps = 1e12*mean(point)
-let latch_resolution_ps = 1e12*vecmax(abs(latch_hi0 - latch_lo0))
-if vecmax(abs(latch_hi1 - latch_lo1)) > vecmax(abs(latch_hi0 - latch_lo0))
-  let latch_resolution_ps = 1e12*vecmax(abs(latch_hi1 - latch_lo1))
+let latch_resolution_ps = 1e12*vecmax(abs(latch_uhi0 - latch_ulo0))
+if vecmax(abs(latch_uhi1 - latch_ulo1)) > vecmax(abs(latch_uhi0 - latch_ulo0))
+  let latch_resolution_ps = 1e12*vecmax(abs(latch_uhi1 - latch_ulo1))
 end
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   let held0 = 1e12*point0[$k]
