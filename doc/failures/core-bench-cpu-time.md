@@ -1,0 +1,11 @@
+# Core bench over its CPU budget
+
+The first core bench took 1,169 s of CPU for one run at typical without mismatch (`signoff sim signoff/dll_tdc.toml core --corner typical`, schematic, timed with `/usr/bin/time`), against a budget of about 1 minute. Three causes were found:
+
+- Every operating point, one before each transient, went through gmin stepping on the bias loop (the OTA around the replica) and took 800 to 3,800 Newton iterations, more than the transient that followed.
+- The lock trim mixed 50 ps and 20 ps points. The coarse points read about 1 % slow, the secant overshot, and the search took six points.
+- The latch search stalled above 1 ps and ran 11 transients (see the note "Core bench latch search read the wrong held value").
+
+Fix: `.nodeset` guesses for the bias loop's nodes at each corner, told apart by vdd, bring every operating point down to 20 to 70 iterations. The trim starts from the corner's lock point and runs every point at 20 ps, and it ends in two or three points. The latch search bisects on the source time and ends in eight runs.
+
+This is not enough. The bench has about 1,060 MOSFETs (the core, 17 separate slices for the latches, the bias generator and the stop buffers), and ngspice spends about 40 s on subcircuit and parameter expansion of the kit's models before the first analysis. A run without mismatch now takes 203 s of CPU at slow_cold and 214 s at fast_hot (the same command with `--corner`, schematic). The item stays on the pending list.
