@@ -2,9 +2,15 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/dll_tdc.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typical
+CORNERS := typical,slow_cold,fast_hot
+JOBS ?= 3
+RUNS := runs/loop.toml
+CORE := signoff/tdc_core.toml
 
-.PHONY: all tables check-tables unit-tests signoff pending test demo sim clean
+.PHONY: all tables check-tables decks check-decks unit-tests layout slice-row signoff pending test demo \
+	sim clean run-sf-fs run-load run-powerup run-gaps run-mismatch
 
 all: test
 
@@ -18,11 +24,33 @@ check-tables:
 	$(PYTHON) sizing/gmid.py --out build/gmid_tables.txt
 	diff -u sizing/gmid_tables.txt build/gmid_tables.txt
 
+# GENERATED DECKS
+decks:
+	$(PYTHON) benches/top_deck.py
+
+check-decks:
+	$(PYTHON) benches/top_deck.py --check
+
+# LAYOUT
+# GDS of the drawn slice and core (never committed) and the core's picture in doc/
+layout:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	$(PYTHON) layout/tdc_core.py build/gds
+	klayout -zz -r layout/core_png.py -rd gds=build/gds/tdc_core.gds -rd png=doc/tdc_core.png \
+		-rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+# lone slice against the middle of three and a slice of the core, net by net
+slice-row: layout
+	signoff extract tests/cases/slice_row.toml tdc_slice tdc_row3
+	signoff extract $(CORE) tdc_core
+	$(PYTHON) layout/slice_row.py build/extracted/tdc_slice.spice build/extracted/tdc_row3.spice build/extracted/tdc_core.spice
+
 # MEASUREMENT CODE
 unit-tests:
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF
+# every configuration in signoff/ runs whole; the verdict of each must be PASS or OPEN
 pending:
 	@echo "=== signoff/pending (open items) ==="
 	@cat signoff/pending
@@ -30,11 +58,18 @@ pending:
 signoff:
 	signoff run $(CONFIG)
 
-test: check-tables unit-tests pending
-	signoff run $(CONFIG) | tee build/signoff.log; \
-	status=$${PIPESTATUS[0]}; \
+test: check-tables check-decks unit-tests layout pending
+	mkdir -p build
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config | tee build/signoff-$$name.log; \
+	  code=$${PIPESTATUS[0]}; \
+	  tail -n 1 build/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || code=1; \
+	  [ $$code -eq 0 ] || status=1; \
+	done; \
 	$(MAKE) --no-print-directory pending; \
-	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	for config in $(CONFIGS); do tail -n 1 build/signoff-$$(basename $$config .toml).log; done; \
 	exit $$status
 
 # ONE BENCH AT ONE CORNER
@@ -43,6 +78,23 @@ demo:
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# RECORDED RUNS
+# longer than CI allows; their results go into doc/loop_runs.md with these commands
+run-sf-fs:
+	signoff sim $(RUNS) top --corner sf,fs -j 2 --out build/runs/top_sf_fs
+
+run-load:
+	signoff sim $(RUNS) top_load --corner $(CORNERS) -j $(JOBS) --out build/runs/top_load
+
+run-powerup:
+	signoff sim $(RUNS) top_powerup --corner $(CORNERS) -j $(JOBS) --out build/runs/top_powerup
+
+run-gaps:
+	signoff sim $(RUNS) top_gap --corner $(CORNERS) -j $(JOBS) --out build/runs/top_gap
+
+run-mismatch:
+	signoff sim $(RUNS) top_mismatch --corner slow_cold --samples 3 -j $(JOBS) --out build/runs/top_mismatch
 
 clean:
 	rm -rf build spec
