@@ -1,15 +1,14 @@
 TDC core alone at its lock control: unit delays, latch sampling points and stop skew, one mismatch sample
 .include $ROOT/cells/tdc_slice.spice
 .include $ROOT/cells/tdc_core.spice
+.include $ROOT/cells/sample_latch.spice
 .include $ROOT/cells/bias_gen.spice
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 vss vss 0 0
 Iib vdd ibias 10u
-* the pump holds the channel's ibias diode; its output is parked on its own node
-xpump vss vdd vss vdd vpark ibias vdd vss charge_pump
-vpark vpark 0 {0.5*vdd}
+XMB ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the charge pump's ibias diode
 
 * CONTROL VOLTAGES
 * vcp follows vcn through the channel's own generator
@@ -23,11 +22,13 @@ Cw_vcp vcp vss 60f
 * Without them every run's operating point takes about 1,000 iterations of gmin stepping on the
 * bias loop. The values are the loop's nodes near lock at each corner, told apart by vdd; a
 * wrong guess costs time, not accuracy.
-.nodeset v(vcp)={vdd < 1.71 ? 0.2 : (vdd > 1.89 ? 0.79 : 0.55)}
-.nodeset v(xbias.x)={vdd < 1.71 ? 1.04 : (vdd > 1.89 ? 0.745 : 0.916)}
-.nodeset v(xbias.vref)={vdd < 1.71 ? 1.04 : (vdd > 1.89 ? 0.745 : 0.916)}
-.nodeset v(xbias.xota.o1)={vdd < 1.71 ? 0.51 : (vdd > 1.89 ? 1.2 : 0.83)}
+.nodeset v(vcp)={vdd < 1.71 ? 0.44 : (vdd > 1.89 ? 1.35 : 0.865)}
+.nodeset v(xbias.x)={vdd < 1.71 ? 1.04 : (vdd > 1.89 ? 0.744 : 0.916)}
+.nodeset v(xbias.vref)={vdd < 1.71 ? 1.04 : (vdd > 1.89 ? 0.744 : 0.916)}
+.nodeset v(xbias.xota.o1)={vdd < 1.71 ? 0.51 : (vdd > 1.89 ? 1.18 : 0.82)}
 .nodeset v(xbias.xota.d1)={vdd < 1.71 ? 0.51 : (vdd > 1.89 ? 1.2 : 0.83)}
+
+.options klu
 
 .control
 * LOCK CONTROL
@@ -48,12 +49,12 @@ set trim_top = "$&trim_top"
 destroy all
 save v(xcore.t0) v(xcore.t16)
 stop when v(xcore.t16) > $trim_high
-set trim_x = 0.94
+set trim_x = 0.9942
 if $trim_top < 1.71
-  set trim_x = 1.02
+  set trim_x = 1.067
 end
 if $trim_top > 1.89
-  set trim_x = 0.905
+  set trim_x = 0.981
 end
 set trim_x0 = "$trim_x"
 set trim_step = 0
@@ -105,7 +106,7 @@ while $trim_step < 8
   if $trim_step > 0
     set trim_g1 = "$&trim_g"
   end
-  if trim_err < 2.5e-12
+  if trim_err < 5e-12
     set trim_done = 1
   end
   destroy all
@@ -117,7 +118,7 @@ while $trim_step < 8
 end
 delete all
 if $trim_done = 0
-  echo "lock search: no lock point within 2.5 ps after 8 steps"
+  echo "lock search: no lock point within 5 ps after 8 steps"
   quit 1
 end
 

@@ -1,7 +1,7 @@
 * TDC LINE
 * The including deck drives vdd, vss and vcp, and the source vcn, whose value when the section
 * below starts is the control voltage measured. The taps are probed inside the core as
-* xcore.t0 to xcore.t16, so the drawn core must carry these labels.
+* xcore.t0 to xcore.t16, which the drawn core carries as labels.
 vstart starts 0 pulse(0 {vdd} 0.6n 60p 60p 20n 40n)
 Rstart starts start 100
 Cw_start start vss 2f
@@ -36,122 +36,86 @@ XS2N stop stop_mid vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.
 Cw_stop_mid stop_mid vss 1f
 
 * LATCH ROW
-* Seventeen slices beside the core, each fed by its own source, so that every latch can be
-* searched on its own while all of them share one clock. Separate instances draw their own
-* mismatch. Each tap carries the next unit's input (about 2 fF) as in the line.
-vrowclk rowclks 0 pwl(0 0 1n 0)
-Rrowclk rowclks row_stop_in 100
-XR1P row_stop_mid row_stop_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XR1N row_stop_mid row_stop_in vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XR2P row_stop row_stop_mid vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
-XR2N row_stop row_stop_mid vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-Cw_row_stop_mid row_stop_mid vss 1f
-* the core's estimate of its stop tree
-Cw_row_stop row_stop vss 14.5f
+* Seventeen sample_latch instances, each with its own mismatch, driven by stiff sources. Every
+* tap source rises along the shape of the core's tap 8, and the shared clock along the core's
+* stop at its clock pins, both taken from the unit-delay run of the same sample. A stiff source
+* is not kicked by its latch, so the offset of a test is exactly the distance between the two
+* sources' vdd/2 points.
+vrowclk row_clk 0 pwl(0 0 1n 0)
 
-vrow0 row_src0 0 pwl(0 0 1n 0)
-Rrow0 row_src0 row_in0 100
-xrow0 row_in0 row_tap0 row_stop row_q0 vcn vcp vdd vss tdc_slice
-Cnext0 row_tap0 vss 2f
+vrow0 row_tap0 0 pwl(0 0 1n 0)
+xrow0 row_tap0 row_clk row_q0 vdd vss sample_latch
 Crq0 row_q0 vss 5f
 
-vrow1 row_src1 0 pwl(0 0 1n 0)
-Rrow1 row_src1 row_in1 100
-xrow1 row_in1 row_tap1 row_stop row_q1 vcn vcp vdd vss tdc_slice
-Cnext1 row_tap1 vss 2f
+vrow1 row_tap1 0 pwl(0 0 1n 0)
+xrow1 row_tap1 row_clk row_q1 vdd vss sample_latch
 Crq1 row_q1 vss 5f
 
-vrow2 row_src2 0 pwl(0 0 1n 0)
-Rrow2 row_src2 row_in2 100
-xrow2 row_in2 row_tap2 row_stop row_q2 vcn vcp vdd vss tdc_slice
-Cnext2 row_tap2 vss 2f
+vrow2 row_tap2 0 pwl(0 0 1n 0)
+xrow2 row_tap2 row_clk row_q2 vdd vss sample_latch
 Crq2 row_q2 vss 5f
 
-vrow3 row_src3 0 pwl(0 0 1n 0)
-Rrow3 row_src3 row_in3 100
-xrow3 row_in3 row_tap3 row_stop row_q3 vcn vcp vdd vss tdc_slice
-Cnext3 row_tap3 vss 2f
+vrow3 row_tap3 0 pwl(0 0 1n 0)
+xrow3 row_tap3 row_clk row_q3 vdd vss sample_latch
 Crq3 row_q3 vss 5f
 
-vrow4 row_src4 0 pwl(0 0 1n 0)
-Rrow4 row_src4 row_in4 100
-xrow4 row_in4 row_tap4 row_stop row_q4 vcn vcp vdd vss tdc_slice
-Cnext4 row_tap4 vss 2f
+vrow4 row_tap4 0 pwl(0 0 1n 0)
+xrow4 row_tap4 row_clk row_q4 vdd vss sample_latch
 Crq4 row_q4 vss 5f
 
-vrow5 row_src5 0 pwl(0 0 1n 0)
-Rrow5 row_src5 row_in5 100
-xrow5 row_in5 row_tap5 row_stop row_q5 vcn vcp vdd vss tdc_slice
-Cnext5 row_tap5 vss 2f
+vrow5 row_tap5 0 pwl(0 0 1n 0)
+xrow5 row_tap5 row_clk row_q5 vdd vss sample_latch
 Crq5 row_q5 vss 5f
 
-vrow6 row_src6 0 pwl(0 0 1n 0)
-Rrow6 row_src6 row_in6 100
-xrow6 row_in6 row_tap6 row_stop row_q6 vcn vcp vdd vss tdc_slice
-Cnext6 row_tap6 vss 2f
+vrow6 row_tap6 0 pwl(0 0 1n 0)
+xrow6 row_tap6 row_clk row_q6 vdd vss sample_latch
 Crq6 row_q6 vss 5f
 
-vrow7 row_src7 0 pwl(0 0 1n 0)
-Rrow7 row_src7 row_in7 100
-xrow7 row_in7 row_tap7 row_stop row_q7 vcn vcp vdd vss tdc_slice
-Cnext7 row_tap7 vss 2f
+vrow7 row_tap7 0 pwl(0 0 1n 0)
+xrow7 row_tap7 row_clk row_q7 vdd vss sample_latch
 Crq7 row_q7 vss 5f
 
-vrow8 row_src8 0 pwl(0 0 1n 0)
-Rrow8 row_src8 row_in8 100
-xrow8 row_in8 row_tap8 row_stop row_q8 vcn vcp vdd vss tdc_slice
-Cnext8 row_tap8 vss 2f
+vrow8 row_tap8 0 pwl(0 0 1n 0)
+xrow8 row_tap8 row_clk row_q8 vdd vss sample_latch
 Crq8 row_q8 vss 5f
 
-vrow9 row_src9 0 pwl(0 0 1n 0)
-Rrow9 row_src9 row_in9 100
-xrow9 row_in9 row_tap9 row_stop row_q9 vcn vcp vdd vss tdc_slice
-Cnext9 row_tap9 vss 2f
+vrow9 row_tap9 0 pwl(0 0 1n 0)
+xrow9 row_tap9 row_clk row_q9 vdd vss sample_latch
 Crq9 row_q9 vss 5f
 
-vrow10 row_src10 0 pwl(0 0 1n 0)
-Rrow10 row_src10 row_in10 100
-xrow10 row_in10 row_tap10 row_stop row_q10 vcn vcp vdd vss tdc_slice
-Cnext10 row_tap10 vss 2f
+vrow10 row_tap10 0 pwl(0 0 1n 0)
+xrow10 row_tap10 row_clk row_q10 vdd vss sample_latch
 Crq10 row_q10 vss 5f
 
-vrow11 row_src11 0 pwl(0 0 1n 0)
-Rrow11 row_src11 row_in11 100
-xrow11 row_in11 row_tap11 row_stop row_q11 vcn vcp vdd vss tdc_slice
-Cnext11 row_tap11 vss 2f
+vrow11 row_tap11 0 pwl(0 0 1n 0)
+xrow11 row_tap11 row_clk row_q11 vdd vss sample_latch
 Crq11 row_q11 vss 5f
 
-vrow12 row_src12 0 pwl(0 0 1n 0)
-Rrow12 row_src12 row_in12 100
-xrow12 row_in12 row_tap12 row_stop row_q12 vcn vcp vdd vss tdc_slice
-Cnext12 row_tap12 vss 2f
+vrow12 row_tap12 0 pwl(0 0 1n 0)
+xrow12 row_tap12 row_clk row_q12 vdd vss sample_latch
 Crq12 row_q12 vss 5f
 
-vrow13 row_src13 0 pwl(0 0 1n 0)
-Rrow13 row_src13 row_in13 100
-xrow13 row_in13 row_tap13 row_stop row_q13 vcn vcp vdd vss tdc_slice
-Cnext13 row_tap13 vss 2f
+vrow13 row_tap13 0 pwl(0 0 1n 0)
+xrow13 row_tap13 row_clk row_q13 vdd vss sample_latch
 Crq13 row_q13 vss 5f
 
-vrow14 row_src14 0 pwl(0 0 1n 0)
-Rrow14 row_src14 row_in14 100
-xrow14 row_in14 row_tap14 row_stop row_q14 vcn vcp vdd vss tdc_slice
-Cnext14 row_tap14 vss 2f
+vrow14 row_tap14 0 pwl(0 0 1n 0)
+xrow14 row_tap14 row_clk row_q14 vdd vss sample_latch
 Crq14 row_q14 vss 5f
 
-vrow15 row_src15 0 pwl(0 0 1n 0)
-Rrow15 row_src15 row_in15 100
-xrow15 row_in15 row_tap15 row_stop row_q15 vcn vcp vdd vss tdc_slice
-Cnext15 row_tap15 vss 2f
+vrow15 row_tap15 0 pwl(0 0 1n 0)
+xrow15 row_tap15 row_clk row_q15 vdd vss sample_latch
 Crq15 row_q15 vss 5f
 
-vrow16 row_src16 0 pwl(0 0 1n 0)
-Rrow16 row_src16 row_in16 100
-xrow16 row_in16 row_tap16 row_stop row_q16 vcn vcp vdd vss tdc_slice
-Cnext16 row_tap16 vss 2f
+vrow16 row_tap16 0 pwl(0 0 1n 0)
+xrow16 row_tap16 row_clk row_q16 vdd vss sample_latch
 Crq16 row_q16 vss 5f
 
-* Every run starts with the row latches holding 0, which the first search period needs.
+* Every run starts with the row latches holding 0, which the first test needs. The core's
+* latches are guided to 0 too, because a latch left to the operating point can settle mid-rail,
+* and the solver then falls back on gmin stepping, which costs seconds on every analysis.
+.nodeset v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0 v(q8)=0 v(xcore.qdummy)=0
+.nodeset v(q9)=0 v(q10)=0 v(q11)=0 v(q12)=0 v(q13)=0 v(q14)=0 v(q15)=0 v(q16)=0
 .ic v(row_q0)=0 v(row_q1)=0 v(row_q2)=0 v(row_q3)=0 v(row_q4)=0 v(row_q5)=0 v(row_q6)=0 v(row_q7)=0 v(row_q8)=0
 .ic v(row_q9)=0 v(row_q10)=0 v(row_q11)=0 v(row_q12)=0 v(row_q13)=0 v(row_q14)=0 v(row_q15)=0 v(row_q16)=0
 
@@ -174,31 +138,36 @@ echo "vcp_core_v = $&line_vcp"
 destroy all
 
 * SAVED NODES
-* On the schematic every latch clock pin of the core is the node stop, so the spread reads 0.
-* Once extraction gives the pins nodes of their own, they are listed here.
+* With capacitance-only extraction every latch clock pin of the core is the node stop, so the
+* spread reads 0. Pins with nodes of their own are listed here.
 set line_clock_pins = ( stop )
 save v(xcore.t0) v(xcore.t1) v(xcore.t2) v(xcore.t3) v(xcore.t4) v(xcore.t5) v(xcore.t6) v(xcore.t7) v(xcore.t8)
 save v(xcore.t9) v(xcore.t10) v(xcore.t11) v(xcore.t12) v(xcore.t13) v(xcore.t14) v(xcore.t15) v(xcore.t16)
 foreach pin $line_clock_pins
   save v($pin)
 end
-save v(row_stop) v(row_tap0) v(row_tap1) v(row_tap2) v(row_tap3) v(row_tap4) v(row_tap5) v(row_tap6) v(row_tap7) v(row_tap8)
-save v(row_tap9) v(row_tap10) v(row_tap11) v(row_tap12) v(row_tap13) v(row_tap14) v(row_tap15) v(row_tap16)
-save v(row_q0) v(row_q1) v(row_q2) v(row_q3) v(row_q4) v(row_q5) v(row_q6) v(row_q7) v(row_q8)
-save v(row_q9) v(row_q10) v(row_q11) v(row_q12) v(row_q13) v(row_q14) v(row_q15) v(row_q16)
 
 * UNIT DELAYS AND STOP
-* The core's stop rises at 0.2 ns and the start at 0.6 ns. The run ends once tap 16 is high;
-* the condition stays set and never fires in the later runs, where the start is held low.
+* The core's stop rises at 0.2 ns and the start at 0.6 ns. The run ends once tap 16 is high,
+* and the condition stays set but never fires in the latch runs, where the start is held low.
 setplot const
 let line_tap = vector(17)
-let line_buffer = 0
 let line_skew = 0
+let shape_tap = vector(7)
+let shape_clock = vector(7)
+let shape_level = vector(7)
+let shape_level[0] = 0
+let shape_level[1] = 0.05
+let shape_level[2] = 0.2
+let shape_level[3] = 0.5
+let shape_level[4] = 0.8
+let shape_level[5] = 0.95
+let shape_level[6] = 1
 alter vstart pulse = [ 0 $line_vdd 0.6n 60p 60p 20n 40n ]
 stop when v(xcore.t16) > $line_high
-tran 10p 12n 0 20p
+tran 10p 8n 0 20p
 if vecmax(v(xcore.t16)) < $line_high
-  echo "line: tap 16 did not switch within 12 ns"
+  echo "line: tap 16 did not switch within 8 ns"
   quit 1
 end
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
@@ -227,11 +196,41 @@ foreach pin $line_clock_pins
     let line_stop_last = cross
   end
 end
-let const.line_buffer = line_stop_first - 0.23e-9
 let const.line_skew = line_stop_last - line_stop_first
-destroy all
 
+* EDGE SHAPES
+* crossings at 5, 20, 50, 80 and 95 % of vdd, with the ends drawn on out to the rails
+set shape_pin = stop
+foreach j 1 2 3 4 5
+  let level = shape_level[$j]*$line_vdd
+  let cross = -1
+  meas tran cross when v(xcore.t8)=$&level rise=1
+  let const.shape_tap[$j] = cross
+  let cross = -1
+  meas tran cross when v($shape_pin)=$&level rise=1
+  let const.shape_clock[$j] = cross
+end
+destroy all
 setplot const
+if vecmin(shape_tap) < 0
+  echo "line: tap 8 did not cross every level"
+  quit 1
+end
+if vecmin(shape_clock) < 0
+  echo "line: the stop did not cross every level"
+  quit 1
+end
+let shape_tap[0] = shape_tap[1] - (shape_tap[2] - shape_tap[1])/3
+let shape_tap[6] = shape_tap[5] + (shape_tap[5] - shape_tap[4])/3
+let shape_clock[0] = shape_clock[1] - (shape_clock[2] - shape_clock[1])/3
+let shape_clock[6] = shape_clock[5] + (shape_clock[5] - shape_clock[4])/3
+let shape_tap = shape_tap - shape_tap[3]
+let shape_clock = shape_clock - shape_clock[3]
+let tap_rise_ps = 1e12*(shape_tap[4] - shape_tap[2])
+let clock_rise_ps = 1e12*(shape_clock[4] - shape_clock[2])
+echo "tap_rise_ps = $&tap_rise_ps"
+echo "clock_rise_ps = $&clock_rise_ps"
+
 let unit = line_tap[1,16] - line_tap[0,15]
 if vecmin(unit) < 1e-12
   echo "line: the taps did not switch in order"
@@ -254,204 +253,106 @@ echo "unit_worst_pct = $&unit_worst_pct"
 echo "stop_skew_ps = $&stop_skew_ps"
 
 * LATCH SEARCH
-* The row clock rises four times: at c0 and c2 for a short period that sets the held value,
-* and at c1 and c3 for the tests, each held 2.5 ns so that a latch close to its boundary has
-* resolved by the read, as it would in the half reference period of the channel. Each slice's
-* tap is low at c0, rises near c1 (the latch holds 0), stays high through c2 (the latch then
-* holds 1), falls, and rises again near c3. A latch that reads 1 had its tap early enough, so
-* its sampling point lies later.
-* Near its boundary a deciding latch kicks its own tap by a picosecond or more, so the tap
-* crossing seen in a test run depends on the reading. The offset of a test edge is therefore
-* taken as its source time plus the slice's own delay from the first run, where every edge is
-* placed 60 ps ahead of the clock, less that run's clock crossing. The row's latches load the
-* clock differently from run to run, which moves its crossing by up to about 1 ps, so both
-* points of every latch are bisected on the source time, from offsets of -70 to 50 ps holding
-* 0 and -60 to 60 ps holding 1, until every interval is 1 ps or less with a reading on each
-* side. A side counts only once a reading has been taken there. The runs take 20 ps steps,
-* because at 50 ps the interpolated crossings moved the mean sampling point by 2 ps.
-let latch_c0 = 0.5e-9
-let latch_c1 = 1.8e-9
-let latch_c2 = 5.0e-9
-let latch_c3 = 6.9e-9
-let latch_set = 0.6e-9
-let latch_test = 2.5e-9
-let latch_read0 = latch_c1 + latch_test - 0.2e-9
-let latch_read1 = latch_c3 + latch_test - 0.2e-9
-let latch_end = latch_c3 + latch_test + 0.1e-9
+* The row clock rises three times: at c1 for the test holding 0 (the latches start at 0), at
+* c2 for 0.6 ns to set 1, and at c3 for the test holding 1. Tests keep the clock high 2.5 ns,
+* as the half reference period of the channel does, and are read 2.3 ns after the clock. Each
+* tap rises near c1, stays high through c2, falls, and rises again near c3. A latch that reads
+* 1 had its tap early enough, so its sampling point lies later. Both points of every latch are
+* bisected in the same runs until every interval is 1 ps or less with a reading on each side.
+* The first bracket is 32 ps wide around the corner's points without mismatch, told apart by
+* vdd; a side that was never read moves out by 32 ps once the interval has closed.
+let latch_c1 = 0.5e-9
+let latch_c2 = 3.7e-9
+let latch_c3 = 5.2e-9
+let latch_read0 = latch_c1 + 2.3e-9
+let latch_read1 = latch_c3 + 2.3e-9
+let latch_end = latch_c3 + 2.4e-9
 set latch_end = "$&latch_end"
-let latch_lo0 = vector(17)*0
-let latch_hi0 = vector(17)*0
-let latch_lo1 = vector(17)*0
-let latch_hi1 = vector(17)*0
-let latch_ulo0 = vector(17)*0
-let latch_uhi0 = vector(17)*0
-let latch_ulo1 = vector(17)*0
-let latch_uhi1 = vector(17)*0
+let latch_centre0 = 7.9e-12
+let latch_centre1 = 7.1e-12
+let latch_half = 16e-12
+if $line_vdd < 1.71
+  let latch_centre0 = 30.4e-12
+  let latch_centre1 = 38.6e-12
+end
+if $line_vdd > 1.89
+  let latch_centre0 = 4.1e-12
+  let latch_centre1 = 6.4e-12
+end
+let latch_lo0 = vector(17)*0 + latch_centre0 - latch_half
+let latch_hi0 = vector(17)*0 + latch_centre0 + latch_half
+let latch_lo1 = vector(17)*0 + latch_centre1 - latch_half
+let latch_hi1 = vector(17)*0 + latch_centre1 + latch_half
 let latch_lok0 = vector(17)*0
 let latch_hik0 = vector(17)*0
 let latch_lok1 = vector(17)*0
 let latch_hik1 = vector(17)*0
-let latch_delay0 = vector(17)*0 + unit_mean - 25e-12
-let latch_delay1 = vector(17)*0 + unit_mean - 25e-12
-let latch_src0 = vector(17)*0 + latch_c1 - 60e-12 - latch_delay0
-let latch_src1 = vector(17)*0 + latch_c3 - 60e-12 - latch_delay1
-let latch_kick = 0
+let latch_off0 = (latch_lo0 + latch_hi0)/2
+let latch_off1 = (latch_lo1 + latch_hi1)/2
 let latch_undecided = 0
 
-* the clock crossings follow the source edges by the buffer delay of the core's stop
-let latch_e0 = latch_c0 - 30e-12 - line_buffer
-let latch_e1 = latch_c1 - 30e-12 - line_buffer
-let latch_e2 = latch_c2 - 30e-12 - line_buffer
-let latch_e3 = latch_c3 - 30e-12 - line_buffer
-let latch_f0 = latch_e0 + latch_set
-let latch_f1 = latch_e1 + latch_test
-let latch_f2 = latch_e2 + latch_set
-let latch_f3 = latch_e3 + latch_test + 0.5e-9
-let latch_clock = vector(16)
-let latch_clock[0] = latch_e0
-let latch_clock[1] = latch_e0 + 60e-12
-let latch_clock[2] = latch_f0
-let latch_clock[3] = latch_f0 + 60e-12
-let latch_clock[4] = latch_e1
-let latch_clock[5] = latch_e1 + 60e-12
-let latch_clock[6] = latch_f1
-let latch_clock[7] = latch_f1 + 60e-12
-let latch_clock[8] = latch_e2
-let latch_clock[9] = latch_e2 + 60e-12
-let latch_clock[10] = latch_f2
-let latch_clock[11] = latch_f2 + 60e-12
-let latch_clock[12] = latch_e3
-let latch_clock[13] = latch_e3 + 60e-12
-let latch_clock[14] = latch_f3
-let latch_clock[15] = latch_f3 + 60e-12
+* row clock
 set clock_pwl = ( 0 0 )
-foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let edge = latch_clock[$j]
-  set level = 0
-  if $j % 4 = 1
-    set level = $line_vdd
+foreach c 1 2 3
+  foreach j 0 1 2 3 4 5 6
+    let edge = latch_c$c + shape_clock[$j]
+    let level = shape_level[$j]*$line_vdd
+    set clock_pwl = ( $clock_pwl $&edge $&level )
   end
-  if $j % 4 = 2
-    set level = $line_vdd
+  if $c < 3
+    let edge = latch_c$c + 2.5e-9
+    if $c = 2
+      let edge = latch_c$c + 0.6e-9
+    end
+    let bottom = edge + 60e-12
+    set clock_pwl = ( $clock_pwl $&edge $line_vdd $&bottom 0 )
   end
-  set clock_pwl = ( $clock_pwl $&edge $level )
 end
 alter vrowclk pwl = [ $clock_pwl ]
 alter vstart pulse = [ 0 0 0.6n 60p 60p 20n 40n ]
-let clock1 = latch_c1
-let clock3 = latch_c3
+alter vstop pulse = [ 0 0 0.2n 60p 60p 20n 40n ]
+save v(row_q0) v(row_q1) v(row_q2) v(row_q3) v(row_q4) v(row_q5) v(row_q6) v(row_q7) v(row_q8)
+save v(row_q9) v(row_q10) v(row_q11) v(row_q12) v(row_q13) v(row_q14) v(row_q15) v(row_q16)
+let latch_fall = latch_c2 + 0.3e-9
+let latch_bottom = latch_fall + 60e-12
 
 set latch_step = 0
 set latch_done = 0
-while $latch_step < 14
+while $latch_step < 12
   setplot const
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-    let rise0 = latch_src0[$k] - 30e-12
-    let top0 = rise0 + 60e-12
-    let fall = latch_c2 + 0.3e-9
-    let bottom = fall + 60e-12
-    let rise1 = latch_src1[$k] - 30e-12
-    let top1 = rise1 + 60e-12
-    alter vrow$k pwl = [ 0 0 $&rise0 0 $&top0 $line_vdd $&fall $line_vdd $&bottom 0 $&rise1 0 $&top1 $line_vdd ]
+    set tap_pwl = ( 0 0 )
+    foreach j 0 1 2 3 4 5 6
+      let edge = latch_c1 + latch_off0[$k] + shape_tap[$j]
+      let level = shape_level[$j]*$line_vdd
+      set tap_pwl = ( $tap_pwl $&edge $&level )
+    end
+    set tap_pwl = ( $tap_pwl $&latch_fall $line_vdd $&latch_bottom 0 )
+    foreach j 0 1 2 3 4 5 6
+      let edge = latch_c3 + latch_off1[$k] + shape_tap[$j]
+      let level = shape_level[$j]*$line_vdd
+      set tap_pwl = ( $tap_pwl $&edge $&level )
+    end
+    alter vrow$k pwl = [ $tap_pwl ]
   end
 
-  tran 10p $latch_end 0 20p
-
-  let cross = -1
-  meas tran cross when v(row_stop)=$line_half rise=2
-  let const.clock1 = cross
-  let cross = -1
-  meas tran cross when v(row_stop)=$line_half rise=4
-  let const.clock3 = cross
-  if clock1 < 0
-    echo "latch search: the row clock did not rise twice"
-    quit 1
-  end
-  if clock3 < 0
-    echo "latch search: the row clock did not rise four times"
-    quit 1
-  end
-  let const.latch_kick = 0
+  tran 10p $latch_end 0 50p
 
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-    let cross = -1
-    meas tran cross when v(row_tap$k)=$line_half rise=1
-    let tap0 = cross
-    let cross = -1
-    meas tran cross when v(row_tap$k)=$line_half rise=2
-    let tap1 = cross
-    if tap0 < 0
-      echo "latch search: row tap $k did not rise"
-      quit 1
-    end
-    if tap1 < 0
-      echo "latch search: row tap $k did not rise twice"
-      quit 1
-    end
     meas tran level0 find v(row_q$k) at=$&latch_read0
     meas tran level1 find v(row_q$k) at=$&latch_read1
-    if $latch_step = 0
-      let const.latch_delay0[$k] = tap0 - latch_src0[$k]
-      let const.latch_delay1[$k] = tap1 - latch_src1[$k]
-      let const.latch_lo0[$k] = clock1 - 70e-12 - latch_delay0[$k]
-      let const.latch_hi0[$k] = clock1 + 50e-12 - latch_delay0[$k]
-      let const.latch_lo1[$k] = clock3 - 60e-12 - latch_delay1[$k]
-      let const.latch_hi1[$k] = clock3 + 60e-12 - latch_delay1[$k]
-      let const.latch_ulo0[$k] = -70e-12
-      let const.latch_uhi0[$k] = 50e-12
-      let const.latch_ulo1[$k] = -60e-12
-      let const.latch_uhi1[$k] = 60e-12
-    end
-    let offset0 = latch_src0[$k] + latch_delay0[$k] - clock1
-    let offset1 = latch_src1[$k] + latch_delay1[$k] - clock3
-    let kick = abs(tap0 - latch_src0[$k] - latch_delay0[$k])
-    if abs(tap1 - latch_src1[$k] - latch_delay1[$k]) > kick
-      let kick = abs(tap1 - latch_src1[$k] - latch_delay1[$k])
-    end
-    if kick > latch_kick
-      let const.latch_kick = kick
-    end
-
     if level0 > $line_half
-      if latch_src0[$k] > latch_lo0[$k]
-        let const.latch_lo0[$k] = latch_src0[$k]
-        let const.latch_ulo0[$k] = offset0
-      end
-      if latch_lok0[$k] < 1
-        let const.latch_lo0[$k] = latch_src0[$k]
-        let const.latch_ulo0[$k] = offset0
-      end
+      let const.latch_lo0[$k] = latch_off0[$k]
       let const.latch_lok0[$k] = 1
     else
-      if latch_src0[$k] < latch_hi0[$k]
-        let const.latch_hi0[$k] = latch_src0[$k]
-        let const.latch_uhi0[$k] = offset0
-      end
-      if latch_hik0[$k] < 1
-        let const.latch_hi0[$k] = latch_src0[$k]
-        let const.latch_uhi0[$k] = offset0
-      end
+      let const.latch_hi0[$k] = latch_off0[$k]
       let const.latch_hik0[$k] = 1
     end
     if level1 > $line_half
-      if latch_src1[$k] > latch_lo1[$k]
-        let const.latch_lo1[$k] = latch_src1[$k]
-        let const.latch_ulo1[$k] = offset1
-      end
-      if latch_lok1[$k] < 1
-        let const.latch_lo1[$k] = latch_src1[$k]
-        let const.latch_ulo1[$k] = offset1
-      end
+      let const.latch_lo1[$k] = latch_off1[$k]
       let const.latch_lok1[$k] = 1
     else
-      if latch_src1[$k] < latch_hi1[$k]
-        let const.latch_hi1[$k] = latch_src1[$k]
-        let const.latch_uhi1[$k] = offset1
-      end
-      if latch_hik1[$k] < 1
-        let const.latch_hi1[$k] = latch_src1[$k]
-        let const.latch_uhi1[$k] = offset1
-      end
+      let const.latch_hi1[$k] = latch_off1[$k]
       let const.latch_hik1[$k] = 1
     end
     let low = 0.2*$line_vdd
@@ -469,29 +370,24 @@ while $latch_step < 14
   end
   destroy all
 
-  * NEXT SOURCES
-  * An interval that has closed with one side never read moves that side out by 60 ps.
+  * NEXT OFFSETS
   setplot const
   set latch_open = 0
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     if latch_hi0[$k] - latch_lo0[$k] < 1.001e-12
       if latch_lok0[$k] < 1
-        let latch_lo0[$k] = latch_hi0[$k] - 60e-12
-        let latch_ulo0[$k] = latch_uhi0[$k] - 60e-12
+        let latch_lo0[$k] = latch_hi0[$k] - 2*latch_half
       end
       if latch_hik0[$k] < 1
-        let latch_hi0[$k] = latch_lo0[$k] + 60e-12
-        let latch_uhi0[$k] = latch_ulo0[$k] + 60e-12
+        let latch_hi0[$k] = latch_lo0[$k] + 2*latch_half
       end
     end
     if latch_hi1[$k] - latch_lo1[$k] < 1.001e-12
       if latch_lok1[$k] < 1
-        let latch_lo1[$k] = latch_hi1[$k] - 60e-12
-        let latch_ulo1[$k] = latch_uhi1[$k] - 60e-12
+        let latch_lo1[$k] = latch_hi1[$k] - 2*latch_half
       end
       if latch_hik1[$k] < 1
-        let latch_hi1[$k] = latch_lo1[$k] + 60e-12
-        let latch_uhi1[$k] = latch_ulo1[$k] + 60e-12
+        let latch_hi1[$k] = latch_lo1[$k] + 2*latch_half
       end
     end
     if latch_hi0[$k] - latch_lo0[$k] > 1.001e-12
@@ -500,8 +396,8 @@ while $latch_step < 14
     if latch_hi1[$k] - latch_lo1[$k] > 1.001e-12
       set latch_open = 1
     end
-    let latch_src0[$k] = (latch_lo0[$k] + latch_hi0[$k])/2
-    let latch_src1[$k] = (latch_lo1[$k] + latch_hi1[$k])/2
+    let latch_off0[$k] = (latch_lo0[$k] + latch_hi0[$k])/2
+    let latch_off1[$k] = (latch_lo1[$k] + latch_hi1[$k])/2
   end
 
   let latch_widest = vecmax(latch_hi0 - latch_lo0)
@@ -511,8 +407,7 @@ while $latch_step < 14
   let latch_next = $latch_step + 1
   set latch_step = "$&latch_next"
   let latch_widest_ps = latch_widest*1e12
-  let latch_kick_ps = latch_kick*1e12
-  echo "latch search: run $latch_step, widest interval $&latch_widest_ps ps, largest tap kick $&latch_kick_ps ps"
+  echo "latch search: run $latch_step, widest interval $&latch_widest_ps ps"
   if $latch_open = 0
     set latch_done = 1
     break
@@ -526,8 +421,8 @@ if $latch_done = 0
   echo "latch search: an interval is still open after $latch_step runs"
   quit 1
 end
-let point0 = (latch_ulo0 + latch_uhi0)/2
-let point1 = (latch_ulo1 + latch_uhi1)/2
+let point0 = (latch_lo0 + latch_hi0)/2
+let point1 = (latch_lo1 + latch_hi1)/2
 let point = (point0 + point1)/2
 let shift = point1 - point0
 let point_dev = point - mean(point)
@@ -536,10 +431,7 @@ let latch_worst_ps = 1e12*vecmax(abs(point_dev))
 let history_ps = 1e12*vecmax(abs(shift))
 let history_mean_ps = 1e12*mean(shift)
 let latch_mean_ps = 1e12*mean(point)
-let latch_resolution_ps = 1e12*vecmax(abs(latch_uhi0 - latch_ulo0))
-if vecmax(abs(latch_uhi1 - latch_ulo1)) > vecmax(abs(latch_uhi0 - latch_ulo0))
-  let latch_resolution_ps = 1e12*vecmax(abs(latch_uhi1 - latch_ulo1))
-end
+let latch_resolution_ps = 1e12*latch_widest
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   let held0 = 1e12*point0[$k]
   let held1 = 1e12*point1[$k]

@@ -4,14 +4,14 @@ The TDC line is simulated alone, with fixed-seed mismatch, at the control voltag
 
 ## Bench
 
-- **Lock control.** A secant on the logarithm of the delay from tap 0 to tap 16 trims vcn until the 16 units span 5 ns within 2.5 ps, which is where a line equal to the DLL chain is locked (half a reference period). Every point runs at 20 ps steps.
-- **Unit delays.** One rising edge runs down the line, and unit k is the time from tap k-1 to tap k at vdd/2. The bin is their mean.
-- **Stop skew.** The spread of the stop's vdd/2 crossing over the latch clock pins. On the schematic every pin is the core's `stop` node, so it reads 0 by construction.
-- **Latch sampling points.** Seventeen `tdc_slice` instances beside the core, each fed by its own source, share one clock through a copy of the clock tree's last two stages. Separate instances draw their own mismatch. One clock period sets the held value, and the next one tests it. The sampling point is the tap's vdd/2 crossing less the clock's at the boundary between reading 0 and 1, bisected to 1 ps for the latch holding 0 and holding 1, in the same runs. Tests keep the clock high 2.5 ns, as in the channel, and read the latch 2.3 ns after its clock.
+- **Lock control.** A secant on the logarithm of the delay from tap 0 to tap 16 trims vcn until the 16 units span 5 ns within 5 ps, which is where a line equal to the DLL chain is locked (half a reference period). It starts from the corner's lock point without mismatch. Every point runs at 20 ps steps.
+- **Unit delays.** One rising edge runs down the extracted line, and unit k is the time from tap k-1 to tap k at vdd/2. The bin is their mean.
+- **Stop skew.** The spread of the stop's vdd/2 crossing over the latch clock pins. The channel's configuration extracts the core with capacitance only, so the 17 pins are the one node `stop` and the figure reads 0 by construction. The spread with wire resistance is held by the core's own configuration (see the layout note, section on the stop tree), at 1.0 to 1.4 ps.
+- **Latch sampling points.** A row of seventeen `sample_latch` instances (schematic), each with its own mismatch, shares one clock. Every latch input is a stiff piecewise-linear source that rises along the shape of the extracted core's tap 8, and the clock follows the core's stop at its clock pins. Both shapes are taken from the unit-delay run of the same sample, as the 0, 5, 20, 50, 80, 95 and 100 % points of the edge, with the ends drawn on linearly to the rails. A source is not kicked by its latch, so the offset of a test is exactly the distance between the two sources' vdd/2 points. The latches start at 0 and are tested at the first clock, are set to 1 by a 0.6 ns clock pulse, and are tested again at the third clock. Tests keep the clock high 2.5 ns, as in the channel, and read the latch 2.3 ns after its clock. Both points of every latch are bisected in the same runs, from a 32 ps bracket around the corner's points without mismatch, until every interval is 1 ps or less with a reading on each side. A side never read moves out by 32 ps once the interval has closed.
 
-Near its boundary a latch kicks its own tap by 1 to 5 ps as it decides, so the tap crossing is taken from the source time plus the slice's own delay, measured in a run with every edge 60 ps ahead of the clock. The shared clock's crossing also moves by up to about 1 ps from run to run with the latches' states, and the interval of a latch is therefore reported with the clock crossing of the runs that bound it (`latch_resolution_ps`).
+The row replaces seventeen whole slices, which cost about 200 devices more and kicked their own taps by 1 to 5 ps near the boundary. The stiff source leaves that kick out of the sampling point, and the row latches carry no extracted wiring.
 
-The taps are probed inside the core as `xcore.t0` to `xcore.t16`, so the drawn core must carry these labels for the bench to run on the extracted netlist. The latch row uses only the ports of `tdc_slice`.
+The taps are probed inside the core as `xcore.t0` to `xcore.t16`, which the drawn core carries as labels. The core's latches are given a `.nodeset` of 0 and the row's an `.ic` of 0, because a latch left to the operating point can settle mid-rail and send every analysis into gmin stepping. The bias loop's nodes have `.nodeset` guesses at each corner, told apart by vdd, and the deck uses KLU.
 
 ## Figures
 
@@ -30,10 +30,11 @@ Each run is one mismatch sample and prints:
 | `history_mean_ps` | mean of that shift over the 17 latches, holding 1 less holding 0 |
 | `stop_skew_ps` | spread of the stop over the latch clock pins |
 | `latch_resolution_ps` | widest final interval of any latch |
+| `tap_rise_ps`, `clock_rise_ps` | 20 to 80 % rise of the core's tap 8 and stop, as copied to the row |
 
 The log also lists each unit delay and each latch's two sampling points.
 
-The rows in `signoff/dll_tdc.toml` hold the plan's budgets at 10 samples at each locked corner: unit sigma at most 4 %, latch sigma at most 10 ps and stop skew at most 10 ps. The worst unit (4 %), the worst latch (10 ps) and the history shift (10 ps) are printed as stretch rows and gate nothing, because they miss today.
+The rows in `signoff/dll_tdc.toml` hold the plan's budgets at 10 samples at each locked corner, every sample on its own: worst unit at most 4 %, unit sigma at most 4 %, worst latch at most 10 ps, latch sigma at most 10 ps, history shift at most 10 ps and stop skew at most 10 ps.
 
 ## Results
 
