@@ -38,14 +38,47 @@ The rows in `signoff/dll_tdc.toml` hold the plan's budgets at 10 samples at each
 
 ## Results
 
-RESULTS
+### Without mismatch
+
+One run at each locked corner, both lines extracted (`signoff sim signoff/dll_tdc.toml core --corner X --samples 0 -j 1`). The typical run used the deck as committed except for its lock start (0.994 V, two trim points). The slow_cold and fast_hot runs came before the corner's bias guesses, lock starts and latch brackets were set from them: they bisected from a 96 ps bracket at 20 ps steps, in seven latch runs.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| `vcn_core_v` (V) | 0.9942 | 1.0669 | 0.9814 |
+| `vcp_core_v` (V) | 0.8643 | 0.4402 | 1.3526 |
+| `bin_ps` | 312.49 | 312.46 | 312.31 |
+| `unit_sigma_pct` | 0.18 | 0.12 | 0.23 |
+| `unit_worst_pct` | 0.41 | 0.33 | 0.46 |
+| `tap_rise_ps` | 258.6 | 157.7 | 326.5 |
+| `clock_rise_ps` | 144.7 | 205.7 | 119.5 |
+| sampling point holding 0 / 1 (ps) | 8 / 8 | 30.4 / 38.6 | 4.1 / 6.4 |
+| `history_ps` | 0 | 8.25 | 2.25 |
+| `stop_skew_ps` | 0 | 0 | 0 |
+
+Without mismatch the unit spread (0.1 to 0.2 % sigma) comes from the drawn line, where the units near its ends see slightly different wiring. Every latch of the row is alike, so the latch figures other than the mean and the history shift read 0. The typical point was also bisected from a 96 ps bracket at 20 ps steps, which gave 7.9 ps holding 0 and 7.1 ps holding 1 at 0.75 ps resolution, within the 1 ps resolution of the committed search.
+
+### Mismatch samples
+
+SAMPLES
 
 ## CPU time
 
-CPU
+The budget is 75 s of CPU a run, setup included, because CI runs 10 samples at each of the three locked corners. The figures are the user and system time of `/usr/bin/time -v signoff sim signoff/dll_tdc.toml core --corner X --samples 0 -j 1`.
+
+| Run | CPU |
+|---|---|
+| Bench with 17 whole slices in the latch row, schematic core, typical | 203 to 214 s (earlier branch) |
+| Row of `sample_latch` cells, extracted core, 96 ps bracket, slow_cold | 304 s |
+| Same, fast_hot | 221 s |
+| Same, typical | 156 s |
+| 32 ps bracket, 50 ps steps in the latch runs, typical | 85.5 s |
+
+In a plain ngspice run of one typical deck, setting up the circuit took about 28 s of the total, the first operating point 0.5 s once the latch nodesets were in (6 s of gmin stepping before), and a 6.5 ns transient of the line 7 s with KLU (9.5 s with the default solver). Setup grows faster than the device count: the core alone set up in 13 s and the row alone in 6 s, but both together in 30 s. The last typical run spent about 30 s in setup, 12 s in two lock points, 6 s in the unit-delay run and about 35 s in five latch runs. With the lock start moved to the typical point, one lock point is saved, which brings a run without mismatch to about 79 s, still over the budget. A mismatch sample takes two or three lock points, and a latch outside its bracket adds five latch runs.
+
 
 ## Not run
 
-- The extracted core. It is not drawn yet, so every figure here is from the schematic, with its estimated wire loads.
+- The core with wire resistance. The channel's configuration extracts it with capacitance only, so the stop skew here reads 0.
+- The tap kick. The row's sources are stiff, so a deciding latch cannot move its own input as it does in the line.
 - The crossed corners and temperatures other than each corner's own.
 - The behavioural model, which is to take these figures from the same measurement.

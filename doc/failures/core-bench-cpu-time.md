@@ -9,3 +9,12 @@ The first core bench took 1,169 s of CPU for one run at typical without mismatch
 Fix: `.nodeset` guesses for the bias loop's nodes at each corner, told apart by vdd, bring every operating point down to 20 to 70 iterations. The trim starts from the corner's lock point and runs every point at 20 ps, and it ends in two or three points. The latch search bisects on the source time and ends in eight runs.
 
 This is not enough. The bench has about 1,060 MOSFETs (the core, 17 separate slices for the latches, the bias generator and the stop buffers), and ngspice spends about 40 s on subcircuit and parameter expansion of the kit's models before the first analysis. A run without mismatch now takes 203 s of CPU at slow_cold and 214 s at fast_hot (the same command with `--corner`, schematic). The item stays on the pending list.
+
+## On the extracted core
+
+With the drawn core extracted, the same bench layout took 156 s at typical and 221 to 304 s at fast_hot and slow_cold, without mismatch. Two more causes were found:
+
+- Several of the core's latches settled mid-rail at the operating point (one q at 0.83 V), and every analysis went through gmin stepping (about 1,000 iterations, 6 s). The core's latch outputs now have a `.nodeset` of 0, and the operating point takes about 60 iterations.
+- The latch search ran seven transients of 9.5 ns on 17 whole slices with their extracted wiring.
+
+Fix: the latch row is now 17 schematic `sample_latch` cells on stiff sources shaped like the extracted tap and stop, the search starts from a 32 ps bracket around the corner's points and ends in five runs with 50 ps steps, the first test needs no set period, and the deck uses KLU. A typical run without mismatch now takes 85.5 s of CPU (`/usr/bin/time -v signoff sim signoff/dll_tdc.toml core --corner typical --samples 0 -j 1`), still over the 75 s budget, and setting up the circuit alone takes about 30 s of it. The item stays on the pending list.
