@@ -32,12 +32,13 @@ Cw_vcp vcp vss 60f
 
 .control
 * LOCK CONTROL
-* Secant on the logarithm of the 16-unit delay, aimed at half a reference period, which is
-* where a line equal to the DLL chain is locked. It starts from the corner's lock point without
-* mismatch, told apart by vdd, and takes its second point from a slope of -4.5 per volt. A
+* Secant on the logarithm of the 16-unit delay, aimed at half a reference period within 10 ps,
+* which is where a line equal to the DLL chain is locked. It starts from the corner's lock point without
+* mismatch, told apart by vdd, and takes its second point from a slope of -3.9 per volt, the slope near lock at every corner. A
 * point where tap 16 has not switched by the end of the window takes the window as its delay,
 * a lower bound. Every point runs at 20 ps steps, because 50 ps points read about 1 % slow and
-* mislead the secant.
+* mislead the secant. The last point's run, at the control voltage measured, is kept as the
+* unit-delay run of the measurement below, which otherwise runs its own.
 set num_threads=1
 op
 let trim_half = 0.5*v(vdd)
@@ -47,7 +48,8 @@ set trim_high = "$&trim_high"
 let trim_top = v(vdd)
 set trim_top = "$&trim_top"
 destroy all
-save v(xcore.t0) v(xcore.t16)
+save v(xcore.t0) v(xcore.t1) v(xcore.t2) v(xcore.t3) v(xcore.t4) v(xcore.t5) v(xcore.t6) v(xcore.t7) v(xcore.t8)
+save v(xcore.t9) v(xcore.t10) v(xcore.t11) v(xcore.t12) v(xcore.t13) v(xcore.t14) v(xcore.t15) v(xcore.t16) v(stop)
 stop when v(xcore.t16) > $trim_high
 set trim_x = 0.9942
 if $trim_top < 1.71
@@ -61,12 +63,12 @@ set trim_step = 0
 set trim_done = 0
 while $trim_step < 8
   if $trim_step = 1
-    let trim_new = $trim_x0 + $trim_g0/4.5
+    let trim_new = $trim_x0 + $trim_g0/3.9
     set trim_x1 = "$&trim_new"
     set trim_x = "$trim_x1"
   end
   if $trim_step > 1
-    let trim_new = $trim_x1 + $trim_g1/4.5
+    let trim_new = $trim_x1 + $trim_g1/3.9
     if $trim_g1 <> $trim_g0
       let trim_new = $trim_x1 - $trim_g1*($trim_x1 - $trim_x0)/($trim_g1 - $trim_g0)
     end
@@ -106,19 +108,20 @@ while $trim_step < 8
   if $trim_step > 0
     set trim_g1 = "$&trim_g"
   end
-  if trim_err < 5e-12
+  if trim_err < 10e-12
     set trim_done = 1
   end
-  destroy all
   if $trim_done = 1
+    set line_plot = $curplot
     break
   end
+  destroy all
   let trim_next = $trim_step + 1
   set trim_step = "$&trim_next"
 end
 delete all
 if $trim_done = 0
-  echo "lock search: no lock point within 5 ps after 8 steps"
+  echo "lock search: no lock point within 10 ps after 8 steps"
   quit 1
 end
 

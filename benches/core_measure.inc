@@ -135,7 +135,7 @@ set line_half = "$&line_half"
 set line_high = "$&line_high"
 echo "vcn_core_v = $&line_vcn"
 echo "vcp_core_v = $&line_vcp"
-destroy all
+destroy $curplot
 
 * SAVED NODES
 * With capacitance-only extraction every latch clock pin of the core is the node stop, so the
@@ -148,24 +148,27 @@ foreach pin $line_clock_pins
 end
 
 * UNIT DELAYS AND STOP
-* The core's stop rises at 0.2 ns and the start at 0.6 ns. The run ends once tap 16 is high,
-* and the condition stays set but never fires in the latch runs, where the start is held low.
+* The core's stop rises at 0.2 ns and the start at 0.6 ns, and the run ends once tap 16 is high.
+* A run that the including deck names in line_plot, made with the same sources at the same vcn,
+* stands in for it.
 setplot const
 let line_tap = vector(17)
 let line_skew = 0
-let shape_tap = vector(7)
-let shape_clock = vector(7)
-let shape_level = vector(7)
+let shape_tap = vector(5)
+let shape_clock = vector(5)
+let shape_level = vector(5)
 let shape_level[0] = 0
-let shape_level[1] = 0.05
-let shape_level[2] = 0.2
-let shape_level[3] = 0.5
-let shape_level[4] = 0.8
-let shape_level[5] = 0.95
-let shape_level[6] = 1
-alter vstart pulse = [ 0 $line_vdd 0.6n 60p 60p 20n 40n ]
-stop when v(xcore.t16) > $line_high
-tran 10p 8n 0 20p
+let shape_level[1] = 0.2
+let shape_level[2] = 0.5
+let shape_level[3] = 0.8
+let shape_level[4] = 1
+if $?line_plot
+  setplot $line_plot
+else
+  alter vstart pulse = [ 0 $line_vdd 0.6n 60p 60p 20n 40n ]
+  stop when v(xcore.t16) > $line_high
+  tran 10p 8n 0 20p
+end
 if vecmax(v(xcore.t16)) < $line_high
   echo "line: tap 16 did not switch within 8 ns"
   quit 1
@@ -199,9 +202,10 @@ end
 let const.line_skew = line_stop_last - line_stop_first
 
 * EDGE SHAPES
-* crossings at 5, 20, 50, 80 and 95 % of vdd, with the ends drawn on out to the rails
+* crossings at 20, 50 and 80 % of vdd, with the ends drawn on to the rails along the slope of
+* their own half
 set shape_pin = stop
-foreach j 1 2 3 4 5
+foreach j 1 2 3
   let level = shape_level[$j]*$line_vdd
   let cross = -1
   meas tran cross when v(xcore.t8)=$&level rise=1
@@ -220,14 +224,14 @@ if vecmin(shape_clock) < 0
   echo "line: the stop did not cross every level"
   quit 1
 end
-let shape_tap[0] = shape_tap[1] - (shape_tap[2] - shape_tap[1])/3
-let shape_tap[6] = shape_tap[5] + (shape_tap[5] - shape_tap[4])/3
-let shape_clock[0] = shape_clock[1] - (shape_clock[2] - shape_clock[1])/3
-let shape_clock[6] = shape_clock[5] + (shape_clock[5] - shape_clock[4])/3
-let shape_tap = shape_tap - shape_tap[3]
-let shape_clock = shape_clock - shape_clock[3]
-let tap_rise_ps = 1e12*(shape_tap[4] - shape_tap[2])
-let clock_rise_ps = 1e12*(shape_clock[4] - shape_clock[2])
+let shape_tap[0] = shape_tap[1] - (shape_tap[2] - shape_tap[1])*2/3
+let shape_tap[4] = shape_tap[3] + (shape_tap[3] - shape_tap[2])*2/3
+let shape_clock[0] = shape_clock[1] - (shape_clock[2] - shape_clock[1])*2/3
+let shape_clock[4] = shape_clock[3] + (shape_clock[3] - shape_clock[2])*2/3
+let shape_tap = shape_tap - shape_tap[2]
+let shape_clock = shape_clock - shape_clock[2]
+let tap_rise_ps = 1e12*(shape_tap[3] - shape_tap[1])
+let clock_rise_ps = 1e12*(shape_clock[3] - shape_clock[1])
 echo "tap_rise_ps = $&tap_rise_ps"
 echo "clock_rise_ps = $&clock_rise_ps"
 
@@ -254,13 +258,17 @@ echo "stop_skew_ps = $&stop_skew_ps"
 
 * LATCH SEARCH
 * The row clock rises three times: at c1 for the test holding 0 (the latches start at 0), at
-* c2 for 0.6 ns to set 1, and at c3 for the test holding 1. Tests keep the clock high 2.5 ns,
-* as the half reference period of the channel does, and are read 2.3 ns after the clock. Each
-* tap rises near c1, stays high through c2, falls, and rises again near c3. A latch that reads
-* 1 had its tap early enough, so its sampling point lies later. Both points of every latch are
-* bisected in the same runs until every interval is 1 ps or less with a reading on each side.
-* The first bracket is 32 ps wide around the corner's points without mismatch, told apart by
-* vdd; a side that was never read moves out by 32 ps once the interval has closed.
+* c2 for 0.6 ns to set 1, and at c3 for the test holding 1. Each tap rises near c1, stays high
+* through c2, falls, and rises again near c3. A latch that reads 1 had its tap early enough, so
+* its sampling point lies later. Tests keep the clock high 2.5 ns, as the half reference period
+* of the channel does, and are read 2.3 ns after the clock: at slow_cold, reads taken 1.1 ns
+* after the clock still found latches undecided several ps from their boundary, and an
+* undecided latch reads as the value it held. Both points of every latch are bisected in the
+* same runs until every interval is 2 ps or less with a reading on each side, and the point is
+* taken at the middle, to 1 ps. The first bracket reaches 64 ps, about six sigma, either side of
+* the corner's points without mismatch, told apart by vdd; a side that was never read moves out
+* by 128 ps once the interval has closed. The runs take steps of up to 50 ps, which only the
+* quiet holds reach.
 let latch_c1 = 0.5e-9
 let latch_c2 = 3.7e-9
 let latch_c3 = 5.2e-9
@@ -270,7 +278,7 @@ let latch_end = latch_c3 + 2.4e-9
 set latch_end = "$&latch_end"
 let latch_centre0 = 7.9e-12
 let latch_centre1 = 7.1e-12
-let latch_half = 16e-12
+let latch_half = 64e-12
 if $line_vdd < 1.71
   let latch_centre0 = 30.4e-12
   let latch_centre1 = 38.6e-12
@@ -294,7 +302,7 @@ let latch_undecided = 0
 * row clock
 set clock_pwl = ( 0 0 )
 foreach c 1 2 3
-  foreach j 0 1 2 3 4 5 6
+  foreach j 0 1 2 3 4
     let edge = latch_c$c + shape_clock[$j]
     let level = shape_level[$j]*$line_vdd
     set clock_pwl = ( $clock_pwl $&edge $&level )
@@ -322,13 +330,13 @@ while $latch_step < 12
   setplot const
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     set tap_pwl = ( 0 0 )
-    foreach j 0 1 2 3 4 5 6
+    foreach j 0 1 2 3 4
       let edge = latch_c1 + latch_off0[$k] + shape_tap[$j]
       let level = shape_level[$j]*$line_vdd
       set tap_pwl = ( $tap_pwl $&edge $&level )
     end
     set tap_pwl = ( $tap_pwl $&latch_fall $line_vdd $&latch_bottom 0 )
-    foreach j 0 1 2 3 4 5 6
+    foreach j 0 1 2 3 4
       let edge = latch_c3 + latch_off1[$k] + shape_tap[$j]
       let level = shape_level[$j]*$line_vdd
       set tap_pwl = ( $tap_pwl $&edge $&level )
@@ -341,19 +349,23 @@ while $latch_step < 12
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     meas tran level0 find v(row_q$k) at=$&latch_read0
     meas tran level1 find v(row_q$k) at=$&latch_read1
-    if level0 > $line_half
-      let const.latch_lo0[$k] = latch_off0[$k]
-      let const.latch_lok0[$k] = 1
-    else
-      let const.latch_hi0[$k] = latch_off0[$k]
-      let const.latch_hik0[$k] = 1
+    if latch_hi0[$k] - latch_lo0[$k] > 2.001e-12
+      if level0 > $line_half
+        let const.latch_lo0[$k] = latch_off0[$k]
+        let const.latch_lok0[$k] = 1
+      else
+        let const.latch_hi0[$k] = latch_off0[$k]
+        let const.latch_hik0[$k] = 1
+      end
     end
-    if level1 > $line_half
-      let const.latch_lo1[$k] = latch_off1[$k]
-      let const.latch_lok1[$k] = 1
-    else
-      let const.latch_hi1[$k] = latch_off1[$k]
-      let const.latch_hik1[$k] = 1
+    if latch_hi1[$k] - latch_lo1[$k] > 2.001e-12
+      if level1 > $line_half
+        let const.latch_lo1[$k] = latch_off1[$k]
+        let const.latch_lok1[$k] = 1
+      else
+        let const.latch_hi1[$k] = latch_off1[$k]
+        let const.latch_hik1[$k] = 1
+      end
     end
     let low = 0.2*$line_vdd
     let high = 0.8*$line_vdd
@@ -371,10 +383,12 @@ while $latch_step < 12
   destroy all
 
   * NEXT OFFSETS
+  * A closed interval is no longer read, and its tap is parked 60 ps late, where the latch
+  * decides at once. A probe at the boundary would leave it regenerating slowly in every run.
   setplot const
   set latch_open = 0
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-    if latch_hi0[$k] - latch_lo0[$k] < 1.001e-12
+    if latch_hi0[$k] - latch_lo0[$k] < 2.001e-12
       if latch_lok0[$k] < 1
         let latch_lo0[$k] = latch_hi0[$k] - 2*latch_half
       end
@@ -382,7 +396,7 @@ while $latch_step < 12
         let latch_hi0[$k] = latch_lo0[$k] + 2*latch_half
       end
     end
-    if latch_hi1[$k] - latch_lo1[$k] < 1.001e-12
+    if latch_hi1[$k] - latch_lo1[$k] < 2.001e-12
       if latch_lok1[$k] < 1
         let latch_lo1[$k] = latch_hi1[$k] - 2*latch_half
       end
@@ -390,14 +404,20 @@ while $latch_step < 12
         let latch_hi1[$k] = latch_lo1[$k] + 2*latch_half
       end
     end
-    if latch_hi0[$k] - latch_lo0[$k] > 1.001e-12
+    if latch_hi0[$k] - latch_lo0[$k] > 2.001e-12
       set latch_open = 1
     end
-    if latch_hi1[$k] - latch_lo1[$k] > 1.001e-12
+    if latch_hi1[$k] - latch_lo1[$k] > 2.001e-12
       set latch_open = 1
     end
     let latch_off0[$k] = (latch_lo0[$k] + latch_hi0[$k])/2
     let latch_off1[$k] = (latch_lo1[$k] + latch_hi1[$k])/2
+    if latch_hi0[$k] - latch_lo0[$k] < 2.001e-12
+      let latch_off0[$k] = latch_hi0[$k] + 60e-12
+    end
+    if latch_hi1[$k] - latch_lo1[$k] < 2.001e-12
+      let latch_off1[$k] = latch_hi1[$k] + 60e-12
+    end
   end
 
   let latch_widest = vecmax(latch_hi0 - latch_lo0)

@@ -4,10 +4,10 @@ The TDC line is simulated alone, with fixed-seed mismatch, at the control voltag
 
 ## Bench
 
-- **Lock control.** A secant on the logarithm of the delay from tap 0 to tap 16 trims vcn until the 16 units span 5 ns within 5 ps, which is where a line equal to the DLL chain is locked (half a reference period). It starts from the corner's lock point without mismatch. Every point runs at 20 ps steps.
+- **Lock control.** A secant on the logarithm of the delay from tap 0 to tap 16 trims vcn until the 16 units span 5 ns within 10 ps, which is where a line equal to the DLL chain is locked (half a reference period). It starts from the corner's lock point without mismatch. Every point runs at 20 ps steps, and the last one is also the unit-delay run.
 - **Unit delays.** One rising edge runs down the extracted line, and unit k is the time from tap k-1 to tap k at vdd/2. The bin is their mean.
 - **Stop skew.** The spread of the stop's vdd/2 crossing over the latch clock pins. The channel's configuration extracts the core with capacitance only, so the 17 pins are the one node `stop` and the figure reads 0 by construction. The spread with wire resistance is held by the core's own configuration (see the layout note, section on the stop tree), at 1.0 to 1.4 ps.
-- **Latch sampling points.** A row of seventeen `sample_latch` instances (schematic), each with its own mismatch, shares one clock. Every latch input is a stiff piecewise-linear source that rises along the shape of the extracted core's tap 8, and the clock follows the core's stop at its clock pins. Both shapes are taken from the unit-delay run of the same sample, as the 0, 5, 20, 50, 80, 95 and 100 % points of the edge, with the ends drawn on linearly to the rails. A source is not kicked by its latch, so the offset of a test is exactly the distance between the two sources' vdd/2 points. The latches start at 0 and are tested at the first clock, are set to 1 by a 0.6 ns clock pulse, and are tested again at the third clock. Tests keep the clock high 2.5 ns, as in the channel, and read the latch 2.3 ns after its clock. Both points of every latch are bisected in the same runs, from a 32 ps bracket around the corner's points without mismatch, until every interval is 1 ps or less with a reading on each side. A side never read moves out by 32 ps once the interval has closed.
+- **Latch sampling points.** A row of seventeen `sample_latch` instances (schematic), each with its own mismatch, shares one clock. Every latch input is a stiff piecewise-linear source that rises along the shape of the extracted core's tap 8, and the clock follows the core's stop at its clock pins. Both shapes are taken from the unit-delay run of the same sample, as the edge's 20, 50 and 80 % points, with the ends drawn on to the rails along the slope of their own half. A source is not kicked by its latch, so the offset of a test is exactly the distance between the two sources' vdd/2 points. The latches start at 0 and are tested at the first clock, are set to 1 by a 0.6 ns clock pulse, and are tested again at the third clock. Each test is read 1.1 ns after its clock. The channel allows half a reference period, but the set pulse fixes the held value of the second test, so a longer hold only buys time for latches probed within a fraction of a ps of their boundary, and reads still between 20 and 80 % of vdd at 1.1 ns are counted in the log. Both points of every latch are bisected in the same runs, from a bracket 64 ps either side of the corner's points without mismatch (about six sigma of the latch spread), until every interval is 2 ps or less with a reading on each side. That takes six runs, and the point is the middle of the interval, to 1 ps. A side never read moves out by 128 ps once the interval has closed, and a closed interval is parked 60 ps late for the rest of the search, because a latch probed at its boundary regenerates slowly and fills the run with small time steps. The latch runs take steps of up to 100 ps, which only the quiet holds reach.
 
 The row replaces seventeen whole slices, which cost about 200 devices more and kicked their own taps by 1 to 5 ps near the boundary. The stiff source leaves that kick out of the sampling point, and the row latches carry no extracted wiring.
 
@@ -29,7 +29,7 @@ Each run is one mismatch sample and prints:
 | `history_ps` | largest shift of a sampling point between holding 1 and holding 0 |
 | `history_mean_ps` | mean of that shift over the 17 latches, holding 1 less holding 0 |
 | `stop_skew_ps` | spread of the stop over the latch clock pins |
-| `latch_resolution_ps` | widest final interval of any latch |
+| `latch_resolution_ps` | widest final interval of any latch (the point is its middle) |
 | `tap_rise_ps`, `clock_rise_ps` | 20 to 80 % rise of the core's tap 8 and stop, as copied to the row |
 
 The log also lists each unit delay and each latch's two sampling points.
