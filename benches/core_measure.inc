@@ -261,14 +261,13 @@ echo "stop_skew_ps = $&stop_skew_ps"
 * c2 for 0.6 ns to set 1, and at c3 for the test holding 1. Each tap rises near c1, stays high
 * through c2, falls, and rises again near c3. A latch that reads 1 had its tap early enough, so
 * its sampling point lies later. Tests keep the clock high 2.5 ns, as the half reference period
-* of the channel does, and are read 2.3 ns after the clock: at slow_cold, reads taken 1.1 ns
-* after the clock still found latches undecided several ps from their boundary, and an
-* undecided latch reads as the value it held. Both points of every latch are bisected in the
-* same runs until every interval is 2 ps or less with a reading on each side, and the point is
-* taken at the middle, to 1 ps. The first bracket reaches 64 ps, about six sigma, either side of
-* the corner's points without mismatch, told apart by vdd; a side that was never read moves out
-* by 128 ps once the interval has closed. The runs take steps of up to 50 ps, which only the
-* quiet holds reach.
+* of the channel does, and are read 2.3 ns after the clock. At slow_cold a read 1.1 ns after
+* the clock moved the point holding 1 by 6 ps, because an undecided latch reads as the value it
+* held. Both points of every latch are bisected in the same runs until every interval is 2 ps
+* or less with a reading on each side, and the point is taken at the middle, to 1 ps. The first
+* bracket reaches 64 ps, about six sigma, either side of the corner's points without mismatch,
+* told apart by vdd. A side that was never read moves out by 128 ps once the interval has
+* closed. The runs take steps of up to 50 ps, which only the quiet holds reach.
 let latch_c1 = 0.5e-9
 let latch_c2 = 3.7e-9
 let latch_c3 = 5.2e-9

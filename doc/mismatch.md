@@ -6,8 +6,10 @@ The TDC line is simulated alone, with fixed-seed mismatch, at the control voltag
 
 - **Lock control.** A secant on the logarithm of the delay from tap 0 to tap 16 trims vcn until the 16 units span 5 ns within 10 ps, which is where a line equal to the DLL chain is locked (half a reference period). It starts from the corner's lock point without mismatch. Every point runs at 20 ps steps, and the last one is also the unit-delay run.
 - **Unit delays.** One rising edge runs down the extracted line, and unit k is the time from tap k-1 to tap k at vdd/2. The bin is their mean.
-- **Stop skew.** The spread of the stop's vdd/2 crossing over the latch clock pins. The channel's configuration extracts the core with capacitance only, so the 17 pins are the one node `stop` and the figure reads 0 by construction. The spread with wire resistance is held by the core's own configuration (see the layout note, section on the stop tree), at 1.0 to 1.4 ps.
-- **Latch sampling points.** A row of seventeen `sample_latch` instances (schematic), each with its own mismatch, shares one clock. Every latch input is a stiff piecewise-linear source that rises along the shape of the extracted core's tap 8, and the clock follows the core's stop at its clock pins. Both shapes are taken from the unit-delay run of the same sample, as the edge's 20, 50 and 80 % points, with the ends drawn on to the rails along the slope of their own half. A source is not kicked by its latch, so the offset of a test is exactly the distance between the two sources' vdd/2 points. The latches start at 0 and are tested at the first clock, are set to 1 by a 0.6 ns clock pulse, and are tested again at the third clock. Each test is read 1.1 ns after its clock. The channel allows half a reference period, but the set pulse fixes the held value of the second test, so a longer hold only buys time for latches probed within a fraction of a ps of their boundary, and reads still between 20 and 80 % of vdd at 1.1 ns are counted in the log. Both points of every latch are bisected in the same runs, from a bracket 64 ps either side of the corner's points without mismatch (about six sigma of the latch spread), until every interval is 2 ps or less with a reading on each side. That takes six runs, and the point is the middle of the interval, to 1 ps. A side never read moves out by 128 ps once the interval has closed, and a closed interval is parked 60 ps late for the rest of the search, because a latch probed at its boundary regenerates slowly and fills the run with small time steps. The latch runs take steps of up to 100 ps, which only the quiet holds reach.
+- **Stop skew.** The spread of the stop's vdd/2 crossing over the latch clock pins. The channel's configuration extracts the core with capacitance only, so the 17 pins are the one node `stop` and the figure reads 0 by construction. The spread with wire resistance is held by the core's own configuration, at 1.0 to 1.4 ps (Drawn TDC core, "Sign-off of the core").
+- **Latch sampling points.** A row of seventeen `sample_latch` instances (schematic), each with its own mismatch, shares one clock. Every latch input is a stiff piecewise-linear source that rises along the shape of the extracted core's tap 8, and the clock follows the core's stop at its clock pins. Both shapes are taken from the unit-delay run of the same sample, as the edge's 20, 50 and 80 % points, with the ends drawn on to the rails along the slope of their own half. A source is not kicked by its latch, so the offset of a test is exactly the distance between the two sources' vdd/2 points.
+
+The latches start at 0 and are tested at the first clock, are set to 1 by a 0.6 ns clock pulse, and are tested again at the third clock. Tests keep the clock high 2.5 ns, as the channel's half reference period does, and are read 2.3 ns after the clock. A read still between 20 and 80 % of vdd is counted in the log, and it reads as the value the latch held. Both points of every latch are bisected in the same runs, from a bracket 64 ps either side of the corner's points without mismatch (about six sigma of the latch spread), until every interval is 2 ps or less with a reading on each side. That takes six runs, and the point is the middle of the interval, to 1 ps. A side never read moves out by 128 ps once the interval has closed, and a closed interval is parked 60 ps late for the rest of the search, because a latch probed at its boundary regenerates slowly and fills the run with small time steps. The latch runs take steps of up to 50 ps, which only the quiet holds reach.
 
 The row replaces seventeen whole slices, which cost about 200 devices more and kicked their own taps by 1 to 5 ps near the boundary. The stiff source leaves that kick out of the sampling point, and the row latches carry no extracted wiring.
 
@@ -40,41 +42,109 @@ The rows in `signoff/dll_tdc.toml` hold the plan's budgets at 10 samples at each
 
 ### Without mismatch
 
-One run at each locked corner, both lines extracted (`signoff sim signoff/dll_tdc.toml core --corner X --samples 0 -j 1`). The typical run used the deck as committed except for its lock start (0.994 V, two trim points). The slow_cold and fast_hot runs came before the corner's bias guesses, lock starts and latch brackets were set from them: they bisected from a 96 ps bracket at 20 ps steps, in seven latch runs.
+One run at each locked corner, both lines extracted (`signoff sim signoff/dll_tdc.toml core --corner X --samples 0 -j 1`). Typical and slow_cold ran the committed deck. The fast_hot run came earlier, before that corner's bias guesses, lock start and latch bracket were set from it, and bisected from a 96 ps bracket to 0.75 ps at 20 ps steps with seven-point edges and separate lock and unit-delay runs.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| `vcn_core_v` (V) | 0.9942 | 1.0669 | 0.9814 |
-| `vcp_core_v` (V) | 0.8643 | 0.4402 | 1.3526 |
-| `bin_ps` | 312.49 | 312.46 | 312.31 |
-| `unit_sigma_pct` | 0.18 | 0.12 | 0.23 |
-| `unit_worst_pct` | 0.41 | 0.33 | 0.46 |
-| `tap_rise_ps` | 258.6 | 157.7 | 326.5 |
+| `vcn_core_v` (V) | 0.9942 | 1.0670 | 0.9814 |
+| `vcp_core_v` (V) | 0.8644 | 0.4401 | 1.3526 |
+| `bin_ps` | 312.53 | 312.40 | 312.31 |
+| `unit_sigma_pct` | 0.18 | 0.11 | 0.23 |
+| `unit_worst_pct` | 0.41 | 0.31 | 0.46 |
+| `tap_rise_ps` | 258.6 | 157.6 | 326.5 |
 | `clock_rise_ps` | 144.7 | 205.7 | 119.5 |
-| sampling point holding 0 / 1 (ps) | 8 / 8 | 30.4 / 38.6 | 4.1 / 6.4 |
-| `history_ps` | 0 | 8.25 | 2.25 |
+| sampling point holding 0 / 1 (ps) | 8.9 / 8.1 | 31.4 / 41.6 | 4.1 / 6.4 |
+| `history_ps` | 0.8 | 10.2 | 2.25 |
 | `stop_skew_ps` | 0 | 0 | 0 |
 
-Without mismatch the unit spread (0.1 to 0.2 % sigma) comes from the drawn line, where the units near its ends see slightly different wiring. Every latch of the row is alike, so the latch figures other than the mean and the history shift read 0. The typical point was also bisected from a 96 ps bracket at 20 ps steps, which gave 7.9 ps holding 0 and 7.1 ps holding 1 at 0.75 ps resolution, within the 1 ps resolution of the committed search.
+Without mismatch the unit spread (0.1 to 0.2 % sigma) comes from the drawn line, where the units near its ends see slightly different wiring. Every latch of the row is alike, so the latch spread reads 0 and only the mean and the history shift are figures here.
+
+The search settings move the points by more than their resolution at slow_cold. The same corner bisected to 0.75 ps at 20 ps steps with seven-point edges gave 30.4 and 38.6 ps, and a search that read the latches 1.1 ns after the clock with steps of up to 100 ps gave 29.4 and 47.6 ps. At slow_cold the latch is slow to resolve: even at 2.3 ns, 34 reads of the last run were between 20 and 80 % of vdd, and an undecided latch reads as the value it held, which inflates the history shift. At typical the three settings agreed within 1.5 ps (7.9 and 7.1 ps, 8.4 and 8.6 ps, 6.9 and 6.1 ps).
 
 ### Mismatch samples
 
-SAMPLES
+Ten fixed-seed samples at each locked corner, both lines extracted, from
+
+    signoff sim signoff/dll_tdc.toml core --corner typical --samples 10 -j 2 --out build/runs/core_typ10
+    signoff sim signoff/dll_tdc.toml core --corner slow_cold --samples 10 -j 1 --out build/runs/core_sc10
+    signoff sim signoff/dll_tdc.toml core --corner fast_hot --samples 10 -j 1 --out build/runs/core_fh10
+
+Every sample ran to the end. The tables list every sample as printed, with the number of lock points and latch runs it took. The history shift is the difference of two midpoints on 2 ps grids, so it moves in steps of 2 ps around the difference of the corner's two starting points (0.8, 8.2 and 2.3 ps).
+
+Typical:
+
+| Sample | vcn (V) | vcp (V) | bin (ps) | unit sigma (%) | unit worst (%) | latch mean (ps) | latch sigma (ps) | latch worst (ps) | history (ps) | stop skew (ps) | lock points | latch runs |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 1.0154 | 0.8688 | 312.04 | 3.45 | 8.26 | 3.91 | 10.41 | 21.59 | 2.80 | 0 | 2 | 6 |
+| 2 | 0.9987 | 0.8661 | 312.62 | 4.19 | 9.40 | 8.91 | 11.06 | 22.41 | 3.20 | 0 | 2 | 6 |
+| 3 | 1.0086 | 0.8658 | 312.49 | 5.02 | 11.92 | 7.74 | 11.97 | 23.24 | 3.20 | 0 | 2 | 6 |
+| 4 | 0.9819 | 0.8561 | 312.03 | 5.84 | 12.44 | 8.91 | 16.46 | 29.59 | 3.20 | 0 | 2 | 6 |
+| 5 | 1.0144 | 0.8680 | 312.41 | 4.29 | 8.30 | 11.15 | 13.47 | 33.65 | 2.80 | 0 | 3 | 6 |
+| 6 | 1.0152 | 0.8705 | 312.42 | 4.34 | 6.95 | 7.97 | 11.13 | 19.47 | 3.20 | 0 | 3 | 6 |
+| 7 | 1.0004 | 0.8699 | 312.45 | 4.00 | 6.50 | 7.79 | 17.27 | 30.71 | 2.80 | 0 | 2 | 6 |
+| 8 | 1.0055 | 0.8689 | 312.52 | 4.06 | 6.65 | 3.44 | 11.33 | 23.06 | 2.80 | 0 | 2 | 6 |
+| 9 | 0.9942 | 0.8652 | 312.36 | 5.73 | 15.54 | 11.79 | 15.16 | 40.71 | 4.80 | 0 | 1 | 6 |
+| 10 | 0.9547 | 0.8418 | 312.56 | 5.52 | 16.10 | 12.32 | 13.25 | 27.82 | 2.80 | 0 | 3 | 6 |
+
+slow_cold:
+
+| Sample | vcn (V) | vcp (V) | bin (ps) | unit sigma (%) | unit worst (%) | latch mean (ps) | latch sigma (ps) | latch worst (ps) | history (ps) | stop skew (ps) | lock points | latch runs |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 1.0923 | 0.4466 | 312.77 | 3.32 | 7.40 | 30.62 | 8.51 | 14.88 | 12.20 | 0 | 3 | 6 |
+| 2 | 1.0735 | 0.4414 | 312.46 | 3.93 | 8.81 | 34.91 | 10.97 | 21.41 | 14.20 | 0 | 3 | 6 |
+| 3 | 1.0835 | 0.4414 | 312.52 | 5.41 | 14.02 | 34.62 | 10.28 | 23.12 | 14.20 | 0 | 3 | 6 |
+| 4 | 1.0484 | 0.4250 | 312.49 | 5.84 | 13.17 | 40.44 | 13.20 | 26.06 | 14.20 | 0 | 3 | 6 |
+| 5 | 1.0853 | 0.4433 | 312.47 | 3.89 | 6.84 | 38.15 | 11.17 | 26.65 | 12.20 | 0 | 3 | 6 |
+| 6 | 1.0882 | 0.4472 | 312.53 | 4.30 | 7.97 | 34.09 | 10.26 | 17.59 | 18.20 | 0 | 3 | 6 |
+| 7 | 1.0741 | 0.4479 | 312.44 | 4.05 | 6.73 | 35.32 | 14.75 | 24.18 | 10.20 | 0 | 3 | 6 |
+| 8 | 1.0771 | 0.4448 | 312.45 | 4.07 | 6.94 | 30.56 | 11.24 | 23.06 | 14.20 | 0 | 3 | 6 |
+| 9 | 1.0670 | 0.4403 | 312.73 | 5.96 | 15.98 | 37.74 | 14.21 | 37.76 | 12.20 | 0 | 1 | 6 |
+| 10 | 1.0295 | 0.4090 | 312.56 | 5.72 | 16.88 | 40.91 | 12.26 | 25.41 | 14.20 | 0 | 2 | 6 |
+
+fast_hot:
+
+| Sample | vcn (V) | vcp (V) | bin (ps) | unit sigma (%) | unit worst (%) | latch mean (ps) | latch sigma (ps) | latch worst (ps) | history (ps) | stop skew (ps) | lock points | latch runs |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 1.0028 | 1.3588 | 311.99 | 2.87 | 7.54 | 2.60 | 9.93 | 22.65 | 4.30 | 0 | 2 | 6 |
+| 2 | 0.9829 | 1.3547 | 312.46 | 3.99 | 9.14 | 7.07 | 9.51 | 21.82 | 4.30 | 0 | 2 | 6 |
+| 3 | 0.9947 | 1.3555 | 312.35 | 3.96 | 8.47 | 5.07 | 11.09 | 19.82 | 4.30 | 0 | 2 | 6 |
+| 4 | 0.9658 | 1.3441 | 312.37 | 4.89 | 10.41 | 7.13 | 14.23 | 25.12 | 4.30 | 0 | 2 | 6 |
+| 5 | 1.0014 | 1.3575 | 312.41 | 4.15 | 8.14 | 8.25 | 12.35 | 31.00 | 4.30 | 0 | 3 | 6 |
+| 6 | 1.0012 | 1.3597 | 311.99 | 4.00 | 7.03 | 6.19 | 10.32 | 16.94 | 4.30 | 0 | 2 | 6 |
+| 7 | 0.9858 | 1.3569 | 312.41 | 3.41 | 6.58 | 5.66 | 15.38 | 28.59 | 4.30 | 0 | 2 | 6 |
+| 8 | 0.9911 | 1.3578 | 312.38 | 3.18 | 6.19 | 2.43 | 9.55 | 17.82 | 4.30 | 0 | 2 | 6 |
+| 9 | 0.9810 | 1.3543 | 311.84 | 4.76 | 12.90 | 8.90 | 13.68 | 37.35 | 4.30 | 0 | 1 | 6 |
+| 10 | 0.9394 | 1.3316 | 312.55 | 4.65 | 13.23 | 8.72 | 12.18 | 26.47 | 4.30 | 0 | 3 | 6 |
+
+| Row (limit) | typical | slow_cold | fast_hot | Verdict |
+|---|---|---|---|---|
+| Worst unit (4 %) | 6.50 to 16.10 | 6.73 to 16.88 | 6.19 to 13.23 | missed in every sample |
+| Unit sigma (4 %) | 3.45 to 5.84 | 3.32 to 5.96 | 2.87 to 4.89 | missed in 8, 7 and 5 samples |
+| Worst latch (10 ps) | 19.5 to 40.7 | 14.9 to 37.8 | 16.9 to 37.4 | missed in every sample |
+| Latch sigma (10 ps) | 10.4 to 17.3 | 8.5 to 14.8 | 9.5 to 15.4 | missed in 10, 9 and 7 samples |
+| History shift (10 ps) | 2.8 to 4.8 | 10.2 to 18.2 | 4.3 | missed in every slow_cold sample |
+| Stop skew (10 ps) | 0 | 0 | 0 | met, by construction |
+
+The unit spread is far above the plan's 4 % worst unit: the sigma of the 16 unit delays is 3 to 6 % at every corner, and the worst unit lands 2 to 3 sigma out. The latch sampling points spread by 10 to 17 ps sigma against a 10 ps budget for the worst latch. Both come from device mismatch in the drawn unit and the schematic latch at their present sizes; the bench does not change them. signoff labels these rows "on the schematic" because `sample_latch` and the OTA are library cells with no layout; the core itself is the extracted netlist in every run.
+
 
 ## CPU time
 
-The budget is 75 s of CPU a run, setup included, because CI runs 10 samples at each of the three locked corners. The figures are the user and system time of `/usr/bin/time -v signoff sim signoff/dll_tdc.toml core --corner X --samples 0 -j 1`.
+The budget is 75 s of CPU a run, setup included, because CI runs 10 samples at each of the three locked corners. The figures are the user and system time of `/usr/bin/time -v signoff sim signoff/dll_tdc.toml core --corner X --samples 0 -j 1`, or of `--samples 2 -j 2` divided by two.
 
-| Run | CPU |
-|---|---|
-| Bench with 17 whole slices in the latch row, schematic core, typical | 203 to 214 s (earlier branch) |
-| Row of `sample_latch` cells, extracted core, 96 ps bracket, slow_cold | 304 s |
-| Same, fast_hot | 221 s |
-| Same, typical | 156 s |
-| 32 ps bracket, 50 ps steps in the latch runs, typical | 85.5 s |
+| Deck | Run | CPU |
+|---|---|---|
+| 17 whole slices in the latch row, schematic core | typical, no mismatch | 203 to 214 s |
+| Row of `sample_latch` cells, extracted core, 96 ps bracket to 0.75 ps, before the latch nodesets | slow_cold, fast_hot, no mismatch | 304 s, 221 s |
+| Same, with the latch nodesets and KLU | typical, no mismatch | 156 s |
+| 32 ps bracket to 1 ps, 50 ps steps | typical, no mismatch | 85.5 s |
+| 32 ps bracket to 2 ps, reads at 1.1 ns, 100 ps steps, lock run reused | typical, two samples | 81.4 s a sample |
+| Committed deck | typical, slow_cold, no mismatch | 66.6 s, 67.1 s |
+| Committed deck | typical, slow_cold, fast_hot, ten samples each | 98.3 s, 104.2 s, 91.8 s a sample |
 
-In a plain ngspice run of one typical deck, setting up the circuit took about 28 s of the total, the first operating point 0.5 s once the latch nodesets were in (6 s of gmin stepping before), and a 6.5 ns transient of the line 7 s with KLU (9.5 s with the default solver). Setup grows faster than the device count: the core alone set up in 13 s and the row alone in 6 s, but both together in 30 s. The last typical run spent about 30 s in setup, 12 s in two lock points, 6 s in the unit-delay run and about 35 s in five latch runs. With the lock start moved to the typical point, one lock point is saved, which brings a run without mismatch to about 79 s, still over the budget. A mismatch sample takes two or three lock points, and a latch outside its bracket adds five latch runs.
+In a plain ngspice run of one typical deck, setting up the circuit took 22 to 25 s, the first operating point 0.5 s once the latch nodesets were in (6 s of gmin stepping before), and a 6 ns lock point about 7 s with KLU (9.5 s with the default solver). Setup grows faster than the device count: the core alone set up in 13 s and the row alone in 6 s, but both together in 25 s. The latch runs grow as the search closes in, from about 220 time points in the first run to about 670 in the last, because latches probed within a few ps of their boundary regenerate slowly. A latch whose interval has closed is therefore parked away from its boundary.
 
+A mismatch sample takes one to three lock points (about 7 s each) where a run without mismatch takes one, and its latch runs are longer because the 17 latches decide at different times. The 10-sample runs above took 983 s of CPU at typical, 1,042 s at slow_cold and 918 s at fast_hot (user and system time of the whole `signoff sim`), so 92 to 104 s a sample, against the 75 s budget. The 30 runs of CI come to about 51 minutes.
 
 ## Not run
 

@@ -12,9 +12,12 @@ This is not enough. The bench has about 1,060 MOSFETs (the core, 17 separate sli
 
 ## On the extracted core
 
-With the drawn core extracted, the same bench layout took 156 s at typical and 221 to 304 s at fast_hot and slow_cold, without mismatch. Two more causes were found:
+With the drawn core extracted, the same bench layout took 156 s at typical and 221 to 304 s at fast_hot and slow_cold, without mismatch. Three more causes were found:
 
 - Several of the core's latches settled mid-rail at the operating point (one q at 0.83 V), and every analysis went through gmin stepping (about 1,000 iterations, 6 s). The core's latch outputs now have a `.nodeset` of 0, and the operating point takes about 60 iterations.
 - The latch search ran seven transients of 9.5 ns on 17 whole slices with their extracted wiring.
+- Latches whose intervals had closed were still probed at their boundary in every later run, where they regenerate slowly. After one latch left its bracket, the last runs of a sample grew to 1,000 time points each.
 
-Fix: the latch row is now 17 schematic `sample_latch` cells on stiff sources shaped like the extracted tap and stop, the search starts from a 32 ps bracket around the corner's points and ends in five runs with 50 ps steps, the first test needs no set period, and the deck uses KLU. A typical run without mismatch now takes 85.5 s of CPU (`/usr/bin/time -v signoff sim signoff/dll_tdc.toml core --corner typical --samples 0 -j 1`), still over the 75 s budget, and setting up the circuit alone takes about 30 s of it. The item stays on the pending list.
+Fix: the latch row is 17 schematic `sample_latch` cells on stiff sources shaped like the extracted tap and stop, the search ends at 2 ps intervals and parks closed latches 60 ps late, the last lock point doubles as the unit-delay run, and the deck uses KLU. A run without mismatch now takes 66.6 s of CPU at typical and 67.1 s at slow_cold (`/usr/bin/time -v signoff sim signoff/dll_tdc.toml core --corner X --samples 0 -j 1`). A mismatch sample needs one to three lock points and took 92 to 104 s in the 10-sample runs at the three corners, over the 75 s budget, and setting up the circuit alone takes 22 to 25 s of it. The item stays on the pending list.
+
+A shorter latch test (read 1.1 ns after the clock, steps of up to 100 ps) saved about 7 s a run but moved the slow_cold point holding 1 by 6 ps, because undecided latches read as the value they held, and was dropped.
