@@ -42,24 +42,24 @@ The rows in `signoff/dll_tdc.toml` hold the plan's budgets at 10 samples at each
 
 ### Without mismatch
 
-One run at each locked corner, both lines extracted (`signoff sim signoff/dll_tdc.toml core --corner X --samples 0 -j 1`). Typical and slow_cold ran the committed deck. The fast_hot run came earlier, before that corner's bias guesses, lock start and latch bracket were set from it, and bisected from a 96 ps bracket to 0.75 ps at 20 ps steps with seven-point edges and separate lock and unit-delay runs.
+One run at each locked corner, both lines extracted (`signoff sim signoff/dll_tdc.toml core --corner X --samples 0 -j 1`). Every run used the committed deck.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| `vcn_core_v` (V) | 0.9942 | 1.0670 | 0.9814 |
-| `vcp_core_v` (V) | 0.8644 | 0.4401 | 1.3526 |
-| `bin_ps` | 312.53 | 312.40 | 312.31 |
+| `vcn_core_v` (V) | 0.9942 | 1.0670 | 0.9810 |
+| `vcp_core_v` (V) | 0.8644 | 0.4401 | 1.3529 |
+| `bin_ps` | 312.53 | 312.40 | 312.76 |
 | `unit_sigma_pct` | 0.18 | 0.11 | 0.23 |
 | `unit_worst_pct` | 0.41 | 0.31 | 0.46 |
-| `tap_rise_ps` | 258.6 | 157.6 | 326.5 |
-| `clock_rise_ps` | 144.7 | 205.7 | 119.5 |
-| sampling point holding 0 / 1 (ps) | 8.9 / 8.1 | 31.4 / 41.6 | 4.1 / 6.4 |
-| `history_ps` | 0.8 | 10.2 | 2.25 |
+| `tap_rise_ps` | 258.6 | 157.6 | 327.2 |
+| `clock_rise_ps` | 144.7 | 205.7 | 119.6 |
+| sampling point holding 0 / 1 (ps) | 8.9 / 8.1 | 31.4 / 41.6 | 3.1 / 7.4 |
+| `history_ps` | 0.8 | 10.2 | 4.3 |
 | `stop_skew_ps` | 0 | 0 | 0 |
 
-Without mismatch the unit spread (0.1 to 0.2 % sigma) comes from the drawn line, where the units near its ends see slightly different wiring. Every latch of the row is alike, so the latch spread reads 0 and only the mean and the history shift are figures here.
+Without mismatch the units still spread by 0.1 to 0.2 % sigma. The extracted line bows: at typical unit 1 takes 311.3 ps and units 7 and 10 take 313.3 ps, and the cause was not traced. Every latch of the row is alike, so the latch spread reads 0 and only the mean and the history shift are figures here.
 
-The search settings move the points by more than their resolution at slow_cold. The same corner bisected to 0.75 ps at 20 ps steps with seven-point edges gave 30.4 and 38.6 ps, and a search that read the latches 1.1 ns after the clock with steps of up to 100 ps gave 29.4 and 47.6 ps. At slow_cold the latch is slow to resolve: even at 2.3 ns, 34 reads of the last run were between 20 and 80 % of vdd, and an undecided latch reads as the value it held, which inflates the history shift. At typical the three settings agreed within 1.5 ps (7.9 and 7.1 ps, 8.4 and 8.6 ps, 6.9 and 6.1 ps).
+The search settings move the points by more than their resolution at slow_cold. The same corner bisected to 0.75 ps at 20 ps steps with seven-point edges gave 30.4 and 38.6 ps, and a search that read the latches 1.1 ns after the clock with steps of up to 100 ps gave 29.4 and 47.6 ps. At slow_cold the latch is slow to resolve: even at 2.3 ns, 34 of the search's 204 reads were between 20 and 80 % of vdd, and an undecided latch reads as the value it held, which inflates the history shift. At typical the three settings agreed within 1.5 ps (7.9 and 7.1 ps, 8.4 and 8.6 ps, 6.9 and 6.1 ps).
 
 ### Mismatch samples
 
@@ -139,7 +139,7 @@ The budget is 75 s of CPU a run, setup included, because CI runs 10 samples at e
 | Same, with the latch nodesets and KLU | typical, no mismatch | 156 s |
 | 32 ps bracket to 1 ps, 50 ps steps | typical, no mismatch | 85.5 s |
 | 32 ps bracket to 2 ps, reads at 1.1 ns, 100 ps steps, lock run reused | typical, two samples | 81.4 s a sample |
-| Committed deck | typical, slow_cold, no mismatch | 66.6 s, 67.1 s |
+| Committed deck | typical, slow_cold, fast_hot, no mismatch | 66.6 s, 67.1 s, 48.8 s |
 | Committed deck | typical, slow_cold, fast_hot, ten samples each | 98.3 s, 104.2 s, 91.8 s a sample |
 
 In a plain ngspice run of one typical deck, setting up the circuit took 22 to 25 s, the first operating point 0.5 s once the latch nodesets were in (6 s of gmin stepping before), and a 6 ns lock point about 7 s with KLU (9.5 s with the default solver). Setup grows faster than the device count: the core alone set up in 13 s and the row alone in 6 s, but both together in 25 s. The latch runs grow as the search closes in, from about 220 time points in the first run to about 670 in the last, because latches probed within a few ps of their boundary regenerate slowly. A latch whose interval has closed is therefore parked away from its boundary.
