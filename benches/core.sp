@@ -33,12 +33,13 @@ Cw_vcp vcp vss 60f
 .control
 * LOCK CONTROL
 * Secant on the logarithm of the 16-unit delay, aimed at half a reference period within 10 ps,
-* which is where a line equal to the DLL chain is locked. It starts from the corner's lock point without
-* mismatch, told apart by vdd, and takes its second point from a slope of -3.9 per volt, the slope near lock at every corner. A
-* point where tap 16 has not switched by the end of the window takes the window as its delay,
-* a lower bound. Every point runs at 20 ps steps, because 50 ps points read about 1 % slow and
-* mislead the secant. The last point's run, at the control voltage measured, is kept as the
-* unit-delay run of the measurement below, which otherwise runs its own.
+* which is where a line equal to the DLL chain is locked. It starts from the corner's lock point
+* without mismatch, told apart by vdd, and takes its second point from a slope of -3.9 per volt,
+* the slope near lock at every corner. A point where tap 16 has not switched by the end of the
+* window takes the window as its delay, a lower bound. Every point runs at 20 ps steps, because
+* 50 ps points read about 1 % slow and mislead the secant. The last point's run, at the control
+* voltage measured, is kept as the unit-delay run of the measurement below, which otherwise
+* runs its own.
 set num_threads=1
 op
 let trim_half = 0.5*v(vdd)
