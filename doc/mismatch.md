@@ -36,7 +36,7 @@ Each run is one mismatch sample and prints:
 
 The log also lists each unit delay and each latch's two sampling points.
 
-The rows in `signoff/dll_tdc.toml` hold the plan's budgets at 10 samples at each locked corner, every sample on its own: worst unit at most 4 %, unit sigma at most 4 %, worst latch at most 10 ps, latch sigma at most 10 ps, history shift at most 10 ps and stop skew at most 10 ps.
+The rows in `signoff/dll_tdc.toml` hold the plan's budgets at 10 samples at each locked corner, every sample on its own: worst unit at most 4 %, unit sigma at most 4 %, worst latch at most 10 ps, latch sigma at most 10 ps, and history shift at most 10 ps. The stop skew is printed but has no row here, because this configuration extracts the core with capacitance only and every clock pin is then the one node `stop`. The stop's spread with wire resistance is the `stop_spread` row of `signoff/tdc_core.toml`.
 
 ## Results
 
