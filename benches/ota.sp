@@ -1,159 +1,175 @@
-loop gain of the bias generator broken at the OTA output, with the vcp load of the channel
+loop gain of the bias generator broken at the OTA output, over vcn from the lock point to vdd
+.include $ROOT/cells/tdc_slice.spice
+.include $ROOT/cells/dll_chain.spice
 .include $ROOT/cells/bias_gen.spice
 
-* CONDITIONS
-* vcn at the lock point of the corner, picked from the supply
-.param vcn_lock = {vdd < 1.71 ? 1.01 : (vdd > 1.89 ? 0.88 : 0.93)}
-vlock lock 0 {vcn_lock}
-
 * SUPPLY AND BIAS
+* separate zero-volt supplies for the OTA and the rest of the generator give their currents
 vdd vdd 0 {vdd}
+vdd_ota vdd_ota 0 {vdd}
+vdd_sense vdd_sense 0 {vdd}
 vss vss 0 0
 Iib vdd ibias 10u
-Rib vdd ibias 10meg
 * the pump supplies the channel's ibias diode; its output is parked on its own node
 xpump vss vdd vss vdd vpark ibias vdd vss charge_pump
 vpark vpark 0 {0.5*vdd}
 
 * CONTROL VOLTAGE
-vcn vcns 0 {vcn_lock}
-Rcn vcns vcn 10k
-Cext_vcn vcn vss 0
+* vcn is held by a source, as the loop capacitor holds it at these frequencies, so the
+* external 1 pF on vcn does not enter this loop
+vcn vcn 0 {vdd}
 
 * LOOP
 * Middlebrook double injection at the break: Vinj in series, Iinj into the load side
-xsense vcn vcp x vref ibias vdd vss bias_sense
-xota x vref vota ibias vdd vss ota
+xsense vcn vcp x vref comp ibias vdd_sense vss bias_sense
+xota x vref vota comp ibias vdd_ota vss ota
 Vinj vcp vota dc 0 ac 0
 Iinj vss vcp dc 0 ac 0
-
-* VCP LOAD
-* 34 DLL units, 18 TDC units and the stop unit; idle inputs alternate as in a chain at rest
-Cw_vcp vcp vss 200f
 Cext_vcp vcp vss 0
-xu0 vss u0 vcn vcp vdd vss delay_unit
-xu1 vdd u1 vcn vcp vdd vss delay_unit
-xu2 vss u2 vcn vcp vdd vss delay_unit
-xu3 vdd u3 vcn vcp vdd vss delay_unit
-xu4 vss u4 vcn vcp vdd vss delay_unit
-xu5 vdd u5 vcn vcp vdd vss delay_unit
-xu6 vss u6 vcn vcp vdd vss delay_unit
-xu7 vdd u7 vcn vcp vdd vss delay_unit
-xu8 vss u8 vcn vcp vdd vss delay_unit
-xu9 vdd u9 vcn vcp vdd vss delay_unit
-xu10 vss u10 vcn vcp vdd vss delay_unit
-xu11 vdd u11 vcn vcp vdd vss delay_unit
-xu12 vss u12 vcn vcp vdd vss delay_unit
-xu13 vdd u13 vcn vcp vdd vss delay_unit
-xu14 vss u14 vcn vcp vdd vss delay_unit
-xu15 vdd u15 vcn vcp vdd vss delay_unit
-xu16 vss u16 vcn vcp vdd vss delay_unit
-xu17 vdd u17 vcn vcp vdd vss delay_unit
-xu18 vss u18 vcn vcp vdd vss delay_unit
-xu19 vdd u19 vcn vcp vdd vss delay_unit
-xu20 vss u20 vcn vcp vdd vss delay_unit
-xu21 vdd u21 vcn vcp vdd vss delay_unit
-xu22 vss u22 vcn vcp vdd vss delay_unit
-xu23 vdd u23 vcn vcp vdd vss delay_unit
-xu24 vss u24 vcn vcp vdd vss delay_unit
-xu25 vdd u25 vcn vcp vdd vss delay_unit
-xu26 vss u26 vcn vcp vdd vss delay_unit
-xu27 vdd u27 vcn vcp vdd vss delay_unit
-xu28 vss u28 vcn vcp vdd vss delay_unit
-xu29 vdd u29 vcn vcp vdd vss delay_unit
-xu30 vss u30 vcn vcp vdd vss delay_unit
-xu31 vdd u31 vcn vcp vdd vss delay_unit
-xu32 vss u32 vcn vcp vdd vss delay_unit
-xu33 vdd u33 vcn vcp vdd vss delay_unit
-xu34 vss u34 vcn vcp vdd vss delay_unit
-xu35 vdd u35 vcn vcp vdd vss delay_unit
-xu36 vss u36 vcn vcp vdd vss delay_unit
-xu37 vdd u37 vcn vcp vdd vss delay_unit
-xu38 vss u38 vcn vcp vdd vss delay_unit
-xu39 vdd u39 vcn vcp vdd vss delay_unit
-xu40 vss u40 vcn vcp vdd vss delay_unit
-xu41 vdd u41 vcn vcp vdd vss delay_unit
-xu42 vss u42 vcn vcp vdd vss delay_unit
-xu43 vdd u43 vcn vcp vdd vss delay_unit
-xu44 vss u44 vcn vcp vdd vss delay_unit
-xu45 vdd u45 vcn vcp vdd vss delay_unit
-xu46 vss u46 vcn vcp vdd vss delay_unit
-xu47 vdd u47 vcn vcp vdd vss delay_unit
-xu48 vss u48 vcn vcp vdd vss delay_unit
-xu49 vdd u49 vcn vcp vdd vss delay_unit
-xu50 vss u50 vcn vcp vdd vss delay_unit
-xu51 vdd u51 vcn vcp vdd vss delay_unit
-xu52 vss u52 vcn vcp vdd vss delay_unit
+
+* INPUT RANGE
+* a second OTA as a unity-gain follower, driven around vref
+xfollow fin fout fout fcomp ibias vdd vss ota
+vfin fin 0 {0.5*vdd}
+* without it every operating point of the deck falls back to gmin stepping
+.nodeset v(fout)={0.5*vdd}
+.option klu
+
+.include $ROOT/benches/lock_point.inc
 
 .control
 set num_threads=1
-save v(vdd) v(lock) v(vcp) v(vota) v(x) v(vref) i(Vinj)
 op
 let vsup = v(vdd)
-let vlk = v(lock)
 set vsupply = "$&vsup"
-set vlock = "$&vlk"
+let vref_now = v(vref)
+set vref_lock = "$&vref_now"
+destroy all
+
+* FOLLOWER ERROR OVER VREF +- 150 mV
+let range_lo = $vref_lock - 0.15
+let range_hi = $vref_lock + 0.15
+set range_lo = "$&range_lo"
+set range_hi = "$&range_hi"
+dc vfin $range_lo $range_hi 0.01
+let input_error = vecmax(abs(v(fout) - v(fin)))*1e3
+echo "input_error_mv = $&input_error"
+destroy all
 
 * CASES
-* 1 and 2: vcn at the lock point, 3 and 4: vcn at vdd. 2 and 4 add 2 pF on vcp and 1 pF on vcn.
-* Only cases 3 and 4 may lack a crossover: the pull-up cannot match there and vcp rests at vss.
-* A lock case without one stops the deck on a failed measure.
-foreach case 1 2 3 4
-  let at_rail = 0
-  alter vcn dc = $vlock
-  if $case > 2
-    let at_rail = 1
-    alter vcn dc = $vsupply
-  end
+* vcn at the lock point and in 0.2 V steps above it up to vdd, each bare and with 2 pF on
+* vcp. Above the lock point the pull-up may no longer match the pull-down: vcp then rests at
+* vss, the loop has no crossover, and every higher vcn pins it harder, so the sweep ends
+* there. The lock point must have a crossover, or the deck stops.
+set pm_worst = 1000
+set fc_worst = 0
+set ugf_worst = 1000
+set fc_lock = 0
+set step = 0
+set vcn_now = "$vcn_lock"
+set more = 1
+while $more = 1
+  alter vcn dc = $vcn_now
   alter Cext_vcp = 0
-  alter Cext_vcn = 0
-  if $case = 2
-    alter Cext_vcp = 2e-12
-    alter Cext_vcn = 1e-12
-  end
-  if $case = 4
-    alter Cext_vcp = 2e-12
-    alter Cext_vcn = 1e-12
-  end
-  set rail_case = "$&at_rail"
   op
   let vcp_op = v(vcp)
-  echo "case $case, vcp at $&vcp_op V"
+  set vcp_op = "$&vcp_op"
 
-  * voltage injection
-  alter @Vinj[acmag] = 1
-  alter @Iinj[acmag] = 0
-  ac dec 50 1k 1g
-  let tv = -v(vota)/v(vcp)
-  set vplot = $curplot
+  * lock point figures: vcp over the output sink's saturation voltage (model vdsat), OTA
+  * current and generator power
+  if $step = 0
+    let sink_vdsat = @m.xota.xs1.msky130_fd_pr__nfet_01v8[vdsat]
+    let margin = (v(vcp) - sink_vdsat)*1e3
+    let ota_ua = -i(vdd_ota)*1e6
+    let power = -(i(vdd_ota) + i(vdd_sense))*v(vdd)*1e6
+    echo "sink_vdsat_v = $&sink_vdsat"
+    echo "vcp_margin_mv = $&margin"
+    echo "ota_current_ua = $&ota_ua"
+    echo "bias_power_uw = $&power"
+  end
+  destroy all
 
-  * current injection
-  alter @Vinj[acmag] = 0
-  alter @Iinj[acmag] = 1
-  ac dec 50 1k 1g
-  let ti = i(Vinj)/(1 - i(Vinj))
-  let tvv = {$vplot}.tv
-  let t = (tvv*ti - 1)/(tvv + ti + 2)
-  let gain_db = db(t)
-  let phase = 180/pi*cph(t)
-  let peak = vecmax(gain_db)
-  let saturated = 0
-  if $rail_case = 1
-    if peak < 0
-      let saturated = 1
+  set pinned = 0
+  if $vcp_op < 5e-3
+    set pinned = 1
+  end
+  if $pinned = 1
+    if $step = 0
+      echo "lock point without a crossover: vcp $vcp_op V"
+      quit 1
+    end
+    echo "case vcn $vcn_now V: vcp $vcp_op V at vss, no crossover"
+    set more = 0
+  else
+    foreach load 0 2e-12
+      alter Cext_vcp = $load
+
+      * voltage injection
+      alter @Vinj[acmag] = 1
+      alter @Iinj[acmag] = 0
+      ac dec 20 1k 1g
+      let tv = -v(vota)/v(vcp)
+      let aota = v(vota)/(v(x) - v(vref))
+      set vplot = $curplot
+
+      * current injection
+      alter @Vinj[acmag] = 0
+      alter @Iinj[acmag] = 1
+      ac dec 20 1k 1g
+      let ti = i(Vinj)/(1 - i(Vinj))
+      let tvv = {$vplot}.tv
+      let t = (tvv*ti - 1)/(tvv + ti + 2)
+      let gain_db = db(t)
+      let phase = 180/pi*cph(t)
+      let ota_db = db({$vplot}.aota)
+      let peak = vecmax(gain_db)
+      if peak < 0
+        if $step = 0
+          echo "lock point without a crossover"
+          quit 1
+        end
+        echo "case vcn $vcn_now V, load $load F: vcp $vcp_op V, no crossover"
+      else
+        meas ac fc when gain_db=0 fall=last
+        meas ac phase_c find phase at=fc
+        meas ac fu when ota_db=0 fall=last
+        let pm = 180 + phase_c
+        let fc_mhz = fc/1e6
+        let fu_mhz = fu/1e6
+        echo "case vcn $vcn_now V, load $load F: vcp $vcp_op V, $&pm deg at $&fc_mhz MHz, OTA alone $&fu_mhz MHz"
+        if pm < $pm_worst
+          set pm_worst = "$&pm"
+          set fc_worst = "$&fc_mhz"
+        end
+        if $step = 0
+          if fu_mhz < $ugf_worst
+            set ugf_worst = "$&fu_mhz"
+          end
+          if $load = 0
+            set fc_lock = "$&fc_mhz"
+          end
+        end
+      end
+      destroy all
+    end
+
+    * next point: 0.2 V up, vdd last
+    if $vcn_now > $vsupply - 0.001
+      set more = 0
+    else
+      let next_vcn = $vcn_now + 0.2
+      if next_vcn > $vsupply
+        let next_vcn = $vsupply
+      end
+      set vcn_now = "$&next_vcn"
     end
   end
-  if saturated = 1
-    echo "no crossover, loop held at the rail"
-    echo "peak_gain_db = $&peak"
-  else
-    meas ac fc when gain_db=0 fall=last
-    meas ac phase_c find phase at=fc
-    let pm = 180 + phase_c
-    let fc_mhz = fc/1e6
-    echo "pm_deg = $&pm"
-    echo "ugf_mhz = $&fc_mhz"
-  end
+  let next_step = $step + 1
+  set step = "$&next_step"
 end
+echo "pm_deg = $pm_worst"
+echo "fc_mhz = $fc_worst"
+echo "fc_lock_mhz = $fc_lock"
+echo "ota_ugf_mhz = $ugf_worst"
 .endc
 .end

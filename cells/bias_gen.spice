@@ -1,15 +1,17 @@
 * pull-up bias from a switching-state replica of the delay unit
 .subckt bias_gen vcn vcp ibias vdd vss
-Xsense vcn vcp x vref ibias vdd vss bias_sense
-Xota x vref vcp ibias vdd vss ota
+Xsense vcn vcp x vref comp ibias vdd vss bias_sense
+Xota x vref vcp comp ibias vdd vss ota
 .ends
 
-* Replica, reference and the shunt that holds the replica node. Kept as its own subcircuit so
-* the ota bench can break the loop between the OTA output and the replica gate.
-.subckt bias_sense vcn vcp x vref ibias vdd vss
+* Replica, reference, shunt and start-up pull-down. Kept as its own subcircuit so the ota bench
+* can break the loop between the OTA output and vcp.
+.subckt bias_sense vcn vcp x vref comp ibias vdd vss
 
 * REPLICA
-* one stage of delay_unit with both switches held on, at full size
+* One stage of delay_unit with both switches held on, at full size. A half-size copy was tried:
+* the minimum width leaves its NMOS switch full size and its NMOS starve narrow, and vcp moved
+* by -40 mV at typical and -260 mV at sf.
 XRPS rp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRP x vss rp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XRN x vdd rn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -20,22 +22,47 @@ XNB pb ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1
 XPB pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * SHUNT ON THE REPLICA NODE
-* A source of 10.5 uA into x and a pfet level device from x with its gate at vss. Both carry
-* the same current when x equals vref, so the replica balance is kept, and x sees 1/gm of the
-* level device (about 4 kohm). A transmission gate to vref does not serve: at slow_cold both
-* of its devices sit at threshold at mid-rail, and its conductance spans 270:1 over the corners.
-* Level at 0.1 uA/um (gm/ID 16 to 22); L=0.2 with bulk at vdd places x at 0.51, 0.64 and 0.37
-* of vdd at typical, slow_cold and fast_hot, inside the OTA input range at each.
-XSX x pb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=5
-XLX xl vss x vdd sky130_fd_pr__pfet_01v8 w=20 l=0.2 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=5
-* Sinks of 1.4 times the level current cap how much the level device can absorb, so that a
+* Three sources of 2.1 uA into x and three pfet level devices from x with their gates at vss.
+* Both carry the same current when x equals vref, so the replica balance is kept, and x sees
+* 1/gm of the level devices. The replica gain from vcp to x is then 0.4 at the slow_cold lock
+* and at most 1.4 (fast_hot and fs above their lock points).
+* Level devices at 0.1 uA/um and L=0.2 with bulk at vdd place x at 0.51, 0.64 and 0.37 of vdd
+* at typical, slow_cold and fast_hot, inside the OTA input range at each.
+XSX1 x pb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSX2 x pb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSX3 x pb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XLX1 xl vss x vdd sky130_fd_pr__pfet_01v8 w=20 l=0.2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XLX2 xl vss x vdd sky130_fd_pr__pfet_01v8 w=20 l=0.2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XLX3 xl vss x vdd sky130_fd_pr__pfet_01v8 w=20 l=0.2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Sinks of 1.4 times the level current cap how much the level devices can absorb, so that a
 * large replica error moves x fully and drives the OTA hard instead of being clamped.
-XLS xl ibias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 m=5
-Cw_x x vss 20f
+XLS1 xl ibias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XLS2 xl ibias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XLS3 xl ibias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Cw_x x vss 10f
 
 * REFERENCE
-* one fifth of the shunt, with the same sink, so vref is the level that x takes at balance
+* one third of the shunt, so vref is the level that x takes at balance
 XSR vref pb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XLR rl vss vref vdd sky130_fd_pr__pfet_01v8 w=20 l=0.2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XRS rl ibias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* twice the shunt's sink ratio, so vref falls from vdd within 20 ns of the ibias step
+XRS rl ibias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=3.18 ps=3.18
+
+* START-UP PULL-DOWN
+* Small copies of the replica starves compare the pull-up that vcp gives with the pull-down
+* that vcn asks for. The nfet copy is long, so at every lock point it carries 0.5 to 0.8 of the
+* pfet copy's current and weak sits near vdd. When vcp is so high that the pull-up falls below
+* that share (vcp starting at vdd), the difference is mirrored 60 times into a pull-down on
+* vcp and 5 times into comp, which keeps the OTA's output device off while vcp falls.
+XWP weak vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWN weak vcn wn vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* in series, so the pull-down waits for ibias like the rest of the generator
+XWE wn ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWD weak weak vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWM pull weak vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.3 ad=0.986 as=0.986 pd=7.38 ps=7.38
+XWC comp weak vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD pull pull vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bleeds pull to vss once weak returns high; without it the pull-down stays half on at slow_cold
+XPL pull ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPU vcp pull vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
 .ends

@@ -1,50 +1,70 @@
-* two-stage Miller OTA with NMOS input pair and a pull-down slew boost
-.subckt ota inp inn out ibias vdd vss
+* two-stage OTA, NMOS input pair, cascode compensation into the load mirror
+.subckt ota inp inn out comp ibias vdd vss
 
 * BIAS
-* ibias is the gate of the channel's 10 uA diode (W=2 L=1, 5 uA/um), whose mirrors need 0.2 V.
-* The stage currents come instead from nbias at 1 uA/um (gm/ID 15 to 20), so the tail and the
-* output sink keep saturation down to 0.1 V, where vcp sits at slow_cold.
+* ibias is the gate of the channel's 10 uA diode (W=2 L=1). XB1 copies about 2.1 uA, and the
+* stage currents come from nbias units (W=2 L=0.5, 2.1 uA, 1 uA/um) that keep saturation down
+* to 0.1 V, where the output sits at slow_cold.
 XB1 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XB2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XB3 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
-* two units to charge nbias quickly at start-up
-XB4 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
-Cw_nbias nbias vss 3f
+XB3 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB4 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cascode gate one PMOS diode below vdd, so the load mirror keeps 0.18 V at slow_cold
+XB5 vcasp vcasp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB6 vcasp nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INPUT STAGE
-* tail of four nbias units, 8.4 uA, for 17 V/us into Cc
-X5 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
-* weak inversion (0.26 uA/um, gm/ID 22) keeps Vgs low: the input range is widest at fast_hot
-X1 d1 inn tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-X2 o1 inp tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* load unit at 1 uA/um with L=0.3 for a low Vsg, which sets the upper input limit at slow_cold
-X3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-X4 o1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Cw_d1 d1 vss 2f
-Cw_o1 o1 vss 3f
+* tail of three units, 6.3 uA, for 25 V/us into the compensation capacitor
+XT1 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT2 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT3 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Triode degeneration (about 25 kohm) halves the pair's gm. The replica gain peaks near 1.4 at
+* fast_hot and fs, and the loop must still cross over under 20 MHz there with this tail current.
+XD1 s1 vdd tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XD2 s2 vdd tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* weak inversion keeps Vgs low for the input range at slow_cold and fast_hot
+XI1 d1 inn s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XI2 o1 inp s2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* One more unit on each side raises the cascode current to 5.3 uA. Its gm puts the
+* compensation zero (gm/Cc) above the crossover at the highest replica gain.
+XE1 d1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XE2 o1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* CASCODED LOAD MIRROR
+XL1 p3 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL2 comp d1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XC1 d1 vcasp p3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XC2 o1 vcasp comp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * OUTPUT STAGE
-* four load units at the load's density against eight nbias units, 16.8 uA, so no systematic offset
-X6 out o1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-X7 out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8
+* The class A sink of 14 units (29 uA) pulls a 3 pF output down at 10 V/us. A weaker sink lets
+* the loaded loop slew only downwards after an overshoot and ring for over 200 ns.
+XO out o1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XS1 out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS2 out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS3 out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS4 out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS5 out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS6 out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS7 out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS8 out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS9 out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS10 out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS11 out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS12 out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS13 out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS14 out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* WINDUP CLAMP
+XK6 kd o1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKD kd kd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKM k kd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKS k pbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKE k k vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XKC o1 k vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 ad=4 as=4 pd=20 ps=20
 
 * COMPENSATION
-* nulling pair in parallel: o1 sits low at slow_cold, where only the nfet conducts, and high at
-* fast_hot, where only the pfet does
-XZN o1 vdd cz vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XZP o1 vss cz vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* 0.5 pF, bottom plate on the driven output
-XCC cz out sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-
-* SLEW BOOST
-* X9 copies a quarter of the output pfet current and is compared with one nbias unit at b.
-* When the output pfet falls below half its bias, as when vcp must fall from vdd, the deficit
-* is mirrored with a gain of 36 into a pull-down on out. Idle, b sits at vdd and nothing flows.
-X9 b o1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-X10 b nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-X19 b b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-X20 g8 b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-X17 g8 g8 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-X8 out g8 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=9
+* 0.25 pF from the output into the cascode source (comp), not into o1. A plain Miller capacitor
+* leaves the second pole at gm/CL, about 15 MHz with 2.7 pF on vcp.
+XCC comp out sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 .ends
