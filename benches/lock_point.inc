@@ -4,7 +4,7 @@
 * complete the channel's load on both control voltages; their latches load only the taps.
 vtrim trim_src 0 pulse(0 {vdd} 1n 60p 60p 20n 40n)
 Rtrim trim_src trim_in 100
-xtrim trim_in trim_tap0 trim_tap32 vcn vcp vdd vss dll_chain
+xtrim trim_in trim_tap0 trim_tap32 trim_q23 trim_q33 vcn vcp vdd vss dll_chain
 xload0 vss load0 vcn vcp vdd vss delay_unit
 xload1 vdd load1 vcn vcp vdd vss delay_unit
 xload2 vss load2 vcn vcp vdd vss delay_unit
@@ -29,12 +29,11 @@ Cw_load_vcn vcn vss 40f
 
 .control
 * LOCK POINT
-* Newton steps on the logarithm of the 32-unit delay: the first step takes a slope of 4 per
-* volt of vcn, which holds near every corner's lock point, and later steps the secant through
-* the last two points. Every point runs at 20 ps steps in a 12 ns window, so all points read
-* the same way. Where tap 32 has not switched by the end of the window, twice the delay to
-* tap 16 stands in for the step; only a point with both taps switched can end the search,
-* within 5 ps of 10 ns (usually the third point).
+* Secant on the logarithm of the 32-unit delay, from two points near every corner's lock.
+* A point where tap 32 has not switched by the end of the window takes the window as its
+* delay, a lower bound, which still moves the next point the right way. The first three
+* points run at 50 ps steps in a 17 ns window (they read 0.6 % slow); only a 20 ps point in
+* a 13 ns window may end the search.
 set num_threads=1
 op
 let lock_half = 0.5*v(vdd)
@@ -42,63 +41,68 @@ set lock_half = "$&lock_half"
 let lock_top_v = v(vdd)
 set lock_top_v = "$&lock_top_v"
 destroy all
+set lock_x0 = 0.95
+set lock_x1 = 1.05
+set lock_g0 = 0
 set lock_x = 0.95
 set lock_step = 0
 set lock_done = 0
 while $lock_step < 8
+  if $lock_step = 1
+    set lock_x = "$lock_x1"
+  end
+  if $lock_step > 1
+    let lock_new = $lock_x1 - $lock_g1*($lock_x1 - $lock_x0)/($lock_g1 - $lock_g0)
+    if lock_new > $lock_top_v
+      let lock_new = $lock_top_v
+    end
+    if lock_new < 0.45
+      let lock_new = 0.45
+    end
+    set lock_x0 = "$lock_x1"
+    set lock_g0 = "$lock_g1"
+    set lock_x1 = "$&lock_new"
+    set lock_x = "$lock_x1"
+  end
+
   alter vcn dc = $lock_x
-  tran 10p 12n 0 20p
-  set lock_whole = 0
-  let lock_delay = 24e-9
+  set lock_window = 13e-9
+  if $lock_step < 3
+    set lock_window = 17e-9
+    tran 10p 17n 0 50p
+  else
+    tran 10p 13n 0 20p
+  end
+  let lock_t0 = $lock_window
+  let lock_t32 = $lock_window
   if vecmax(v(trim_tap0)) > $lock_half
     meas tran lock_e0 when v(trim_tap0)=$lock_half rise=1
-    if vecmax(v(trim_tap32)) > $lock_half
-      meas tran lock_e32 when v(trim_tap32)=$lock_half rise=1
-      let lock_delay = lock_e32 - lock_e0
-      set lock_whole = 1
-    else
-      if vecmax(v(xtrim.t16)) > $lock_half
-        meas tran lock_e16 when v(xtrim.t16)=$lock_half rise=1
-        let lock_delay = 2*(lock_e16 - lock_e0)
-      end
-    end
+    let lock_t0 = lock_e0
   end
+  if vecmax(v(trim_tap32)) > $lock_half
+    meas tran lock_e32 when v(trim_tap32)=$lock_half rise=1
+    let lock_t32 = lock_e32
+  end
+  let lock_delay = lock_t32 - lock_t0 + 1e-12
   let lock_g = ln(lock_delay/10e-9)
   let lock_err = abs(lock_delay - 10e-9)
   let lock_ns = lock_delay*1e9
-  if $lock_whole = 1
-    echo "lock search: vcn $lock_x V, 32 units $&lock_ns ns"
+  echo "lock search: vcn $lock_x V, 32 units $&lock_ns ns"
+  if $lock_step = 0
+    set lock_g0 = "$&lock_g"
+  end
+  if $lock_step > 0
+    set lock_g1 = "$&lock_g"
+  end
+  if $lock_step > 2
     if lock_err < 5e-12
       set lock_done = 1
     end
-  else
-    echo "lock search: vcn $lock_x V, 32 units about $&lock_ns ns from tap 16"
   end
+  destroy all
   if $lock_done = 1
-    destroy all
     break
   end
-
-  * next point
-  if $lock_step = 0
-    let lock_new = $lock_x + lock_g/4
-  else
-    let lock_slope = (lock_g - $lock_g_prev)/($lock_x - $lock_x_prev)
-    if lock_slope > -0.5
-      let lock_slope = -4
-    end
-    let lock_new = $lock_x - lock_g/lock_slope
-  end
-  if lock_new > $lock_top_v
-    let lock_new = $lock_top_v
-  end
-  if lock_new < 0.45
-    let lock_new = 0.45
-  end
-  set lock_x_prev = "$lock_x"
-  set lock_g_prev = "$&lock_g"
-  set lock_x = "$&lock_new"
-  destroy all
   let lock_next = $lock_step + 1
   set lock_step = "$&lock_next"
 end
@@ -107,9 +111,7 @@ if $lock_done = 0
   quit 1
 end
 
-* The trim chain is left idle and the bench goes on with vcn at the lock point and vcp from
-* its generator.
-alter @vtrim[pulse] = [ 0 0 1n 60p 60p 20n 40n ]
+* the bench goes on with vcn at the lock point and vcp from its generator
 set vcn_lock = "$lock_x"
 alter vcn dc = $vcn_lock
 op
