@@ -10,7 +10,7 @@ RUNS := runs/loop.toml
 CORE := signoff/tdc_core.toml
 
 .PHONY: all tables check-tables decks check-decks unit-tests layout slice-row signoff pending test demo \
-	sim clean run-sf-fs run-load run-powerup run-gaps run-mismatch
+	sim clean run-sf-fs run-load run-powerup run-gaps run-mismatch crossed-bias
 
 all: test
 
@@ -95,6 +95,12 @@ run-gaps:
 
 run-mismatch:
 	signoff sim $(RUNS) top_mismatch --corner slow_cold --samples 3 -j $(JOBS) --out build/runs/top_mismatch
+
+# bias generator at the crossed corners; results go into doc/crossed_corners.md
+CROSSED := sf,fs,ff_low_vdd,ss_high_vdd,ff_passives_high,ss_passives_low
+crossed-bias: layout
+	signoff sim runs/crossed.toml ota --corner $(CROSSED) -j 2 --out build/runs/crossed_ota
+	signoff sim runs/crossed.toml startup --corner $(CROSSED) -j 2 --out build/runs/crossed_startup
 
 clean:
 	rm -rf build spec

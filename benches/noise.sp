@@ -1,48 +1,58 @@
 jitter estimate of the delay unit at its switching point, at the end of the range
 .include $ROOT/cells/tdc_slice.spice
+.include $ROOT/cells/dll_chain.spice
 .include $ROOT/cells/bias_gen.spice
+* KLU breaks .noise, so the whole deck runs on the sparse solver
 .options sparse
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 vss vss 0 0
 Iib vdd ibias 10u
-xpump vss vdd vss vdd vcn ibias vdd vss charge_pump
+xpump vss vdd vss vdd vss vpark ibias vdd vss charge_pump
+vpark vpark 0 {0.5*vdd}
 
-* LOCK POINT
-* vcn where 32 units span 10 ns at each corner's supply
-.param vcn_lock = {vdd < 1.7 ? 1.01 : (vdd > 1.9 ? 0.88 : 0.93)}
-vcn vcns 0 {vcn_lock}
-Rcn vcns vcn 1k
+* GENERATOR
+* vcn is held by a source at the lock point, as the loop capacitor holds it
+vcn vcn 0 {vdd}
 xbias vcn vcp ibias vdd vss bias_gen
 
 * UNIT UNDER TEST
-* loaded as in the line: its own tap latch and wire, then the next slice
+* The drawn slice is simulated extracted, where device and inner net names are lost, so the
+* unit under test is the schematic delay_unit with the slice's own latch (clock idle low) and
+* the next extracted slice as its load. Cw_tap stands for the output half of the drawn tap
+* track (1.8 fF for a whole tap in the slice extraction).
 vin in 0 dc 0.9 ac 1
-xs1 in t1 vss q1 vcn vcp vdd vss tdc_slice
-xs2 t1 t2 vss q2 vcn vcp vdd vss tdc_slice
-Itest 0 xs1.xunit.mid dc 0 ac 0
+xdut in tap vcn vcp vdd vss delay_unit
+xlatch tap vss qdut vdd vss sample_latch
+Cw_tap tap vss 0.9f
+xnext tap tap_next vss qnext vcn vcp vdd vss tdc_slice
+Itest 0 xdut.mid dc 0 ac 0
+
+.include $ROOT/benches/lock_point.inc
 
 .control
+set num_threads=1
 op
 let vh = 0.5*v(vdd)
 set vhalf = "$&vh"
 
 * SWITCHING POINT
 dc vin 0 2 0.002
-meas dc vtrip when v(xs1.xunit.mid)=$vhalf fall=1
+meas dc vtrip when v(xdut.mid)=$vhalf fall=1
 set vtrip = "$&vtrip"
 alter vin dc = $vtrip
 op
-let istage = abs(@m.xs1.xunit.xns1.msky130_fd_pr__nfet_01v8[id])
+let istage = abs(@m.xdut.xns1.msky130_fd_pr__nfet_01v8[id])
 set istage = "$&istage"
 let istage_ua = istage*1e6
 echo "stage_current_ua = $&istage_ua"
+destroy all
 
 * NOISE CURRENT AT THE SWITCHING NODE
 * Output noise over the node impedance squared, read near 200 MHz (one over the 5 ns range).
 * Slower noise, flicker most of all, moves an edge little within one measurement.
-noise v(xs1.xunit.mid) vin dec 10 1e6 1e9
+noise v(xdut.mid) vin dec 10 1e6 1e9
 * the spectra are the plot before the integrated noise
 setplot previous
 let sv = onoise_spectrum[23]
@@ -50,7 +60,7 @@ set sv = "$&sv"
 alter vin ac = 0
 alter Itest ac = 1
 ac dec 10 1e6 1e9
-let zout = abs(v(xs1.xunit.mid))[23]
+let zout = abs(v(xdut.mid))[23]
 let si = $sv*$sv/(zout*zout)
 echo "noise_current_a2_hz = $&si"
 

@@ -10,8 +10,8 @@ vdd_ota vdd_ota 0 {vdd}
 vdd_sense vdd_sense 0 {vdd}
 vss vss 0 0
 Iib vdd ibias 10u
-* the pump supplies the channel's ibias diode; its output is parked on its own node
-xpump vss vdd vss vdd vpark ibias vdd vss charge_pump
+* the pump supplies the channel's ibias diode, with boost off and its output parked on its own node
+xpump vss vdd vss vdd vss vpark ibias vdd vss charge_pump
 vpark vpark 0 {0.5*vdd}
 
 * CONTROL VOLTAGE

@@ -9,7 +9,7 @@ bias generator start-up from the ibias step, vcp from either rail, bare and with
 vdd vdd 0 {vdd}
 vss vss 0 0
 Iib vdd ibias pwl(0 10u 5n 10u 6n 10u)
-xpump vss vdd vss vdd vpark ibias vdd vss charge_pump
+xpump vss vdd vss vdd vss vpark ibias vdd vss charge_pump
 vpark vpark 0 {0.5*vdd}
 
 * GENERATOR

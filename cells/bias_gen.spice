@@ -24,8 +24,8 @@ XPB pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.5
 * SHUNT ON THE REPLICA NODE
 * Three sources of 2.1 uA into x and three pfet level devices from x with their gates at vss.
 * Both carry the same current when x equals vref, so the replica balance is kept, and x sees
-* 1/gm of the level devices. The replica gain from vcp to x is then 0.4 at the slow_cold lock
-* and at most 1.4 (fast_hot and fs above their lock points).
+* 1/gm of the level devices. The replica gain from vcp to x follows the starve pFET's gm, which
+* the stronger unit (W 4.0, L 0.15) raises several times, and the OTA's gm is set to suit.
 * Level devices at 0.1 uA/um and L=0.2 with bulk at vdd place x at 0.51, 0.64 and 0.37 of vdd
 * at typical, slow_cold and fast_hot, inside the OTA input range at each.
 XSX1 x pb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
