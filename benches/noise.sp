@@ -38,9 +38,19 @@ let vh = 0.5*v(vdd)
 set vhalf = "$&vh"
 
 * SWITCHING POINT
-dc vin 0 2 0.002
+* Every point solves the whole deck, trim chain included, so a coarse sweep finds the trip
+* point and a fine one around it places it within 2 mV.
+dc vin 0.4 1.4 0.02
+meas dc vcoarse when v(xdut.mid)=$vhalf fall=1
+let fine_lo = vcoarse - 0.02
+let fine_hi = vcoarse + 0.02
+set fine_lo = "$&fine_lo"
+set fine_hi = "$&fine_hi"
+destroy all
+dc vin $fine_lo $fine_hi 0.002
 meas dc vtrip when v(xdut.mid)=$vhalf fall=1
 set vtrip = "$&vtrip"
+destroy all
 alter vin dc = $vtrip
 op
 let istage = abs(@m.xdut.xns1.msky130_fd_pr__nfet_01v8[id])

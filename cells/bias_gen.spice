@@ -50,17 +50,23 @@ XRS rl ibias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=3.18
 
 * START-UP PULL-DOWN
 * Small copies of the replica starves compare the pull-up that vcp gives with the pull-down
-* that vcn asks for. The nfet copy is long, so at every lock point it carries 0.5 to 0.8 of the
-* pfet copy's current and weak sits near vdd. When vcp is so high that the pull-up falls below
-* that share (vcp starting at vdd), the difference is mirrored 60 times into a pull-down on
-* vcp and 5 times into comp, which keeps the OTA's output device off while vcp falls.
-XWP weak vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XWN weak vcn wn vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* that vcn asks for. The nfet copy is long, so at every lock point it carries well under the
+* pfet copy's current and weak sits at vdd. When vcp is so high that the pull-up falls below
+* that share (vcp starting at vdd), the difference is mirrored about 60 times into a pull-down on vcp
+* and 19 times into comp, which carries the compensation capacitor's current while vcp falls.
+* The pfet copy has the unit's L = 0.15 and the nfet copy L = 16, so the pull-down is off at
+* the fast_hot lock point too, where vcp sits 0.63 V below vdd. With copies sized for the
+* earlier unit it stayed on at lock, sank about 25 uA from vcp against the OTA, and closed a
+* second, faster loop on vcp that took the margin at fast_hot to 28 degrees.
+XWP weak vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XWN weak vcn wn vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * in series, so the pull-down waits for ibias like the rest of the generator
 XWE wn ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* about 70 nA from the shunt's mirror, so weak reaches vdd and the comp mirror is fully off at lock
+XWL weak pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XWD weak weak vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XWM pull weak vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.3 ad=0.986 as=0.986 pd=7.38 ps=7.38
-XWC comp weak vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XWC comp weak vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPD pull pull vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bleeds pull to vss once weak returns high; without it the pull-down stays half on at slow_cold
 XPL pull ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

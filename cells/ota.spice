@@ -14,14 +14,13 @@ XB5 vcasp vcasp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 XB6 vcasp nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INPUT STAGE
-* tail of three units, 6.3 uA, for 8 V/us into the compensation capacitor
+* tail of three units, 6.3 uA, for 25 V/us into the compensation capacitor
 XT1 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XT2 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XT3 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Triode degeneration (about 75 kohm) sets the pair's gm near 1/R. The full-size replica of the
-* stronger unit has several times the earlier unit's gain from vcp to x, and with L = 2 here
-* (25 kohm) the loop crossed at 48 MHz at the typical lock point with 24 degrees bare and 3
-* degrees loaded. L = 6 with the larger capacitor brings it to about 15 MHz.
+* Triode degeneration (about 75 kohm) sets the pair's gm near 1/R, so the loop crosses over
+* near 10 MHz at the typical lock point. The full-size replica of the stronger unit (starve
+* W 4.0, L 0.15) has several times the earlier unit's gain from vcp to x.
 XD1 s1 vdd tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD2 s2 vdd tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * weak inversion keeps Vgs low for the input range at slow_cold and fast_hot
@@ -66,7 +65,7 @@ XKE k k vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42
 XKC o1 k vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 ad=4 as=4 pd=20 ps=20
 
 * COMPENSATION
-* 0.75 pF from the output into the cascode source (comp), not into o1. A plain Miller capacitor
+* 0.25 pF from the output into the cascode source (comp), not into o1. A plain Miller capacitor
 * leaves the second pole at gm/CL, about 15 MHz with 2.7 pF on vcp.
-XCC comp out sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+XCC comp out sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 .ends
