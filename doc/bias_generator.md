@@ -44,7 +44,7 @@ signoff run signoff/bias_crossed.toml
 | Follower error over vref ±150 mV | | 5.3 mV | 32.0 mV | 9.1 mV |
 | OTA supply current | | 50.7 uA | 41.3 uA | 61.5 uA |
 | Bias generator power | | 171 uW | 142 uW | 224 uW |
-| Start-up, worst of four cases (`startup.settle_ns`) | at most 200 ns | 146.0 ns | unsettled | FH_STARTUP |
+| Start-up, worst of four cases (`startup.settle_ns`) | at most 200 ns | 146.0 ns | unsettled | 133.5 ns |
 | Jitter at the end of the range (`noise.jitter_ps`, stretch) | 10 ps | 12.9 ps | not run | not run |
 
 The start-up cases are vcp from vdd bare and with 2 pF, then from vss bare and with 2 pF:
@@ -53,7 +53,7 @@ The start-up cases are vcp from vdd bare and with 2 pF, then from vss bare and w
 |---|---|---|---|---|
 | typical | 134.2 ns | 146.0 ns | 121.5 ns | 123.4 ns |
 | slow_cold | 158.8 ns | still moving at 350 ns | 126.3 ns | 140.4 ns |
-| fast_hot | FH_CASES |
+| fast_hot | 129.0 ns | 121.9 ns | 129.8 ns | 133.5 ns |
 
 The startup row fails at slow_cold. With 2 pF on vcp the start from vdd is still moving at 350 ns, and the cause is not found yet (see doc/failures/startup-slow-cold-loaded.md). Above the lock point at slow_cold the loop has no crossover from vcn = 1.27 V on, because vcp rests at vss there, and the ota bench ends its sweep at that point. At slow_cold the follower error over vref ±150 mV is 32 mV, because the 75 kohm degeneration drops about 0.24 V and leaves the tail short of headroom at the low end of the range.
 
@@ -69,6 +69,11 @@ User time of `/usr/bin/time -v signoff sim signoff/dll_tdc.toml BENCH --corner t
 |---|---|---|---|
 | ota | 359 s (6.0 min) | 3 min | OTA with 0.75 pF and L = 6 degeneration, pull-down as first ported |
 | startup | 435 s (7.3 min) | 3 min | final OTA, pull-down one step before the final sizes |
+| startup, three corners in one run | 1305 s (21.8 min) | | final design, `--corner typical,slow_cold,fast_hot -j 1` |
 | noise | 565 s (9.4 min) | 3 min | the same as startup |
 
 The three runs were made on designs that differ from the final one only in device sizes, with the same decks and device counts. Each bench spends about 2.5 min in the shared lock search, which simulates the 34-slice trim chain and 19 load units in up to eight transients. In ota and noise every DC point of the whole deck starts dynamic gmin stepping, so the follower sweep (31 points) and the switching-point sweeps (about 70 points) cost most of the rest. Every bench is over the 3 minute budget.
+
+## Planted fault
+
+`tests/faults/ota_compensation.patch` draws the compensation capacitor ten times too small (3.5 um by 3.5 um), and `signoff/dll_tdc.toml` lists it as a fault that must fail `spec:ota_phase_margin`. The sign-off run of the fault (`signoff run signoff/dll_tdc.toml --only faults`) was not made in this cut, because it runs the ota bench at all three corners. The patch was applied by hand to a copy of the cells and run in a copy of the typical ota deck from `signoff sim`, with the lock search replaced by the clean run's lock point (vcn 0.9959 V, where the fault leaves vcp unchanged at 0.862 V). It gave 16.8 degrees with 2 pF at the lock point (33.9 degrees bare, crossing at 56.8 MHz), so the row fails at typical as it must.
