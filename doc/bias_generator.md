@@ -6,8 +6,8 @@ The bias generator sets vcp so that every delay unit's pull-up current matches i
 
 - The replica node has a shunt: three 2.1 uA sources into x and three pFET level devices from x with their gates at vss. Both carry the same current when x equals vref, so the balance is kept and x sees a low impedance. vref is one third of the shunt.
 - The OTA is a two-stage design with an NMOS input pair in weak inversion, triode degeneration of about 75 kohm, a cascoded PMOS load mirror and a 14-unit class A output sink. The 0.25 pF compensation capacitor goes from the output into the cascode source (comp), not onto the first stage's output.
-- A windup clamp keeps the first stage's output off its rail while the loop cannot follow (vcp at its floor early in acquisition), so vcp leaves the rail without a step.
-- A start-up pull-down compares small copies of the two starves. While vcp is far above its lock value it pulls vcp down and feeds comp, which carries the compensation capacitor's current during the fall. It is fully off at every lock point.
+- A windup clamp limits how far the first stage's output rises while the loop cannot follow (vcp at its floor early in acquisition), so that vcp can leave its rail without a step. Whether the step seen in acquisition at sf is gone needs the top bench, which was not run with this generator.
+- A start-up pull-down compares small copies of the two starves. While vcp is far above its lock value it pulls vcp down and feeds comp, which carries the compensation capacitor's current during the fall. At the typical and fast_hot lock points its comparison node sits at vdd and its gate at 0 V (scratch copies of the ota deck), so it is off there.
 
 | Port | Direction | Description |
 |---|---|---|
