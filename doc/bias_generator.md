@@ -32,6 +32,7 @@ All runs below are on the schematic of the bias generator with the slice extract
 signoff sim signoff/dll_tdc.toml ota --corner typical,slow_cold,fast_hot -j 1
 signoff sim signoff/dll_tdc.toml startup --corner typical,slow_cold,fast_hot -j 1
 signoff sim signoff/dll_tdc.toml noise --corner typical
+signoff sim signoff/dll_tdc.toml noise --corner fast_hot
 signoff run signoff/bias_crossed.toml
 ```
 
@@ -45,7 +46,7 @@ signoff run signoff/bias_crossed.toml
 | OTA supply current | | 50.7 uA | 41.3 uA | 61.5 uA |
 | Bias generator power | | 171 uW | 142 uW | 224 uW |
 | Start-up, worst of four cases (`startup.settle_ns`) | at most 200 ns | 146.0 ns | unsettled | 133.5 ns |
-| Jitter at the end of the range (`noise.jitter_ps`, stretch) | 10 ps | 12.9 ps | not run | not run |
+| Jitter at the end of the range (`noise.jitter_ps`, stretch) | 10 ps | 12.9 ps | not finished | 16.8 ps |
 
 The start-up cases are vcp from vdd bare and with 2 pF, then from vss bare and with 2 pF:
 
@@ -57,7 +58,7 @@ The start-up cases are vcp from vdd bare and with 2 pF, then from vss bare and w
 
 The startup row fails at slow_cold. With 2 pF on vcp the start from vdd is still moving at 350 ns, and the cause is not found yet (see doc/failures/startup-slow-cold-loaded.md). Above the lock point at slow_cold the loop has no crossover from vcn = 1.27 V on, because vcp rests at vss there, and the ota bench ends its sweep at that point. At slow_cold the follower error over vref ±150 mV is 32 mV, because the 75 kohm degeneration drops about 0.24 V and leaves the tail short of headroom at the low end of the range.
 
-The noise figure at typical was taken one step before the final pull-down sizes (pFET copy W 0.42, L 0.25, nFET copy L 8). The pull-down is off at lock in both, and vcp at lock was the same (0.862 V), so the figure stands for the final design. The noise bench was not run at slow_cold or fast_hot with its new unit under test.
+The noise figure at typical was taken one step before the final pull-down sizes (pFET copy W 0.42, L 0.25, nFET copy L 8). The pull-down is off at lock in both, and vcp at lock was the same (0.862 V), so the figure stands for the final design. At fast_hot the final design gave 16.8 ps, with 17.8 uA in the stage at its switching point. The run at slow_cold was stopped unfinished after 15 min of CPU, most of it in the switching-point sweeps, so slow_cold has no noise figure.
 
 At the crossed corners sf and fs (1.8 V, 27 C) `signoff run signoff/bias_crossed.toml` holds the ota bench to the same 55 degrees (doc/crossed_corners.md).
 
