@@ -20,3 +20,16 @@ A loop counts as locked from the comparison after which every tap 32 edge stays 
 Run: `make run-powerup CORNERS=slow_cold` on commit 0822af0, 1,575 s of CPU. The hold held run low until vcn was at vdd, and the acquisition that followed was the same as from enable, 210 ns later. The loop was still settling through the phase window (132 ps at its start, 50 ps at its end), which is the slow_cold tail described under the top bench in `signoff/pending`. That deck also read the code at 27.5 ns, where a run from enable reads with en low. It read 00010110000000000, because at power-up the stop path is not biased and the latches keep their power-up states until ready rises (M8 of the design review). En is never low in this run, so that read was taken out of the power-up deck afterwards.
 
 The power-up run at typical and fast_hot has not been made yet.
+
+## Missing reference edges and a 250 ns gap
+
+`make run-gaps` locks the loop, then removes one, two and three reference edges (30 periods apart) and finally 25 edges (a 250 ns gap), and each event should end locked at one period before the next one. `benches/gap_figures.py` pairs tap 0 and tap 32 edges by their count and judges each relock from the last five comparisons before the next event.
+
+Run: `make run-gaps` on commit 0822af0, about 72 minutes of CPU a corner. It failed at every locked corner, and the figure script refused every run because the tap 0 and tap 32 edge measures no longer paired up. Reading the edge measures by hand gave this:
+
+- The loop locked at one period before the first event (10.01 ns at typical, 10.05 ns at slow_cold, 10.04 ns at fast_hot at 0.67 us).
+- The first event, one missing edge, restarted the sequence at every corner (ready fell at 0.704 us). With no edge in the chain for a period, tap 23 reads low at the next tap 0 edge, which the slip rule takes for a chain delay past 1.4 periods.
+- A restart needs about 45 periods (the 16-period hold and the acquisition), so the later events, 30 periods apart, fell into reacquisitions. During the holds the two taps stopped counting alike, which is what broke the pairing.
+- After the 250 ns gap every corner relocked at one period within about 0.6 us and stayed there to the end of the run (2.66 us): the last tap 32 edges trail their tap 0 edges by a whole number of periods plus 0.00 ns at typical, 0.02 ns at slow_cold and 0.05 ns at fast_hot.
+
+With the pairing broken, the peak delay after each event was not measured, so this run does not show R21's bound. It shows no lock at two periods at the end. Two changes are needed before this run can give figures: the events must lie at least 60 periods apart, and the figure script must pair edges by time instead of count. Whether one missing edge should restart the loop at all is open; the loop rides through it without a restart only if the slip rule waits for a second low reading of tap 23.
