@@ -29,52 +29,34 @@ Cw_load_vcn vcn vss 40f
 
 .control
 * LOCK POINT
-* Secant on the logarithm of the 32-unit delay, from two points near every corner's lock.
-* A point where tap 32 has not switched by the end of the window takes the window as its
-* delay, a lower bound, which still moves the next point the right way. The first three
-* points run at 50 ps steps in a 17 ns window (they read 0.6 % slow); only a 20 ps point in
-* a 13 ns window may end the search.
+* Newton steps on the logarithm of the 32-unit delay. The first point is a seed picked by the
+* supply (the search, not the seed, sets the result), the first step takes a slope of -3.9 per
+* volt of vcn, and later steps the secant through the last two points. A point where tap 32 has
+* not switched by the end of the window takes the window as its delay, a lower bound, which
+* still moves the next point the right way. Every point runs at 20 ps steps in a 13 ns window,
+* and the search ends within 5 ps of 10 ns.
 set num_threads=1
 op
 let lock_half = 0.5*v(vdd)
 set lock_half = "$&lock_half"
 let lock_top_v = v(vdd)
 set lock_top_v = "$&lock_top_v"
+let lock_seed = 0.996
+if v(vdd) < 1.71
+  let lock_seed = 1.068
+end
+if v(vdd) > 1.89
+  let lock_seed = 0.982
+end
+set lock_x = "$&lock_seed"
 destroy all
-set lock_x0 = 0.95
-set lock_x1 = 1.05
-set lock_g0 = 0
-set lock_x = 0.95
 set lock_step = 0
 set lock_done = 0
 while $lock_step < 8
-  if $lock_step = 1
-    set lock_x = "$lock_x1"
-  end
-  if $lock_step > 1
-    let lock_new = $lock_x1 - $lock_g1*($lock_x1 - $lock_x0)/($lock_g1 - $lock_g0)
-    if lock_new > $lock_top_v
-      let lock_new = $lock_top_v
-    end
-    if lock_new < 0.45
-      let lock_new = 0.45
-    end
-    set lock_x0 = "$lock_x1"
-    set lock_g0 = "$lock_g1"
-    set lock_x1 = "$&lock_new"
-    set lock_x = "$lock_x1"
-  end
-
   alter vcn dc = $lock_x
-  set lock_window = 13e-9
-  if $lock_step < 3
-    set lock_window = 17e-9
-    tran 10p 17n 0 50p
-  else
-    tran 10p 13n 0 20p
-  end
-  let lock_t0 = $lock_window
-  let lock_t32 = $lock_window
+  tran 10p 13n 0 20p
+  let lock_t0 = 13e-9
+  let lock_t32 = 13e-9
   if vecmax(v(trim_tap0)) > $lock_half
     meas tran lock_e0 when v(trim_tap0)=$lock_half rise=1
     let lock_t0 = lock_e0
@@ -85,24 +67,33 @@ while $lock_step < 8
   end
   let lock_delay = lock_t32 - lock_t0 + 1e-12
   let lock_g = ln(lock_delay/10e-9)
-  let lock_err = abs(lock_delay - 10e-9)
   let lock_ns = lock_delay*1e9
   echo "lock search: vcn $lock_x V, 32 units $&lock_ns ns"
-  if $lock_step = 0
-    set lock_g0 = "$&lock_g"
-  end
-  if $lock_step > 0
-    set lock_g1 = "$&lock_g"
-  end
-  if $lock_step > 2
-    if lock_err < 5e-12
-      set lock_done = 1
-    end
-  end
-  destroy all
-  if $lock_done = 1
+  if abs(lock_delay - 10e-9) < 5e-12
+    set lock_done = 1
+    destroy all
     break
   end
+
+  * next point
+  let lock_slope = -3.9
+  if $lock_step > 0
+    let lock_slope = (lock_g - $lock_g_prev)/($lock_x - $lock_x_prev)
+    if lock_slope > -0.5
+      let lock_slope = -3.9
+    end
+  end
+  let lock_new = $lock_x - lock_g/lock_slope
+  if lock_new > $lock_top_v
+    let lock_new = $lock_top_v
+  end
+  if lock_new < 0.45
+    let lock_new = 0.45
+  end
+  set lock_x_prev = "$lock_x"
+  set lock_g_prev = "$&lock_g"
+  set lock_x = "$&lock_new"
+  destroy all
   let lock_next = $lock_step + 1
   set lock_step = "$&lock_next"
 end
@@ -111,7 +102,9 @@ if $lock_done = 0
   quit 1
 end
 
-* the bench goes on with vcn at the lock point and vcp from its generator
+* The trim chain is parked, and the bench goes on with vcn at the lock point and vcp from its
+* generator.
+alter @vtrim[pulse] = [ 0 0 1n 60p 60p 20n 40n ]
 set vcn_lock = "$lock_x"
 alter vcn dc = $vcn_lock
 op

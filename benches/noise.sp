@@ -22,7 +22,13 @@ xbias vcn vcp ibias vdd vss bias_gen
 * unit under test is the schematic delay_unit with the slice's own latch (clock idle low) and
 * the next extracted slice as its load. Cw_tap stands for the output half of the drawn tap
 * track (1.8 fF for a whole tap in the slice extraction).
-vin in 0 dc 0.9 ac 1
+* The input sits at the unit's switching point by a servo that acts only at DC: its filter pole
+* is at 0.16 uHz, so the loop is open at every noise frequency.
+vin in trip dc 0 ac 1
+Eservo servo 0 xdut.mid half 100
+Rservo servo trip 1g
+Cservo trip 0 1
+vhalf half 0 {0.5*vdd}
 xdut in tap vcn vcp vdd vss delay_unit
 xlatch tap vss qdut vdd vss sample_latch
 Cw_tap tap vss 0.9f
@@ -33,26 +39,13 @@ Itest 0 xdut.mid dc 0 ac 0
 
 .control
 set num_threads=1
-op
-let vh = 0.5*v(vdd)
-set vhalf = "$&vh"
 
 * SWITCHING POINT
-* Every point solves the whole deck, trim chain included, so a coarse sweep finds the trip
-* point and a fine one around it places it within 2 mV.
-dc vin 0.4 1.4 0.02
-meas dc vcoarse when v(xdut.mid)=$vhalf fall=1
-let fine_lo = vcoarse - 0.02
-let fine_hi = vcoarse + 0.02
-set fine_lo = "$&fine_lo"
-set fine_hi = "$&fine_hi"
-destroy all
-dc vin $fine_lo $fine_hi 0.002
-meas dc vtrip when v(xdut.mid)=$vhalf fall=1
-set vtrip = "$&vtrip"
-destroy all
-alter vin dc = $vtrip
 op
+let vtrip = v(trip)
+let vmid = v(xdut.mid)
+echo "switching_point_v = $&vtrip"
+echo "mid_at_switching_point_v = $&vmid"
 let istage = abs(@m.xdut.xns1.msky130_fd_pr__nfet_01v8[id])
 set istage = "$&istage"
 let istage_ua = istage*1e6

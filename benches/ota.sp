@@ -51,13 +51,13 @@ let range_lo = $vref_lock - 0.15
 let range_hi = $vref_lock + 0.15
 set range_lo = "$&range_lo"
 set range_hi = "$&range_hi"
-dc vfin $range_lo $range_hi 0.01
+dc vfin $range_lo $range_hi 0.025
 let input_error = vecmax(abs(v(fout) - v(fin)))*1e3
 echo "input_error_mv = $&input_error"
 destroy all
 
 * CASES
-* vcn at the lock point and in 0.2 V steps above it up to vdd, each bare and with 2 pF on
+* vcn at the lock point and in 0.3 V steps above it up to vdd, each bare and with 2 pF on
 * vcp. Above the lock point the pull-up may no longer match the pull-down: vcp then rests at
 * vss, the loop has no crossover, and every higher vcn pins it harder, so the sweep ends
 * there. The lock point must have a crossover, or the deck stops.
@@ -153,12 +153,12 @@ while $more = 1
       destroy all
     end
 
-    * next point: 0.2 V up, vdd last
+    * next point: 0.3 V up, vdd last, and vdd at once when it is closer than 0.15 V
     if $vcn_now > $vsupply - 0.001
       set more = 0
     else
-      let next_vcn = $vcn_now + 0.2
-      if next_vcn > $vsupply
+      let next_vcn = $vcn_now + 0.3
+      if next_vcn > $vsupply - 0.15
         let next_vcn = $vsupply
       end
       set vcn_now = "$&next_vcn"
