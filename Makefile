@@ -101,8 +101,8 @@ run-mismatch:
 # bias generator at the crossed corners; results go into doc/crossed_corners.md
 CROSSED := sf,fs,ff_low_vdd,ss_high_vdd,ff_passives_high,ss_passives_low
 crossed-bias: layout
-	signoff sim runs/crossed.toml ota --corner $(CROSSED) -j 2 --out build/runs/crossed_ota
-	signoff sim runs/crossed.toml startup --corner $(CROSSED) -j 2 --out build/runs/crossed_startup
+	signoff sim runs/crossed.toml ota --corner $(CROSSED) -j $(JOBS) --out build/runs/crossed_ota
+	signoff sim runs/crossed.toml startup --corner $(CROSSED) -j $(JOBS) --out build/runs/crossed_startup
 
 clean:
 	rm -rf build spec

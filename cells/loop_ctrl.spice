@@ -52,11 +52,15 @@ xledu setup runi led_up led_upb vdd vss loop_ctrl_srlatch
 
 * NEAR LOCK
 * Tap 23 high and tap 33 low at a tap 0 edge put the chain between 0.97 and 1.39 periods, within
-* a unit of lock on the way up; the latch ends acquisition there.
+* a unit of lock on the way up; the latch ends acquisition there. The two latches are clocked
+* only once the reference runs, so until then they hold whatever state they powered up in, and
+* the first dn-led comparison (after the first tap 0 edge has clocked them) enables the set.
 XPN1 nx1 q23b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPN2 setnear q33 nx1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPN2 nx2 q33 nx1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPN3 setnear led_dnb nx2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNN1 setnear q23b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNN2 setnear q33 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNN3 setnear led_dnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPQ23 q23b q23 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNQ23 q23b q23 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnear setnear runi near nearb vdd vss loop_ctrl_srlatch

@@ -72,7 +72,9 @@ changes that followed it.
        40 ns (a timer on a copy of ibias and a MIM capacitor), or on a slip
        (R19, R21).
      - ``make run-gaps``: the 250 ns gap at every locked corner, recorded in
-       doc/loop_runs.md
+       doc/loop_runs.md (first run failed: one missing edge restarts the
+       loop, and the figure script lost the edge pairing; every corner ended
+       locked at one period)
    * - R9
      - The extracted core and a chain with estimated wires see different tap
        loads, and each fF moves the bin by 4 to 6 %.
@@ -129,7 +131,7 @@ changes that followed it.
        W 4 um, L 0.5 um (about 95 uA at slow_cold, about 50 pA of leakage at
        fast_hot).
      - ``make run-powerup``: vcn at 0 V, vcp at vdd and en high at power-up,
-       every locked corner
+       every locked corner (slow_cold run: locked at 0.86 us)
    * - R12
      - While run was low the stop path was held too, so the latches kept the
        last code, valid included.
@@ -162,16 +164,19 @@ changes that followed it.
    * - R16
      - The bias loop oscillated at fs, 1.8 V, 27 C.
      - serious
-     - Compensation designed over sf and fs as well as the locked corners,
-       over vcn from lock to vdd, bare and loaded.
-     - signoff/bias_crossed.toml (ota at sf and fs, in CI) and
-       ``make run-sf-fs`` (top at sf and fs)
+     - Cascode compensation into the OTA's load mirror, a degenerated input
+       pair, and a start-up pull-down that is off at every lock point. The
+       ota bench gives 79 to 90 degrees over the locked and crossed corners.
+     - signoff/bias_crossed.toml (ota at sf and fs, in CI),
+       ``make crossed-bias`` (doc/crossed_corners.md), and
+       ``make run-sf-fs`` (top at sf and fs, not run yet)
    * - R17
      - At sf the loop was still settling inside the phase window, and vcp
        left its rail with a step in the delay.
      - serious
-     - Faster acquisition, a phase window that starts 100 ns before the test
-       hits and runs to the end of the run, and the bias generator of R16.
+     - Faster acquisition, a phase window of 100 ns before the test hits, and
+       a windup clamp on the OTA's first stage. At slow_cold the loop still
+       settles into the window (55 ps against 60).
      - phase_error at every corner; ``make run-sf-fs``
    * - R18
      - A loss rule on tap 0 edges fired in every hold, and a counter clocked
@@ -209,7 +214,8 @@ changes that followed it.
      - serious
      - The port table states at most 1 pF on vcn and 2 pF on vcp. The ota and
        startup benches run with and without it.
-     - ota and startup at every corner; ``make run-load`` (top with the load)
+     - ota and startup at every corner; ``make run-load`` (top with the load,
+       not run yet)
    * - M6
      - No test hit fell in the clear after a stop or as the second hit of a
        period.

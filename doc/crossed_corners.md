@@ -23,13 +23,15 @@ All runs are on the schematic of the bias generator with the slice extracted.
 
 | Corner | `ota.pm_deg` (limit 55 deg) | Crossover at lock, bare | vcn, vcp at lock | `ota.vcp_margin_mv` | `startup.settle_ns` (limit 200 ns) |
 |---|---|---|---|---|---|
-| sf | 84.8 deg | 9.9 MHz | 0.926 V, 0.782 V | 703 mV | not run |
-| fs | 87.1 deg | 12.3 MHz | 1.077 V, 0.933 V | 861 mV | not run |
-| ff_low_vdd | not run | | | | not run |
-| ss_high_vdd | not run | | | | not run |
-| ff_passives_high | not run | | | | not run |
-| ss_passives_low | not run | | | | not run |
+| sf | 84.8 deg | 9.9 MHz | 0.926 V, 0.782 V | 703 mV | 138.8 ns |
+| fs | 87.3 deg | 12.3 MHz | 1.077 V, 0.933 V | 861 mV | 163.9 ns |
+| ff_low_vdd | 90.0 deg | 6.1 MHz | 0.945 V, 0.969 V | 867 mV | 180.8 ns |
+| ss_high_vdd | 79.2 deg | 16.2 MHz | 1.049 V, 0.846 V | 788 mV | 172.9 ns |
+| ff_passives_high | 90.0 deg | 7.6 MHz | 0.982 V, 1.350 V | 1247 mV | 152.6 ns |
+| ss_passives_low | 85.1 deg | 7.7 MHz | 1.068 V, 0.437 V | 380 mV | 181.0 ns |
 
-The sf and fs figures come from `signoff run signoff/bias_crossed.toml -j 1`, which ended in SIGNOFF PASS and took 762 s of CPU for both corners. The first cut of the OTA gave 36 degrees at fs without external load, and the cascode-compensated OTA as first ported to the stronger unit gave 9.3 degrees at fs with 2 pF (doc/failures/bias-loop-stronger-unit-margin.md). At sf vcp rests near 8 mV from vcn = 1.33 V up, and the sweep finds no crossover there.
+Every figure in the table comes from `make crossed-bias JOBS=6` on commit 49ecfd7, whose bias generator and benches are unchanged since (ota and startup at all six corners, 2,985 s of CPU in all). Both benches find the corner's lock point first with the shared lock search. The ota bench met its 55 degree limit at every crossing, with 79.2 degrees at ss, 1.98 V, -40 C as the worst, and start-up settled within the 200 ns limit at every crossing, with 181.0 ns at ss, 1.62 V, -40 C with passives low as the worst. Nothing failed, so no case was added as a row beyond sf and fs, which `signoff/bias_crossed.toml` holds in CI.
 
-`make crossed-bias` was not run in this cut, so the startup bench has no crossed figures and the ota bench none at the four supply and temperature corners. These cases are on the open list until the target has been run and its table written here.
+The first cut of the OTA gave 36 degrees at fs without external load, and the cascode-compensated OTA as first ported to the stronger unit gave 9.3 degrees at fs with 2 pF (doc/failures/bias-loop-stronger-unit-margin.md). At sf vcp rests near 8 mV from vcn = 1.33 V up, and the sweep finds no crossover there.
+
+These runs cover the bias generator only. The crossed corners of the other blocks' shortest benches (range, core, and the whole channel at sf and fs with `make run-sf-fs`) are not run.

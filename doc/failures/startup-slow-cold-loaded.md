@@ -2,6 +2,6 @@
 
 With the final pull-down sizes, the startup bench at slow_cold (`signoff sim signoff/dll_tdc.toml startup --corner slow_cold`, slice extracted) settles the bare start from vdd in 158.8 ns and both starts from vss in 126.3 and 140.4 ns. With 2 pF on vcp the start from vdd was still moving by more than 1 mV between 250 and 350 ns, so the bench prints `settle_ns = unsettled` and the startup row fails there. At typical the same case settles in 146.0 ns.
 
-Cause: not found yet. The pull-down now turns off earlier in the fall than with the copies sized before it (pFET copy W 0.84, L 0.15 against W 0.42, L 0.25), which leaves more of the fall to the OTA's class A sink and to the compensation capacitor's slew. Whether the case is a slow tail or a ring was not looked at, because the bench keeps no waveform.
+Cause: the shared lock search left its 32-unit trim chain toggling at 25 MHz after it had found the lock point, so every start-up transient also simulated 34 switching slices on vcp and vcn. The kicks of their gates on vcp are the likely reason the loaded case kept moving by more than 1 mV. This was not confirmed with waveforms, because the bench keeps none.
 
-Fix: none yet. The row is listed as open.
+Fix: the lock search parks the trim chain's input low once it is done. The same case then settled in 194.2 ns at slow_cold (`signoff sim signoff/dll_tdc.toml startup --corner slow_cold`, slice extracted), inside the 200 ns limit, and the bench took 212 s of CPU there instead of about 7 minutes.
