@@ -463,4 +463,6 @@ echo "latch_sigma_ps = $&latch_sigma_ps"
 echo "latch_worst_ps = $&latch_worst_ps"
 echo "history_ps = $&history_ps"
 echo "history_mean_ps = $&history_mean_ps"
+* run time for the CI report
+rusage all
 .endc

@@ -77,5 +77,7 @@ let stage_ps = sigma_stage*1e12
 let jitter = sqrt(34)*stage_ps
 echo "jitter_stage_ps = $&stage_ps"
 echo "jitter_ps = $&jitter"
+* run time for the CI report
+rusage all
 .endc
 .end

@@ -171,5 +171,7 @@ echo "pm_deg = $pm_worst"
 echo "fc_mhz = $fc_worst"
 echo "fc_lock_mhz = $fc_lock"
 echo "ota_ugf_mhz = $ugf_worst"
+* run time for the CI report
+rusage all
 .endc
 .end

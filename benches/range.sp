@@ -92,5 +92,7 @@ if v0_max > $vhalf
 end
 echo "slowest_ns = $&slowest"
 echo "vcp_at_floor_v = $&vcp_floor"
+* run time for the CI report
+rusage all
 .endc
 .end

@@ -99,5 +99,7 @@ else
   echo "settle_ns = $settle_worst"
 end
 echo "slew_v_us = $slew_worst"
+* run time for the CI report
+rusage all
 .endc
 .end
