@@ -128,6 +128,18 @@ fast_hot:
 The unit spread is far above the plan's 4 % worst unit: the sigma of the 16 unit delays is 3 to 6 % at every corner, and the worst unit lands 2 to 3 sigma out. The latch sampling points spread by 10 to 17 ps sigma against a 10 ps budget for the worst latch. Both come from device mismatch in the drawn unit and the schematic latch at their present sizes; the bench does not change them. signoff labels these rows "on the schematic" because `sample_latch` and the OTA are library cells with no layout; the core itself is the extracted netlist in every run.
 
 
+### In the sign-off run
+
+The CI command (`make test`, commit 04e757b) runs the same rows with ten samples at each locked corner and draws other samples than the runs above. Its ranges over the ten samples:
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| worst unit (%) | 6.95 to 13.12 | 6.81 to 14.40 | 5.87 to 9.50 |
+| unit sigma (%) | 4.27 to 5.36 | 4.25 to 5.43 | 3.28 to 4.54 |
+| worst latch (ps) | 20.59 to 32.94 | 18.06 to 34.00 | 19.82 to 29.94 |
+| latch sigma (ps) | 10.97 to 19.57 | 9.84 to 18.18 | 10.52 to 17.63 |
+| history (ps) | 2.80 to 7.20 | 10.20 to 16.20 | 4.30 |
+
 ## CPU time
 
 The budget is 75 s of CPU a run, setup included, because CI runs 10 samples at each of the three locked corners. The figures are the user and system time of `/usr/bin/time -v signoff sim signoff/dll_tdc.toml core --corner X --samples 0 -j 1`, or of `--samples 2 -j 2` divided by two.
