@@ -77,4 +77,4 @@ The lock search starts from a seed picked by the supply and steps with a slope o
 
 ## Planted fault
 
-`tests/faults/ota_compensation.patch` draws the compensation capacitor ten times too small (3.5 um by 3.5 um), and `signoff/dll_tdc.toml` lists it as a fault that must fail `spec:ota_phase_margin`. The sign-off run of the fault (`signoff run signoff/dll_tdc.toml --only faults`) was not made in this cut, because it runs the ota bench at all three corners. The patch was applied by hand to a copy of the cells and run in a copy of the typical ota deck from `signoff sim`, with the lock search replaced by the clean run's lock point (vcn 0.9959 V, where the fault leaves vcp unchanged at 0.862 V). It gave 16.8 degrees with 2 pF at the lock point (33.9 degrees bare, crossing at 56.8 MHz), so the row fails at typical as it must.
+`tests/faults/ota_compensation.patch` draws the compensation capacitor ten times too small (3.5 um by 3.5 um), and `signoff/dll_tdc.toml` lists it as a fault that must fail `spec:ota_phase_margin`. In the sign-off run of `make test` on commit 04e757b the fault was caught (faults: 1 of 1 passed, the ota bench rerun at the three corners with the patch). Before that, the patch was applied by hand to a copy of the cells and run in a copy of the typical ota deck from `signoff sim`, with the lock search replaced by the clean run's lock point (vcn 0.9959 V, where the fault leaves vcp unchanged at 0.862 V). It gave 16.8 degrees with 2 pF at the lock point (33.9 degrees bare, crossing at 56.8 MHz), so the row fails at typical as it must.
