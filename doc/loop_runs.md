@@ -17,7 +17,7 @@ A loop counts as locked from the comparison after which every tap 32 edge stays 
 | wrong codes among the test hits | 0 of 10 in range |
 | vcn, vcp locked | 1.068 V, 0.439 V |
 
-Run: `make run-powerup CORNERS=slow_cold` on commit 0822af0, 1,575 s of CPU. The hold held run low until vcn was at vdd, and the acquisition that followed was the same as from enable, 210 ns later. The loop was still settling through the phase window (132 ps at its start, 50 ps at its end), which is the slow_cold tail described under the top bench in `signoff/pending`. That deck also read the code at 27.5 ns, where a run from enable reads with en low. It read 00010110000000000, because at power-up the stop path is not biased and the latches keep their power-up states until ready rises (M8 of the design review). En is never low in this run, so that read was taken out of the power-up deck afterwards.
+Run: `make run-powerup CORNERS=slow_cold` on commit 0822af0, 1,575 s of CPU. That commit still had the first-cut bias generator and the near-lock latch without its enable (doc/failures/near-lock-latch-power-up-state.md). The hold held run low until vcn was at vdd, and the acquisition that followed was the same as from enable, 210 ns later. The loop was still settling through the phase window (132 ps at its start, 50 ps at its end), which is the slow_cold tail described under the top bench in `signoff/pending`. That deck also read the code at 27.5 ns, where a run from enable reads with en low. It read 00010110000000000, because at power-up the stop path is not biased and the latches keep their power-up states until ready rises (M8 of the design review). En is never low in this run, so that read was taken out of the power-up deck afterwards.
 
 `make run-powerup CORNERS=typical,fast_hot JOBS=2` on commit 761ac34 (3,430 s of CPU for both) locked at both corners and read every test hit right, but the figure script refused both runs: the deck measures 55 tap 0 and tap 32 edges from the latest edge at which the power-on reset can release run, and at these corners run rose earlier, so the measured edges end at 0.83 us and 0.78 us, before the phase window (0.80 to 0.90 us) is over. Read from the edge measures and the code reads:
 
@@ -36,7 +36,7 @@ The deck generator must count the edges from the earliest release, and the figur
 
 `make run-gaps` locks the loop, then removes one, two and three reference edges (30 periods apart) and finally 25 edges (a 250 ns gap), and each event should end locked at one period before the next one. `benches/gap_figures.py` pairs tap 0 and tap 32 edges by their count and judges each relock from the last five comparisons before the next event.
 
-Run: `make run-gaps` on commit 0822af0, about 72 minutes of CPU a corner. It failed at every locked corner, and the figure script refused every run because the tap 0 and tap 32 edge measures no longer paired up. Reading the edge measures by hand gave this:
+Run: `make run-gaps` on commit 0822af0 (first-cut bias generator, near-lock latch without its enable), about 72 minutes of CPU a corner. It failed at every locked corner, and the figure script refused every run because the tap 0 and tap 32 edge measures no longer paired up. Reading the edge measures by hand gave this:
 
 - The loop locked at one period before the first event (10.01 ns at typical, 10.05 ns at slow_cold, 10.04 ns at fast_hot at 0.67 us).
 - The first event, one missing edge, restarted the sequence at every corner (ready fell at 0.704 us). With no edge in the chain for a period, tap 23 reads low at the next tap 0 edge, which the slip rule takes for a chain delay past 1.4 periods.
