@@ -26,7 +26,7 @@ Every bench finds its corner's lock point first (the shared lock search: a 32-un
 
 ## Results
 
-All runs below are on the schematic of the bias generator with the slice extracted, made with
+All runs below are on the schematic of the bias generator with the slice extracted, made on commit 49ecfd7 (the same bias generator and benches as the sign-off run in the README, which gives the same figures) with
 
 ```
 signoff sim signoff/dll_tdc.toml ota --corner typical,slow_cold,fast_hot -j 1
