@@ -10,7 +10,7 @@ RUNS := runs/loop.toml
 CORE := signoff/tdc_core.toml
 
 .PHONY: all tables check-tables decks check-decks unit-tests layout slice-row signoff pending test demo \
-	sim clean run-sf-fs run-load run-powerup run-gaps run-mismatch crossed-bias
+	sim clean run-sf-fs run-load run-powerup run-gaps run-mismatch crossed-bias crossed-blocks
 
 all: test
 
@@ -103,6 +103,11 @@ CROSSED := sf,fs,ff_low_vdd,ss_high_vdd,ff_passives_high,ss_passives_low
 crossed-bias: layout
 	signoff sim runs/crossed.toml ota --corner $(CROSSED) -j $(JOBS) --out build/runs/crossed_ota
 	signoff sim runs/crossed.toml startup --corner $(CROSSED) -j $(JOBS) --out build/runs/crossed_startup
+
+# range and the core without mismatch at the same corners, both lines extracted
+crossed-blocks: layout
+	signoff sim runs/crossed.toml range --corner $(CROSSED) -j $(JOBS) --out build/runs/crossed_range
+	signoff sim runs/crossed.toml core --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/runs/crossed_core
 
 clean:
 	rm -rf build spec
