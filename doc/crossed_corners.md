@@ -1,4 +1,4 @@
-# Crossed corners of the bias generator
+# Crossed corners
 
 The locked corners move both device types the same way, so none of them shows a bias loop that is stable only while NMOS and PMOS track. The crossed corners below put one type fast and the other slow, or set supply and temperature against the process.
 
@@ -34,4 +34,54 @@ Every figure in the table comes from `make crossed-bias JOBS=6` on commit 49ecfd
 
 The first cut of the OTA gave 36 degrees at fs without external load, and the cascode-compensated OTA as first ported to the stronger unit gave 9.3 degrees at fs with 2 pF (doc/failures/bias-loop-stronger-unit-margin.md). At sf vcp rests near 8 mV from vcn = 1.33 V up, and the sweep finds no crossover there.
 
-These runs cover the bias generator only. The crossed corners of the other blocks' shortest benches (range, core, and the whole channel at sf and fs with `make run-sf-fs`) are not run.
+These runs cover the bias generator only. The range and core benches at the same corners follow below, and the whole channel at sf and fs (`make run-sf-fs`) is in doc/loop_runs.md.
+
+## Range and unit match
+
+`make crossed-blocks` runs the range bench and the core bench at the six corners above from the same `runs/crossed.toml`, which gives the core its layout as `signoff/dll_tdc.toml` does. Both lines are extracted with capacitance only (the slice and the core from `make layout`), and the bias generator and the pump copy that sets the floor are schematics. Each crossing runs at its own temperature only. The range rows of the locked corners run each corner at -40 and 125 C, and that sweep is not repeated here.
+
+```
+make crossed-blocks JOBS=2
+```
+
+| Corner | `range.fastest_ns` (at most 10 ns) | `range.slowest_ns` (over 10 ns) | DLL unit, TDC unit at the fastest control | `range.unit_match_pct` (at most 1.5 %) | vcp at the reset level | Pump floor on vcn |
+|---|---|---|---|---|---|---|
+| sf | 4.11 ns | over 14.97 ns | 128.5 ps, 127.6 ps | 0.74 % | 0.007 V | 0.080 V |
+| fs | 5.15 ns | over 14.97 ns | 161.0 ps, 159.8 ps | 0.74 % | 0.723 V | 0.084 V |
+| ff_low_vdd | 4.84 ns | over 14.97 ns | 151.2 ps, 150.0 ps | 0.79 % | 0.678 V | 0.098 V |
+| ss_high_vdd | 4.12 ns | over 14.97 ns | 128.9 ps, 128.0 ps | 0.73 % | 0.005 V | 0.070 V |
+| ff_passives_high | 3.81 ns | over 14.97 ns | 119.2 ps, 118.2 ps | 0.83 % | 1.001 V | 0.096 V |
+| ss_passives_low | 6.44 ns | over 14.97 ns | 201.1 ps, 199.6 ps | 0.77 % | 0.005 V | 0.073 V |
+
+Every crossing met both limits of the specification and the 1.5 % project row on the TDC unit. The longest delay at the fastest control is 6.44 ns at ss, 1.62 V, -40 C with passives low, inside the 7 ns target as well. At the pump floor not even tap 0 reached vdd/2 within the 15 ns window at any crossing, so the slowest figure is the window length, a lower bound. The TDC unit is 0.73 to 0.83 % faster than the DLL unit, and the locked corners read 0.77 to 0.83 % (README). At sf and at both ss crossings vcp sits on its lower rail at the reset level, as the ota bench found at sf from vcn = 1.33 V up.
+
+## TDC core without mismatch
+
+The core bench trims vcn until the extracted 16-unit line spans 5 ns and measures the line, the stop and the latch row there. These runs have no mismatch (`--samples 0`, and every deck sets the kit's mismatch switch to 0). The seventeen row latches are then alike, and `latch_sigma_ps` and `latch_worst_ps` print about 1e-15 ps, which is no figure. The unit spread is only the bow of the extracted line, and the stop skew reads 0 by construction, because the core is extracted without wire resistance and every clock pin is the node `stop`. The figures that carry the corner are the lock point, the two sampling points of the latch, their shift with the held value, and the reads left undecided.
+
+| Corner | vcn, vcp at lock | `bin_ps` | Unit sigma, worst (%) | Sampling point holding 0, 1 | `history_ps` (at most 10 ps) | `stop_skew_ps` (budget 10 ps) | Undecided reads | Lock points |
+|---|---|---|---|---|---|---|---|---|
+| sf | 0.9227 V, 0.7846 V | 312.42 | 0.09, 0.17 | 20.9 ps, 22.1 ps | 1.2 | 0 | 0 of 204 | 4 |
+| fs | 1.0740 V, 0.9351 V | 312.44 | 0.17, 0.33 | -3.1 ps, -7.9 ps | 4.8 | 0 | 0 of 204 | 4 |
+| ff_low_vdd | 0.9416 V, 0.9712 V | 312.39 | 0.15, 0.26 | 15.4 ps, 15.6 ps | 0.2 | 0 | 0 of 204 | 5 |
+| ss_high_vdd | 1.0458 V, 0.8486 V | 312.55 | 0.14, 0.23 | 1.1 ps, 1.4 ps | 0.3 | 0 | 0 of 204 | 4 |
+| ff_passives_high | 0.9790 V, 1.3525 V | 312.45 | 0.18, 0.36 | 3.1 ps, 7.4 ps | 4.3 | 0 | 0 of 204 | 2 |
+| ss_passives_low | 1.0656 V, 0.4399 V | 312.20 | 0.07, 0.15 | 33.4 ps, 41.6 ps | 8.2 | 0 | 17 of 204 | 2 |
+
+The specification has no limit on the core alone. The history shift is held to the plan's 10 ps by a project row (`core_latch_history`, and `core_latch_history_crossed` here), and the stop skew has a 10 ps budget. Every crossing met both. The largest shift is 8.2 ps at ss, 1.62 V, -40 C with passives low, against 10.2 ps at slow_cold without mismatch (doc/mismatch.md).
+
+Every latch's two intervals closed to 2 ps within six runs at every crossing. Reads between 20 and 80 % of vdd 2.3 ns after the clock came only at ss, 1.62 V, -40 C with passives low (17 of 204, against 34 at slow_cold). They are probes within a few ps of a latch's boundary, and an undecided latch reads as the value it held, so part of the 8.2 ps shift there comes from the reading rather than the sampling point. This is the slow resolution at slow_cold that `signoff/pending` already lists.
+
+The line locks 2.4 to 3.4 mV below the vcn that the ota bench's 32-unit lock search found at the same crossing (the first table), which fits its faster unit. The bench picks its first lock point, its bias nodesets and the centre of its latch bracket by the supply, so a crossing takes the guesses of the locked corner with the same vdd. At sf, fs, ff_low_vdd and ss_high_vdd that cost 4 or 5 lock points, where a locked corner without mismatch takes 1. Every sampling point still lay within 23 ps of the bracket's centre, well inside its 64 ps.
+
+## Runs and CPU time
+
+Both tables come from one run of `make crossed-blocks JOBS=2` on commit 44ed8bf (range, then core, two corners at a time). It took 1,322 s of CPU (user and system time of the make, which includes drawing the layout and extracting both drawn cells for each bench) and 11.9 minutes of wall time on this machine's 8 cores, which other simulations shared at the time. ngspice's own run time was 91 to 134 s a corner for range (641 s in all) and 65 to 153 s for core (669 s in all). The core runs with 4 or 5 lock points took 111 to 153 s, and those with 2 took 65 and 71 s.
+
+Nothing missed at the crossings. These runs do not cover the following:
+
+- Mismatch at the crossings. The core's unit and latch spread rows, which miss at the locked corners (doc/mismatch.md), were not run here.
+- Temperatures other than each crossing's own, in particular the range rows at the other end.
+- The core with wire resistance, so the stop skew here is 0 by construction.
+- The noise bench.
+- The blocks that only the whole channel exercises (PFD, charge pump, loop capacitor, loop control and hit control) at ff_low_vdd, ss_high_vdd, ff_passives_high and ss_passives_low. The whole channel at sf and fs is in doc/loop_runs.md.
