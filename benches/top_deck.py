@@ -271,7 +271,7 @@ def gap_deck():
 
 DECKS = {
     "benches/top.sp": lambda: top_deck(),
-    "runs/top_load.sp": lambda: top_deck(vcn_load="1p", vcp_load="2p",
+    "runs/top_load.sp": lambda: top_deck(vcn_load="1p", vcp_load="2p", k_start=110,
                                          title="dll_tdc channel with 1 pF on vcn and 2 pF on vcp: lock, test hits, power"),
     "runs/top_powerup.sp": lambda: top_deck(powerup=True, k_start=80,
                                             title="dll_tdc channel from power-up with en high, vcn at 0 V and vcp at vdd"),

@@ -18,14 +18,14 @@ vref refs 0 pulse(0 {vdd} 2.50000n 60p 60p 4.94000n 10n)
 Rref refs ref 100
 ven ens 0 pwl(0.00000n 0 30.00000n 0 30.06000n {vdd})
 Ren ens en 1k
-vhit hits 0 pwl(0.00000n 0 19.00000n 0 19.06000n {vdd} 21.03000n {vdd} 21.09000n 0 600.15625n 0
-+ 600.21625n {vdd} 602.18625n {vdd} 602.24625n 0 652.34375n 0 652.40375n {vdd} 654.37375n {vdd}
-+ 654.43375n 0 660.78125n 0 660.84125n {vdd} 662.81125n {vdd} 662.87125n 0 669.21875n 0
-+ 669.27875n {vdd} 671.24875n {vdd} 671.30875n 0 677.65625n 0 677.71625n {vdd} 679.68625n {vdd}
-+ 679.74625n 0 692.50000n 0 692.56000n {vdd} 694.53000n {vdd} 694.59000n 0 695.50000n 0
-+ 695.56000n {vdd} 697.53000n {vdd} 697.59000n 0 713.30000n 0 713.36000n {vdd} 715.33000n {vdd}
-+ 715.39000n 0 728.59375n 0 728.65375n {vdd} 730.62375n {vdd} 730.68375n 0 731.40625n 0
-+ 731.46625n {vdd} 733.43625n {vdd} 733.49625n 0)
+vhit hits 0 pwl(0.00000n 0 19.00000n 0 19.06000n {vdd} 21.03000n {vdd} 21.09000n 0 1150.15625n 0
++ 1150.21625n {vdd} 1152.18625n {vdd} 1152.24625n 0 1202.34375n 0 1202.40375n {vdd} 1204.37375n {vdd}
++ 1204.43375n 0 1210.78125n 0 1210.84125n {vdd} 1212.81125n {vdd} 1212.87125n 0 1219.21875n 0
++ 1219.27875n {vdd} 1221.24875n {vdd} 1221.30875n 0 1227.65625n 0 1227.71625n {vdd} 1229.68625n {vdd}
++ 1229.74625n 0 1242.50000n 0 1242.56000n {vdd} 1244.53000n {vdd} 1244.59000n 0 1245.50000n 0
++ 1245.56000n {vdd} 1247.53000n {vdd} 1247.59000n 0 1263.30000n 0 1263.36000n {vdd} 1265.33000n {vdd}
++ 1265.39000n 0 1278.59375n 0 1278.65375n {vdd} 1280.62375n {vdd} 1280.68375n 0 1281.40625n 0
++ 1281.46625n {vdd} 1283.43625n {vdd} 1283.49625n 0)
 Rhit hits hit 100
 
 * CHANNEL
@@ -63,49 +63,49 @@ Bcode codeword 0 V = 1*u(v(q0)-{vdd/2}) + 2*u(v(q1)-{vdd/2}) + 4*u(v(q2)-{vdd/2}
 * MEASURES
 * the power window, at 10 Mhit/s, is also the window of the static phase error
 .meas tran sched_ten param='3.000000e-08'
-.meas tran sched_tphase param='5.525300e-07'
-.meas tran sched_tphase_end param='6.525300e-07'
+.meas tran sched_tphase param='1.102530e-06'
+.meas tran sched_tphase_end param='1.202530e-06'
 .meas tran code_enlow find v(codeword) at=27.53000n
-.meas tran code_power find v(codeword) at=607.53000n
-.meas tran vcn_max max v(vcn) from=552.53000n to=652.53000n
-.meas tran vcn_min min v(vcn) from=552.53000n to=652.53000n
-.meas tran vcn_mean avg v(vcn) from=552.53000n to=652.53000n
-.meas tran vcp_max max v(vcp) from=552.53000n to=652.53000n
-.meas tran vcp_min min v(vcp) from=552.53000n to=652.53000n
-.meas tran vcp_mean avg v(vcp) from=552.53000n to=652.53000n
-.meas tran ivdd_power avg i(vdd) from=552.53000n to=652.53000n
+.meas tran code_power find v(codeword) at=1157.53000n
+.meas tran vcn_max max v(vcn) from=1102.53000n to=1202.53000n
+.meas tran vcn_min min v(vcn) from=1102.53000n to=1202.53000n
+.meas tran vcn_mean avg v(vcn) from=1102.53000n to=1202.53000n
+.meas tran vcp_max max v(vcp) from=1102.53000n to=1202.53000n
+.meas tran vcp_min min v(vcp) from=1102.53000n to=1202.53000n
+.meas tran vcp_mean avg v(vcp) from=1102.53000n to=1202.53000n
+.meas tran ivdd_power avg i(vdd) from=1102.53000n to=1202.53000n
 .meas tran ivdd_idle avg i(vdd) from=2n to=30.00000n
 .meas tran vdd_level find v(vdd) at=1n
 .meas tran ready_at when v(ready)={vdd/2} rise=1
-.meas tran th_b0 when v(hit)={vdd/2} rise=1 td=651.37375n
-.meas tran tr_b0 when v(ref)={vdd/2} rise=1 td=651.53000n
-.meas tran ts_b0 when v(xdut.stop)={vdd/2} rise=1 td=652.03000n
-.meas tran t0_b0 when v(xdut.xcore.t0)={vdd/2} rise=1 td=652.37375n
-.meas tran code_b0 find v(codeword) at=657.53000n
-.meas tran th_b5 when v(hit)={vdd/2} rise=1 td=659.81125n
-.meas tran tr_b5 when v(ref)={vdd/2} rise=1 td=661.53000n
-.meas tran ts_b5 when v(xdut.stop)={vdd/2} rise=1 td=662.03000n
-.meas tran t0_b5 when v(xdut.xcore.t0)={vdd/2} rise=1 td=660.81125n
-.meas tran code_b5 find v(codeword) at=667.53000n
-.meas tran th_b10 when v(hit)={vdd/2} rise=1 td=668.24875n
-.meas tran tr_b10 when v(ref)={vdd/2} rise=1 td=671.53000n
-.meas tran ts_b10 when v(xdut.stop)={vdd/2} rise=1 td=672.03000n
-.meas tran t0_b10 when v(xdut.xcore.t0)={vdd/2} rise=1 td=669.24875n
-.meas tran code_b10 find v(codeword) at=677.53000n
-.meas tran th_b15 when v(hit)={vdd/2} rise=1 td=676.68625n
-.meas tran tr_b15 when v(ref)={vdd/2} rise=1 td=681.53000n
-.meas tran ts_b15 when v(xdut.stop)={vdd/2} rise=1 td=682.03000n
-.meas tran t0_b15 when v(xdut.xcore.t0)={vdd/2} rise=1 td=677.68625n
-.meas tran t16_b15 when v(xdut.xcore.t16)={vdd/2} rise=1 td=677.68625n
-.meas tran code_b15 find v(codeword) at=687.53000n
-.meas tran code_edge find v(codeword) at=697.53000n
-.meas tran code_over find v(codeword) at=707.53000n
-.meas tran code_none find v(codeword) at=717.53000n
-.meas tran code_clear find v(codeword) at=727.53000n
-.meas tran code_double find v(codeword) at=737.53000n
+.meas tran th_b0 when v(hit)={vdd/2} rise=1 td=1201.37375n
+.meas tran tr_b0 when v(ref)={vdd/2} rise=1 td=1201.53000n
+.meas tran ts_b0 when v(xdut.stop)={vdd/2} rise=1 td=1202.03000n
+.meas tran t0_b0 when v(xdut.xcore.t0)={vdd/2} rise=1 td=1202.37375n
+.meas tran code_b0 find v(codeword) at=1207.53000n
+.meas tran th_b5 when v(hit)={vdd/2} rise=1 td=1209.81125n
+.meas tran tr_b5 when v(ref)={vdd/2} rise=1 td=1211.53000n
+.meas tran ts_b5 when v(xdut.stop)={vdd/2} rise=1 td=1212.03000n
+.meas tran t0_b5 when v(xdut.xcore.t0)={vdd/2} rise=1 td=1210.81125n
+.meas tran code_b5 find v(codeword) at=1217.53000n
+.meas tran th_b10 when v(hit)={vdd/2} rise=1 td=1218.24875n
+.meas tran tr_b10 when v(ref)={vdd/2} rise=1 td=1221.53000n
+.meas tran ts_b10 when v(xdut.stop)={vdd/2} rise=1 td=1222.03000n
+.meas tran t0_b10 when v(xdut.xcore.t0)={vdd/2} rise=1 td=1219.24875n
+.meas tran code_b10 find v(codeword) at=1227.53000n
+.meas tran th_b15 when v(hit)={vdd/2} rise=1 td=1226.68625n
+.meas tran tr_b15 when v(ref)={vdd/2} rise=1 td=1231.53000n
+.meas tran ts_b15 when v(xdut.stop)={vdd/2} rise=1 td=1232.03000n
+.meas tran t0_b15 when v(xdut.xcore.t0)={vdd/2} rise=1 td=1227.68625n
+.meas tran t16_b15 when v(xdut.xcore.t16)={vdd/2} rise=1 td=1227.68625n
+.meas tran code_b15 find v(codeword) at=1237.53000n
+.meas tran code_edge find v(codeword) at=1247.53000n
+.meas tran code_over find v(codeword) at=1257.53000n
+.meas tran code_none find v(codeword) at=1267.53000n
+.meas tran code_clear find v(codeword) at=1277.53000n
+.meas tran code_double find v(codeword) at=1287.53000n
 
 * PFD INPUT EDGES
-* edge k at tap 32 left tap 0 as edge k; 52 edges stay inside the run
+* edge k at tap 32 left tap 0 as edge k; 107 edges stay inside the run
 .meas tran ea1 when v(xdut.tap0)={vdd/2} rise=1
 .meas tran eb1 when v(xdut.tap32)={vdd/2} rise=1
 .meas tran ea2 when v(xdut.tap0)={vdd/2} rise=2
@@ -210,11 +210,121 @@ Bcode codeword 0 V = 1*u(v(q0)-{vdd/2}) + 2*u(v(q1)-{vdd/2}) + 4*u(v(q2)-{vdd/2}
 .meas tran eb51 when v(xdut.tap32)={vdd/2} rise=51
 .meas tran ea52 when v(xdut.tap0)={vdd/2} rise=52
 .meas tran eb52 when v(xdut.tap32)={vdd/2} rise=52
+.meas tran ea53 when v(xdut.tap0)={vdd/2} rise=53
+.meas tran eb53 when v(xdut.tap32)={vdd/2} rise=53
+.meas tran ea54 when v(xdut.tap0)={vdd/2} rise=54
+.meas tran eb54 when v(xdut.tap32)={vdd/2} rise=54
+.meas tran ea55 when v(xdut.tap0)={vdd/2} rise=55
+.meas tran eb55 when v(xdut.tap32)={vdd/2} rise=55
+.meas tran ea56 when v(xdut.tap0)={vdd/2} rise=56
+.meas tran eb56 when v(xdut.tap32)={vdd/2} rise=56
+.meas tran ea57 when v(xdut.tap0)={vdd/2} rise=57
+.meas tran eb57 when v(xdut.tap32)={vdd/2} rise=57
+.meas tran ea58 when v(xdut.tap0)={vdd/2} rise=58
+.meas tran eb58 when v(xdut.tap32)={vdd/2} rise=58
+.meas tran ea59 when v(xdut.tap0)={vdd/2} rise=59
+.meas tran eb59 when v(xdut.tap32)={vdd/2} rise=59
+.meas tran ea60 when v(xdut.tap0)={vdd/2} rise=60
+.meas tran eb60 when v(xdut.tap32)={vdd/2} rise=60
+.meas tran ea61 when v(xdut.tap0)={vdd/2} rise=61
+.meas tran eb61 when v(xdut.tap32)={vdd/2} rise=61
+.meas tran ea62 when v(xdut.tap0)={vdd/2} rise=62
+.meas tran eb62 when v(xdut.tap32)={vdd/2} rise=62
+.meas tran ea63 when v(xdut.tap0)={vdd/2} rise=63
+.meas tran eb63 when v(xdut.tap32)={vdd/2} rise=63
+.meas tran ea64 when v(xdut.tap0)={vdd/2} rise=64
+.meas tran eb64 when v(xdut.tap32)={vdd/2} rise=64
+.meas tran ea65 when v(xdut.tap0)={vdd/2} rise=65
+.meas tran eb65 when v(xdut.tap32)={vdd/2} rise=65
+.meas tran ea66 when v(xdut.tap0)={vdd/2} rise=66
+.meas tran eb66 when v(xdut.tap32)={vdd/2} rise=66
+.meas tran ea67 when v(xdut.tap0)={vdd/2} rise=67
+.meas tran eb67 when v(xdut.tap32)={vdd/2} rise=67
+.meas tran ea68 when v(xdut.tap0)={vdd/2} rise=68
+.meas tran eb68 when v(xdut.tap32)={vdd/2} rise=68
+.meas tran ea69 when v(xdut.tap0)={vdd/2} rise=69
+.meas tran eb69 when v(xdut.tap32)={vdd/2} rise=69
+.meas tran ea70 when v(xdut.tap0)={vdd/2} rise=70
+.meas tran eb70 when v(xdut.tap32)={vdd/2} rise=70
+.meas tran ea71 when v(xdut.tap0)={vdd/2} rise=71
+.meas tran eb71 when v(xdut.tap32)={vdd/2} rise=71
+.meas tran ea72 when v(xdut.tap0)={vdd/2} rise=72
+.meas tran eb72 when v(xdut.tap32)={vdd/2} rise=72
+.meas tran ea73 when v(xdut.tap0)={vdd/2} rise=73
+.meas tran eb73 when v(xdut.tap32)={vdd/2} rise=73
+.meas tran ea74 when v(xdut.tap0)={vdd/2} rise=74
+.meas tran eb74 when v(xdut.tap32)={vdd/2} rise=74
+.meas tran ea75 when v(xdut.tap0)={vdd/2} rise=75
+.meas tran eb75 when v(xdut.tap32)={vdd/2} rise=75
+.meas tran ea76 when v(xdut.tap0)={vdd/2} rise=76
+.meas tran eb76 when v(xdut.tap32)={vdd/2} rise=76
+.meas tran ea77 when v(xdut.tap0)={vdd/2} rise=77
+.meas tran eb77 when v(xdut.tap32)={vdd/2} rise=77
+.meas tran ea78 when v(xdut.tap0)={vdd/2} rise=78
+.meas tran eb78 when v(xdut.tap32)={vdd/2} rise=78
+.meas tran ea79 when v(xdut.tap0)={vdd/2} rise=79
+.meas tran eb79 when v(xdut.tap32)={vdd/2} rise=79
+.meas tran ea80 when v(xdut.tap0)={vdd/2} rise=80
+.meas tran eb80 when v(xdut.tap32)={vdd/2} rise=80
+.meas tran ea81 when v(xdut.tap0)={vdd/2} rise=81
+.meas tran eb81 when v(xdut.tap32)={vdd/2} rise=81
+.meas tran ea82 when v(xdut.tap0)={vdd/2} rise=82
+.meas tran eb82 when v(xdut.tap32)={vdd/2} rise=82
+.meas tran ea83 when v(xdut.tap0)={vdd/2} rise=83
+.meas tran eb83 when v(xdut.tap32)={vdd/2} rise=83
+.meas tran ea84 when v(xdut.tap0)={vdd/2} rise=84
+.meas tran eb84 when v(xdut.tap32)={vdd/2} rise=84
+.meas tran ea85 when v(xdut.tap0)={vdd/2} rise=85
+.meas tran eb85 when v(xdut.tap32)={vdd/2} rise=85
+.meas tran ea86 when v(xdut.tap0)={vdd/2} rise=86
+.meas tran eb86 when v(xdut.tap32)={vdd/2} rise=86
+.meas tran ea87 when v(xdut.tap0)={vdd/2} rise=87
+.meas tran eb87 when v(xdut.tap32)={vdd/2} rise=87
+.meas tran ea88 when v(xdut.tap0)={vdd/2} rise=88
+.meas tran eb88 when v(xdut.tap32)={vdd/2} rise=88
+.meas tran ea89 when v(xdut.tap0)={vdd/2} rise=89
+.meas tran eb89 when v(xdut.tap32)={vdd/2} rise=89
+.meas tran ea90 when v(xdut.tap0)={vdd/2} rise=90
+.meas tran eb90 when v(xdut.tap32)={vdd/2} rise=90
+.meas tran ea91 when v(xdut.tap0)={vdd/2} rise=91
+.meas tran eb91 when v(xdut.tap32)={vdd/2} rise=91
+.meas tran ea92 when v(xdut.tap0)={vdd/2} rise=92
+.meas tran eb92 when v(xdut.tap32)={vdd/2} rise=92
+.meas tran ea93 when v(xdut.tap0)={vdd/2} rise=93
+.meas tran eb93 when v(xdut.tap32)={vdd/2} rise=93
+.meas tran ea94 when v(xdut.tap0)={vdd/2} rise=94
+.meas tran eb94 when v(xdut.tap32)={vdd/2} rise=94
+.meas tran ea95 when v(xdut.tap0)={vdd/2} rise=95
+.meas tran eb95 when v(xdut.tap32)={vdd/2} rise=95
+.meas tran ea96 when v(xdut.tap0)={vdd/2} rise=96
+.meas tran eb96 when v(xdut.tap32)={vdd/2} rise=96
+.meas tran ea97 when v(xdut.tap0)={vdd/2} rise=97
+.meas tran eb97 when v(xdut.tap32)={vdd/2} rise=97
+.meas tran ea98 when v(xdut.tap0)={vdd/2} rise=98
+.meas tran eb98 when v(xdut.tap32)={vdd/2} rise=98
+.meas tran ea99 when v(xdut.tap0)={vdd/2} rise=99
+.meas tran eb99 when v(xdut.tap32)={vdd/2} rise=99
+.meas tran ea100 when v(xdut.tap0)={vdd/2} rise=100
+.meas tran eb100 when v(xdut.tap32)={vdd/2} rise=100
+.meas tran ea101 when v(xdut.tap0)={vdd/2} rise=101
+.meas tran eb101 when v(xdut.tap32)={vdd/2} rise=101
+.meas tran ea102 when v(xdut.tap0)={vdd/2} rise=102
+.meas tran eb102 when v(xdut.tap32)={vdd/2} rise=102
+.meas tran ea103 when v(xdut.tap0)={vdd/2} rise=103
+.meas tran eb103 when v(xdut.tap32)={vdd/2} rise=103
+.meas tran ea104 when v(xdut.tap0)={vdd/2} rise=104
+.meas tran eb104 when v(xdut.tap32)={vdd/2} rise=104
+.meas tran ea105 when v(xdut.tap0)={vdd/2} rise=105
+.meas tran eb105 when v(xdut.tap32)={vdd/2} rise=105
+.meas tran ea106 when v(xdut.tap0)={vdd/2} rise=106
+.meas tran eb106 when v(xdut.tap32)={vdd/2} rise=106
+.meas tran ea107 when v(xdut.tap0)={vdd/2} rise=107
+.meas tran eb107 when v(xdut.tap32)={vdd/2} rise=107
 
 * 50 ps steps keep the 32-unit delay within 0.8 % of a 5 ps run, at a third of its CPU time.
 * KLU takes about a quarter less time than the default solver on this deck, with the same steps.
 .options klu
-.tran 50p 738.53000n
+.tran 50p 1288.53000n
 
 .save v(vdd) v(ref) v(hit) v(vcn) v(vcp) i(vdd) v(codeword) v(ready) v(xdut.tap0) v(xdut.tap32) v(xdut.stop) v(xdut.xcore.t0) v(xdut.xcore.t16)
 .end

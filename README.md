@@ -14,7 +14,7 @@ This is one time-to-digital converter channel for the SPAD pixel array of a dire
  ref ─► hit_ctrl (flop replica, stop unit, buffers) ─► stop ─┘
 ```
 
-While `en` is low the loop capacitor holds vcn at vdd (the fastest delay) and the PFD is held in reset. When `en` rises, `loop_ctrl` counts 16 reference periods before it raises `run`, which lets the loop capacitor go and the reference into the chain. The first reference edge is masked by holding the PFD's reference-side flop in reset, so tap 32's edge k is compared with tap 0's edge k+1. Until the chain is within a unit of one period (tap 23 high and tap 33 low at a tap 0 edge), `boost` adds 20 uA to each side of the 10 uA pump. `ready` rises 48 periods after `en`, and the histogram logic counts only while it is high. A reference loss (dn held for about 40 ns, timed by a copy of ibias on a MIM capacitor) or a slip (an up-led first comparison, or tap 23 low at a tap 0 edge once ready) restarts the count. `bias_gen` sets vcp so that each unit's pull-up current matches its pull-down current. Every rising reference edge is a stop, and q0 is `valid`.
+While `en` is low the loop capacitor holds vcn at vdd (the fastest delay) and the PFD is held in reset. When `en` rises, `loop_ctrl` counts 16 reference periods before it raises `run`, which lets the loop capacitor go and the reference into the chain. The first reference edge is masked by holding the PFD's reference-side flop in reset, so tap 32's edge k is compared with tap 0's edge k+1. Until the chain is within a unit of one period (tap 23 high and tap 33 low at a tap 0 edge), and for at most 16 periods, `boost` adds 20 uA to each side of the 10 uA pump. `ready` rises 48 periods after `en`, and the histogram logic counts only while it is high. A reference loss (dn held for about 40 ns, timed by a copy of ibias on a MIM capacitor) or a slip (an up-led first comparison, or tap 23 low at two tap 0 edges in a row once ready) restarts the count. `bias_gen` sets vcp so that each unit's pull-up current matches its pull-down current. Every rising reference edge is a stop, and q0 is `valid`.
 
 ## Results
 
@@ -121,7 +121,7 @@ Run the tests, as CI does:
 
 `make test` regenerates the gm/ID tables from the PDK and compares them with the committed copy, checks that the generated decks match their generator, runs the unit tests of the measurement code, draws the core, runs `signoff run` whole on each configuration in `signoff/` (the channel, the drawn core and the bias loop at the crossed corners), prints `signoff/pending` and the CPU time taken. It fails on SIGNOFF FAIL or ERROR.
 
-Longer runs are make targets, recorded in `doc/loop_runs.md`, `doc/crossed_corners.md` and `doc/mismatch.md`: `run-powerup`, `run-gaps`, `run-load`, `run-sf-fs`, `run-mismatch` and `crossed-bias`. `make layout` writes the GDS of the slice and the core under `build/gds` and the picture in `doc/tdc_core.png`, and `make slice-row` compares a lone extracted slice with the middle one of a row of three.
+Longer runs are make targets, recorded in `doc/loop_runs.md`, `doc/crossed_corners.md` and `doc/mismatch.md`: `run-powerup`, `run-gaps`, `run-load`, `run-sf-fs`, `run-mismatch`, `crossed-bias` and `crossed-blocks`. `make layout` writes the GDS of the slice and the core under `build/gds` and the picture in `doc/tdc_core.png`, and `make slice-row` compares a lone extracted slice with the middle one of a row of three.
 
 ## Tools
 

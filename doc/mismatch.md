@@ -162,5 +162,5 @@ A mismatch sample takes one to three lock points (about 7 s each) where a run wi
 
 - The core with wire resistance. The channel's configuration extracts it with capacitance only, so the stop skew here reads 0.
 - The tap kick. The row's sources are stiff, so a deciding latch cannot move its own input as it does in the line.
-- The crossed corners and temperatures other than each corner's own.
+- Mismatch at the crossed corners, and temperatures other than each corner's own. The core without mismatch at the crossed corners is in doc/crossed_corners.md.
 - The behavioural model, which is to take these figures from the same measurement.
