@@ -10,7 +10,7 @@ RUNS := runs/loop.toml
 CORE := signoff/tdc_core.toml
 
 .PHONY: all tables check-tables decks check-decks unit-tests layout slice-row signoff pending test demo \
-	sim clean run-sf-fs run-load run-powerup run-gaps run-mismatch crossed-bias crossed-blocks
+	sim clean run-sf-fs run-crossed run-load run-powerup run-gaps run-mismatch crossed-bias crossed-blocks
 
 all: test
 
@@ -85,6 +85,9 @@ sim:
 # longer than CI allows; their results go into doc/loop_runs.md with these commands
 run-sf-fs:
 	signoff sim $(RUNS) top --corner sf,fs -j 2 --out build/runs/top_sf_fs
+
+run-crossed:
+	signoff sim $(RUNS) top --corner ff_low_vdd,ss_high_vdd,ff_passives_high,ss_passives_low -j $(JOBS) --out build/runs/top_crossed
 
 run-load:
 	signoff sim $(RUNS) top_load --corner $(CORNERS) -j $(JOBS) --out build/runs/top_load
