@@ -28,6 +28,14 @@ OFFSET_HITS = ("b0", "b5", "b10", "b15")
 POWER_PERIODS = 10      # 100 ns power window, one hit in it
 POWER_HIT_BIN = 7
 
+# reference gaps: name, missing edges
+GAPS = (("gap1", 1), ("gap2", 2), ("gap3", 3), ("gap250", 25))
+# A gap can restart the loop, and the restarted hold counts from the first edge after the gap. A relock
+# from there takes up to 0.56 us, as one from enable does, so every lock, from enable or from a gap,
+# gets 70 periods of reference from the start of its hold to the next event.
+GAP_SETTLE = 70
+CROSSING_SLOTS = 12     # rises and falls of run and of ready measured in the gap run
+
 
 def ref_edge(k):
     """Time at which rising edge k (0, 1, ...) of ref crosses half the supply."""
@@ -129,9 +137,9 @@ def channel(deck, vcn_load, vcp_load):
     )
 
 
-def edge_measures(deck, count):
+def edge_measures(deck, count, note=None):
     deck.add("", "* PFD INPUT EDGES",
-             f"* edge k at tap 32 left tap 0 as edge k; {count} edges stay inside the run")
+             note or f"* edge k at tap 32 left tap 0 as edge k; {count} edges stay inside the run")
     for k in range(1, count + 1):
         deck.add(f".meas tran ea{k} when v(xdut.tap0)={{vdd/2}} rise={k}",
                  f".meas tran eb{k} when v(xdut.tap32)={{vdd/2}} rise={k}")
@@ -210,9 +218,13 @@ def top_deck(vcn_load="", vcp_load="", k_start=55, powerup=False, title=None):
 
     first = first_run_edge(t_enable)
     if powerup:
-        first += 25  # the power-on reset holds the counter for up to 250 ns more
-    count = int((t_stop - ref_edge(first)) / PERIOD) - 2
-    edge_measures(deck, count)
+        # The power-on reset can release the counter anywhere in its first 250 ns, so the edges are
+        # counted from the earliest release. A later release leaves the last measures empty.
+        count = k_test + len(TESTS) - first    # up to the stop edge of the last test hit
+        edge_measures(deck, count, "* edge k at tap 32 left tap 0 as edge k; the last tap 0 edge reaches tap 32 after the end")
+    else:
+        count = int((t_stop - ref_edge(first)) / PERIOD) - 2
+        edge_measures(deck, count)
     deck.add("", "* 50 ps steps keep the 32-unit delay within 0.8 % of a 5 ps run, at a third of its CPU time.",
              "* KLU takes about a quarter less time than the default solver on this deck, with the same steps.",
              ".options klu", f".tran 50p {fmt(t_stop)}", "",
@@ -225,15 +237,13 @@ def gap_deck():
     """Lock, then gaps of one, two and three missing edges and a 250 ns gap, each followed by a relock."""
     t_enable = 30e-9
     first = first_run_edge(t_enable)
-    settle = 30          # periods between events
+    k = first - HOLD + GAP_SETTLE    # the hold after enable starts HOLD edges before the first run edge
     events = []
-    k = first + 50
-    for missing in (1, 2, 3):
-        events.append((f"gap{missing}", list(range(k, k + missing))))
-        k += missing + settle
-    events.append(("gap250", list(range(k, k + 25))))
-    k += 25 + HOLD + 60
-    t_stop = ref_edge(k)
+    for name, missing in GAPS:
+        events.append((name, list(range(k, k + missing))))
+        k += missing + GAP_SETTLE
+    k_end = k
+    t_stop = ref_edge(k_end)
     missing = [m for _, edges in events for m in edges]
     deck = Deck("dll_tdc channel: missing reference edges and a 250 ns reference gap, each followed by a relock",
                 "written by benches/top_deck.py; edit the generator, not this deck")
@@ -250,18 +260,23 @@ def gap_deck():
     for (name, edges), end in zip(events, ends):
         deck.add(f".meas tran sched_{name}_start param='{ref_edge(edges[0]):.6e}'",
                  f".meas tran sched_{name}_end param='{end:.6e}'")
-    deck.add(f".meas tran sched_first param='{ref_edge(events[0][1][0]):.6e}'")
-    deck.add(".meas tran ready_last find v(ready) at=" + fmt(t_stop - 1e-9))
-    deck.add(".meas tran ready_falls when v(ready)={vdd/2} fall=1")
+    deck.add(".meas tran vdd_level find v(vdd) at=1n")
+
+    deck.add("", "* RESTARTS",
+             "* rises and falls of run bound the runs of the chain; the last slot of each must stay empty",
+             f".meas tran crossing_slots param='{CROSSING_SLOTS}'")
+    for node, signal in (("run", "v(xdut.run)"), ("ready", "v(ready)")):
+        for k in range(1, CROSSING_SLOTS + 1):
+            deck.add(f".meas tran {node}_rise{k} when {signal}={{vdd/2}} rise={k}",
+                     f".meas tran {node}_fall{k} when {signal}={{vdd/2}} fall={k}")
+        deck.add(f".meas tran {node}_last find {signal} at={fmt(t_stop - 1e-9)}")
+
+    # one slot more than the reference can fill, so the last one stays empty
+    slots = sum(1 for k in range(first, k_end) if k not in missing) + 1
     deck.add("", "* CHAIN DELAY",
-             "* tap 0 and tap 32 rising edges; the figure script pairs them between the gaps")
-    count = 0
-    k = first
-    while ref_edge(k) < t_stop - 2 * PERIOD:
-        if k not in missing:
-            count += 1
-        k += 1
-    for k in range(1, count - 2):
+             "* tap 0 and tap 32 rising edges, paired by the figure script inside each run of the chain",
+             f".meas tran edge_slots param='{slots}'")
+    for k in range(1, slots + 1):
         deck.add(f".meas tran ea{k} when v(xdut.tap0)={{vdd/2}} rise={k}",
                  f".meas tran eb{k} when v(xdut.tap32)={{vdd/2}} rise={k}")
     deck.add("", ".options klu", f".tran 50p {fmt(t_stop)}", "",

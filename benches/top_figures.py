@@ -33,9 +33,12 @@ def parse_log(text):
         match = EDGE.match(name)
         if match:
             taps[match.group(1)][int(match.group(2))] = value
-    if sorted(taps["a"]) != sorted(taps["b"]):
+    # A deck that counts its edges from the earliest release of run (the power-up run) ends with a
+    # tap 0 edge whose tap 32 edge comes after the end.
+    launched, arrived = sorted(taps["a"]), sorted(taps["b"])
+    if arrived != launched and arrived != launched[:-1]:
         raise MeasureError("tap 0 and tap 32 edge measures do not pair up")
-    edges = [(k, taps["a"][k], taps["b"][k]) for k in sorted(taps["a"])]
+    edges = [(k, taps["a"][k], taps["b"].get(k)) for k in launched]
     return values, edges
 
 
@@ -64,14 +67,16 @@ def code_ok(name, bits):
 
 
 def pfd_edges(edges):
-    """Tap 0 and tap 32 rising edges, checked for order."""
+    """Tap 0 and tap 32 rising edges, checked for order; the tap 0 list may be one longer."""
     if len(edges) < 3:
         raise MeasureError("fewer than three PFD edges in the log")
     indices = [e[0] for e in edges]
     if indices != list(range(1, len(edges) + 1)):
         raise MeasureError("PFD edges are not numbered 1, 2, 3 ...")
     taps0 = [e[1] for e in edges]
-    taps32 = [e[2] for e in edges]
+    taps32 = [e[2] for e in edges if e[2] is not None]
+    if any(e[2] is None for e in edges[:-1]):
+        raise MeasureError("a tap 32 edge is missing before the last tap 0 edge")
     for series in (taps0, taps32):
         if any(later <= earlier for earlier, later in zip(series, series[1:])):
             raise MeasureError("PFD edges do not increase; a measure failed")

@@ -105,7 +105,7 @@ Bcode codeword 0 V = 1*u(v(q0)-{vdd/2}) + 2*u(v(q1)-{vdd/2}) + 4*u(v(q2)-{vdd/2}
 .meas tran code_double find v(codeword) at=987.53000n
 
 * PFD INPUT EDGES
-* edge k at tap 32 left tap 0 as edge k; 55 edges stay inside the run
+* edge k at tap 32 left tap 0 as edge k; the last tap 0 edge reaches tap 32 after the end
 .meas tran ea1 when v(xdut.tap0)={vdd/2} rise=1
 .meas tran eb1 when v(xdut.tap32)={vdd/2} rise=1
 .meas tran ea2 when v(xdut.tap0)={vdd/2} rise=2
@@ -216,6 +216,62 @@ Bcode codeword 0 V = 1*u(v(q0)-{vdd/2}) + 2*u(v(q1)-{vdd/2}) + 4*u(v(q2)-{vdd/2}
 .meas tran eb54 when v(xdut.tap32)={vdd/2} rise=54
 .meas tran ea55 when v(xdut.tap0)={vdd/2} rise=55
 .meas tran eb55 when v(xdut.tap32)={vdd/2} rise=55
+.meas tran ea56 when v(xdut.tap0)={vdd/2} rise=56
+.meas tran eb56 when v(xdut.tap32)={vdd/2} rise=56
+.meas tran ea57 when v(xdut.tap0)={vdd/2} rise=57
+.meas tran eb57 when v(xdut.tap32)={vdd/2} rise=57
+.meas tran ea58 when v(xdut.tap0)={vdd/2} rise=58
+.meas tran eb58 when v(xdut.tap32)={vdd/2} rise=58
+.meas tran ea59 when v(xdut.tap0)={vdd/2} rise=59
+.meas tran eb59 when v(xdut.tap32)={vdd/2} rise=59
+.meas tran ea60 when v(xdut.tap0)={vdd/2} rise=60
+.meas tran eb60 when v(xdut.tap32)={vdd/2} rise=60
+.meas tran ea61 when v(xdut.tap0)={vdd/2} rise=61
+.meas tran eb61 when v(xdut.tap32)={vdd/2} rise=61
+.meas tran ea62 when v(xdut.tap0)={vdd/2} rise=62
+.meas tran eb62 when v(xdut.tap32)={vdd/2} rise=62
+.meas tran ea63 when v(xdut.tap0)={vdd/2} rise=63
+.meas tran eb63 when v(xdut.tap32)={vdd/2} rise=63
+.meas tran ea64 when v(xdut.tap0)={vdd/2} rise=64
+.meas tran eb64 when v(xdut.tap32)={vdd/2} rise=64
+.meas tran ea65 when v(xdut.tap0)={vdd/2} rise=65
+.meas tran eb65 when v(xdut.tap32)={vdd/2} rise=65
+.meas tran ea66 when v(xdut.tap0)={vdd/2} rise=66
+.meas tran eb66 when v(xdut.tap32)={vdd/2} rise=66
+.meas tran ea67 when v(xdut.tap0)={vdd/2} rise=67
+.meas tran eb67 when v(xdut.tap32)={vdd/2} rise=67
+.meas tran ea68 when v(xdut.tap0)={vdd/2} rise=68
+.meas tran eb68 when v(xdut.tap32)={vdd/2} rise=68
+.meas tran ea69 when v(xdut.tap0)={vdd/2} rise=69
+.meas tran eb69 when v(xdut.tap32)={vdd/2} rise=69
+.meas tran ea70 when v(xdut.tap0)={vdd/2} rise=70
+.meas tran eb70 when v(xdut.tap32)={vdd/2} rise=70
+.meas tran ea71 when v(xdut.tap0)={vdd/2} rise=71
+.meas tran eb71 when v(xdut.tap32)={vdd/2} rise=71
+.meas tran ea72 when v(xdut.tap0)={vdd/2} rise=72
+.meas tran eb72 when v(xdut.tap32)={vdd/2} rise=72
+.meas tran ea73 when v(xdut.tap0)={vdd/2} rise=73
+.meas tran eb73 when v(xdut.tap32)={vdd/2} rise=73
+.meas tran ea74 when v(xdut.tap0)={vdd/2} rise=74
+.meas tran eb74 when v(xdut.tap32)={vdd/2} rise=74
+.meas tran ea75 when v(xdut.tap0)={vdd/2} rise=75
+.meas tran eb75 when v(xdut.tap32)={vdd/2} rise=75
+.meas tran ea76 when v(xdut.tap0)={vdd/2} rise=76
+.meas tran eb76 when v(xdut.tap32)={vdd/2} rise=76
+.meas tran ea77 when v(xdut.tap0)={vdd/2} rise=77
+.meas tran eb77 when v(xdut.tap32)={vdd/2} rise=77
+.meas tran ea78 when v(xdut.tap0)={vdd/2} rise=78
+.meas tran eb78 when v(xdut.tap32)={vdd/2} rise=78
+.meas tran ea79 when v(xdut.tap0)={vdd/2} rise=79
+.meas tran eb79 when v(xdut.tap32)={vdd/2} rise=79
+.meas tran ea80 when v(xdut.tap0)={vdd/2} rise=80
+.meas tran eb80 when v(xdut.tap32)={vdd/2} rise=80
+.meas tran ea81 when v(xdut.tap0)={vdd/2} rise=81
+.meas tran eb81 when v(xdut.tap32)={vdd/2} rise=81
+.meas tran ea82 when v(xdut.tap0)={vdd/2} rise=82
+.meas tran eb82 when v(xdut.tap32)={vdd/2} rise=82
+.meas tran ea83 when v(xdut.tap0)={vdd/2} rise=83
+.meas tran eb83 when v(xdut.tap32)={vdd/2} rise=83
 
 * 50 ps steps keep the 32-unit delay within 0.8 % of a 5 ps run, at a third of its CPU time.
 * KLU takes about a quarter less time than the default solver on this deck, with the same steps.

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -206,3 +207,78 @@ def test_power_up_run_has_no_enable_low_read():
     result, report = tf.figures(log + "\nsched_no_enlow      = 1.000000000e+00\n")
     assert result["code_errors"] == 0
     assert any(line.startswith("hit enlow: none") for line in report)
+
+
+# POWER-UP RUN
+# runs/top_powerup.sp counts its edges from the earliest release of run, so its last tap 0 edge has
+# no tap 32 edge inside the run, and a later release leaves the last measures of both taps empty.
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def powerup_schedule():
+    text = (ROOT / "runs" / "top_powerup.sp").read_text()
+    slots = len(re.findall(r"^\.meas tran ea\d+ ", text, re.M))
+    params = {name: float(value) for name, value in re.findall(r"^\.meas tran (sched_\w+) param='([^']+)'", text, re.M)}
+    stop = float(re.search(r"^\.tran \S+ ([0-9.]+)n$", text, re.M).group(1)) * 1e-9
+    return slots, params, stop
+
+
+def powerup_log(release, slots, params, stop):
+    """The measures of make_log with the power-up schedule, and edges from ref edge release on."""
+    lines = [line for line in make_log(settle).splitlines()
+             if not re.match(r"(e[ab]\d+|sched_|code_enlow)\b", line)]
+    lines += [f"{name:20s}= {value:.9e}" for name, value in params.items()]
+    k = 1
+    while k <= slots:
+        a = 2.53e-9 + (release + k - 1) * PERIOD + 0.6e-9
+        if a >= stop:
+            break
+        lines.append(f"ea{k:<18d}=  {a:.6e}")
+        if a + PERIOD + 5e-12 < stop:
+            lines.append(f"eb{k:<18d}=  {a + PERIOD + 5e-12:.6e}")
+        k += 1
+    return "\n".join(lines) + "\n"
+
+
+def test_power_up_deck_measures_the_window_from_any_release():
+    slots, params, stop = powerup_schedule()
+    assert params["sched_no_enlow"] == 1
+    # the hold ends 16 edges after power-up at the earliest and 25 edges later at the latest
+    for release in (16, 28, 41):
+        log = powerup_log(release, slots, params, stop)
+        values, edges = tf.parse_log(log)
+        assert edges[-1][2] is None
+        assert edges[-1][1] > params["sched_tphase_end"] + 5 * PERIOD
+        result, report = tf.figures(log)
+        assert result["phase_ps"] == pytest.approx(5.0, abs=0.01)
+        assert result["delay_periods"] == pytest.approx(1.0005, abs=1e-4)
+        assert result["code_errors"] == 0
+        assert any(line.startswith("hit enlow: none") for line in report)
+
+
+def test_tap0_one_past_tap32_leaves_the_figures_alone():
+    full = make_log(settle)
+    last = max(int(m) for m in re.findall(r"^eb(\d+) ", full, re.M))
+    short = "\n".join(line for line in full.splitlines() if not line.startswith(f"eb{last} ")) + "\n"
+    assert tf.figures(short) == tf.figures(full)
+
+
+def test_tap0_two_past_or_tap32_past_is_refused():
+    full = make_log(settle)
+    last = max(int(m) for m in re.findall(r"^eb(\d+) ", full, re.M))
+    for gone in ((f"eb{last} ", f"eb{last - 1} "), (f"ea{last} ",)):
+        log = "\n".join(line for line in full.splitlines() if not line.startswith(gone)) + "\n"
+        with pytest.raises(tf.MeasureError, match="do not pair up"):
+            tf.figures(log)
+
+
+@pytest.mark.parametrize("corner", ("typical", "fast_hot"))
+def test_old_power_up_runs_stop_measuring_before_the_window_ends(corner):
+    log = (CASES / f"powerup_761ac34_{corner}.log").read_text()
+    values, edges = tf.parse_log(log)
+    assert len(edges) == 55
+    assert edges[-1][1] < values["sched_tphase_end"]
+    with pytest.raises(tf.MeasureError, match="fewer than nine PFD comparisons"):
+        tf.figures(log)
