@@ -26,7 +26,7 @@ def numbered(values, prefix, slots):
             found[int(match.group(1))] = value
     count = len(found)
     if sorted(found) != list(range(1, count + 1)):
-        raise MeasureError(f"{prefix} measures are not numbered 1, 2, 3 ...; one failed")
+        raise MeasureError(f"{prefix} measures are not numbered 1, 2, 3 ..., so one failed")
     if count >= slots:
         raise MeasureError(f"all {slots} {prefix} measures of the deck are used, so later ones may be missing")
     times = [found[k] for k in range(1, count + 1)]
@@ -177,7 +177,7 @@ def relock_figures(values):
         result.update(figures)
         report += lines
 
-    # worst over the gap events; the lock from enable has its own figures
+    # worst over the gap events, without the lock from enable
     errors = [result[f"{name}_periods"] - 1.0 for name in names]
     phases = [result[f"{name}_phase_ps"] for name in names]
     peaks = [result[f"{name}_peak_periods"] for name in names if f"{name}_peak_periods" in result]

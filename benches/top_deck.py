@@ -221,7 +221,7 @@ def top_deck(vcn_load="", vcp_load="", k_start=55, powerup=False, title=None):
         # The power-on reset can release the counter anywhere in its first 250 ns, so the edges are
         # counted from the earliest release. A later release leaves the last measures empty.
         count = k_test + len(TESTS) - first    # up to the stop edge of the last test hit
-        edge_measures(deck, count, "* edge k at tap 32 left tap 0 as edge k; the last tap 0 edge reaches tap 32 after the end")
+        edge_measures(deck, count, "* edge k at tap 32 left tap 0 as edge k, and the last tap 0 edge reaches tap 32 after the end")
     else:
         count = int((t_stop - ref_edge(first)) / PERIOD) - 2
         edge_measures(deck, count)

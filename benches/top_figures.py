@@ -67,7 +67,7 @@ def code_ok(name, bits):
 
 
 def pfd_edges(edges):
-    """Tap 0 and tap 32 rising edges, checked for order; the tap 0 list may be one longer."""
+    """Tap 0 and tap 32 rising edges, checked for order. The tap 0 list may be one longer."""
     if len(edges) < 3:
         raise MeasureError("fewer than three PFD edges in the log")
     indices = [e[0] for e in edges]

@@ -105,7 +105,7 @@ Bcode codeword 0 V = 1*u(v(q0)-{vdd/2}) + 2*u(v(q1)-{vdd/2}) + 4*u(v(q2)-{vdd/2}
 .meas tran code_double find v(codeword) at=987.53000n
 
 * PFD INPUT EDGES
-* edge k at tap 32 left tap 0 as edge k; the last tap 0 edge reaches tap 32 after the end
+* edge k at tap 32 left tap 0 as edge k, and the last tap 0 edge reaches tap 32 after the end
 .meas tran ea1 when v(xdut.tap0)={vdd/2} rise=1
 .meas tran eb1 when v(xdut.tap32)={vdd/2} rise=1
 .meas tran ea2 when v(xdut.tap0)={vdd/2} rise=2

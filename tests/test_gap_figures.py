@@ -18,7 +18,7 @@ OLD_RUNS = ("typical", "slow_cold", "fast_hot")
 def chain(start, stop, delay, missing=(), lost=(), late=None):
     """Tap 0 edges every 10 ns from start to stop (ns), none at the times in missing.
 
-    delay(t) is the chain delay of the edge that leaves tap 0 at t; edges in lost never reach tap 32,
+    delay(t) is the chain delay of the edge that leaves tap 0 at t. Edges in lost never reach tap 32,
     and late maps an edge to a delay of its own."""
     taps0, taps32 = [], []
     for t in range(start, stop, 10):
@@ -31,8 +31,8 @@ def chain(start, stop, delay, missing=(), lost=(), late=None):
 
 
 def log(runs, run, ready, events, edge_slots=None, crossing_slots=12, vdd=1.8):
-    """A log as the gap deck writes it. runs holds (taps0, taps32) of each run of the chain; run and
-    ready hold (rise times, fall times) in ns; events hold (name, start, end) in ns."""
+    """A log as the gap deck writes it, with times in ns. runs holds (taps0, taps32) of each run of the
+    chain, run and ready hold (rise times, fall times), and events hold (name, start, end)."""
     taps0 = sorted(t for launched, _ in runs for t in launched)
     taps32 = sorted(t for _, arrived in runs for t in arrived)
     values = {"sched_ten": 30 * NS, "vdd_level": vdd, "crossing_slots": crossing_slots,
@@ -59,7 +59,7 @@ def acquire(settled, start):
 
 
 # PAIRING ACROSS RESTARTS
-# Run 1 locks at 10.02 ns; the reference loses its edge at 700 ns.
+# Run 1 locks at 10.02 ns, and the reference loses its edge at 700 ns.
 
 def restart_at_one_missing_edge(late=None):
     """The slip rule restarts the loop at the edge after the gap (710 ns), cutting it short, and the
@@ -78,7 +78,7 @@ def test_restart_with_a_cut_edge():
     assert result["enable_periods"] == pytest.approx(1.002, abs=1e-6)
     assert result["enable_phase_ps"] == pytest.approx(20.0, abs=1e-3)
     assert result["enable_locked"] == 1
-    # gap1: the edge at 710 ns is lost, so no peak; the last five of the relock are 9.97 ns
+    # gap1: the edge at 710 ns is lost, so there is no peak, and the relock ends at 9.97 ns
     assert result["gap1_restarted"] == 1
     assert "gap1_peak_periods" not in result
     assert result["gap1_periods"] == pytest.approx(0.997, abs=1e-6)
@@ -141,7 +141,7 @@ def test_two_period_relock_is_read_as_two():
 
 
 def test_in_flight_edges_partly_lost_are_left_out():
-    # Two edges are in the chain when run falls at 725 ns and only one tap 32 edge follows; which of
+    # Two edges are in the chain when run falls at 725 ns and only one tap 32 edge follows. Which of
     # them it belongs to is unknown, so neither gives a figure.
     before = chain(200, 700, acquire(10.02, 200))
     slow = ([710 * NS, 720 * NS], [740 * NS])
@@ -279,7 +279,7 @@ def test_old_typical_edges_pair_inside_each_run():
     taps0, taps32 = gf.numbered(values, "ea", 151), gf.numbered(values, "eb", 151)
     period = gf.reference_period(taps0)
     runs = gf.chain_runs(taps0, taps32, gf.numbered(values, "run_rise", 12), gf.numbered(values, "run_fall", 12), period)
-    # 51 + 16 + 13 + 70 tap 0 edges; the edge cut at each restart and the last one of the run are unpaired
+    # 51, 16, 13 and 70 tap 0 edges, of which those cut at each restart and the last of the run are unpaired
     assert [len(run["launched"]) for run in runs] == [51, 16, 13, 70]
     assert [len(run["pairs"]) for run in runs] == [50, 14, 12, 69]
     assert [run["lost"] for run in runs] == [1, 2, 1, 0]
