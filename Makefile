@@ -96,7 +96,7 @@ run-powerup:
 	signoff sim $(RUNS) top_powerup --corner $(CORNERS) -j $(JOBS) --out build/runs/top_powerup
 
 run-gaps:
-	signoff sim $(RUNS) top_gap --corner $(CORNERS) -j $(JOBS) --out build/runs/top_gap
+	signoff sim $(RUNS) top_gap_edges top_gap_long --corner $(CORNERS) -j $(JOBS) --out build/runs/top_gap
 
 run-mismatch:
 	signoff sim $(RUNS) top_mismatch --corner slow_cold --samples 3 -j $(JOBS) --out build/runs/top_mismatch

@@ -28,8 +28,12 @@ OFFSET_HITS = ("b0", "b5", "b10", "b15")
 POWER_PERIODS = 10      # 100 ns power window, one hit in it
 POWER_HIT_BIN = 7
 
-# reference gaps: name, missing edges
+# reference gaps: name, missing edges; two decks of two events each, so both halves run at once
 GAPS = (("gap1", 1), ("gap2", 2), ("gap3", 3), ("gap250", 25))
+GAP_DECKS = {
+    "runs/top_gap_edges.sp": GAPS[:2],
+    "runs/top_gap_long.sp": GAPS[2:],
+}
 # A gap can restart the loop, and the restarted hold counts from the first edge after the gap. A relock
 # from there takes up to 0.56 us, as one from enable does, so every lock, from enable or from a gap,
 # gets 70 periods of reference from the start of its hold to the next event.
@@ -233,19 +237,19 @@ def top_deck(vcn_load="", vcp_load="", k_start=55, powerup=False, title=None):
     return deck
 
 
-def gap_deck():
-    """Lock, then gaps of one, two and three missing edges and a 250 ns gap, each followed by a relock."""
+def gap_deck(gaps):
+    """Lock, then each gap of the list in turn, each followed by a relock."""
     t_enable = 30e-9
     first = first_run_edge(t_enable)
     k = first - HOLD + GAP_SETTLE    # the hold after enable starts HOLD edges before the first run edge
     events = []
-    for name, missing in GAPS:
+    for name, missing in gaps:
         events.append((name, list(range(k, k + missing))))
         k += missing + GAP_SETTLE
     k_end = k
     t_stop = ref_edge(k_end)
     missing = [m for _, edges in events for m in edges]
-    deck = Deck("dll_tdc channel: missing reference edges and a 250 ns reference gap, each followed by a relock",
+    deck = Deck("dll_tdc channel: reference gaps of " + ", ".join(str(m) for _, m in gaps) + " missing edges, each followed by a relock",
                 "written by benches/top_deck.py; edit the generator, not this deck")
     header(deck, ("tdc_slice", "dll_chain", "tdc_core", "hit_ctrl", "bias_gen", "dll_tdc"))
     deck.add("vdd vdd 0 {vdd}", "vss vss 0 0", "Iib vdd ibias 10u", "", "* STIMULI")
@@ -290,7 +294,7 @@ DECKS = {
                                          title="dll_tdc channel with 1 pF on vcn and 2 pF on vcp: lock, test hits, power"),
     "runs/top_powerup.sp": lambda: top_deck(powerup=True, k_start=80,
                                             title="dll_tdc channel from power-up with en high, vcn at 0 V and vcp at vdd"),
-    "runs/top_gap.sp": gap_deck,
+    **{path: (lambda gaps=gaps: gap_deck(gaps)) for path, gaps in GAP_DECKS.items()},
 }
 
 

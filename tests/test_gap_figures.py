@@ -306,23 +306,23 @@ def test_old_typical_edges_pair_inside_each_run():
 
 # THE COMMITTED DECK
 # A loop that restarts at every gap and settles 40 periods after each release, the slowest lock from
-# enable (0.56 us at slow_cold, less the 16-period hold), run on the schedule of runs/top_gap.sp.
+# enable (0.56 us at slow_cold, less the 16-period hold), run on the schedule of each gap deck.
 
-def deck_measures():
-    text = (ROOT / "runs" / "top_gap.sp").read_text()
+def deck_measures(path):
+    text = (ROOT / path).read_text()
     names = set(re.findall(r"^\.meas tran (\w+) ", text, re.M))
     params = {name: float(value) for name, value in re.findall(r"^\.meas tran (\w+) param='([^']+)'", text, re.M)}
     stop = float(re.search(r"^\.tran \S+ ([0-9.]+)n$", text, re.M).group(1)) * NS
     return names, params, stop
 
 
-def model_log(names, params, stop, settle_periods=40):
+def model_log(names, params, stop, gaps, settle_periods=40):
     """Slip restarts at the edge after a short gap (that edge is lost), a loss restart 40 ns into the
     250 ns gap, and a release 16 edges after the first edge back."""
     values = dict(params, vdd_level=1.8, run_last=1.8, ready_last=1.8)
     release = td.first_run_edge(params["sched_ten"])
     taps0, taps32, rises, falls = [], [], [], []
-    for name, count in td.GAPS + (("end", 0),):
+    for name, count in gaps + (("end", 0),):
         end = params[f"sched_{name}_start"] if count else stop
         rises.append(td.ref_edge(release) - 4 * NS)
         k = release
@@ -353,19 +353,25 @@ def model_log(names, params, stop, settle_periods=40):
     return values
 
 
-def test_deck_schedule_gives_every_lock_its_settling_time():
-    names, params, stop = deck_measures()
+@pytest.mark.parametrize("path,gaps,stop_us", [
+    ("runs/top_gap_edges.sp", td.GAPS[:2], 2.16253),
+    ("runs/top_gap_long.sp", td.GAPS[2:], 2.41253),
+])
+def test_deck_schedule_gives_every_lock_its_settling_time(path, gaps, stop_us):
+    assert td.GAP_DECKS[path] == gaps
+    names, params, stop = deck_measures(path)
     assert params["crossing_slots"] == td.CROSSING_SLOTS
-    assert stop == pytest.approx(3.84253e-6, abs=1e-12)
-    result, report = gf.relock_figures(model_log(names, params, stop))
+    assert stop == pytest.approx(stop_us * 1e-6, abs=1e-12)
+    result, report = gf.relock_figures(model_log(names, params, stop, gaps))
     assert result["enable_locked"] == 1 and result["enable_restarted"] == 0
-    for name, _ in td.GAPS:
+    for name, _ in gaps:
         assert result[f"{name}_restarted"] == 1
         assert result[f"{name}_periods"] == pytest.approx(1.002, abs=1e-4)
     assert result["all_relocked"] == 1
 
 
-def test_deck_schedule_refuses_a_lock_slower_than_the_window():
-    names, params, stop = deck_measures()
-    result, _ = gf.relock_figures(model_log(names, params, stop, settle_periods=52))
+@pytest.mark.parametrize("path", sorted(td.GAP_DECKS))
+def test_deck_schedule_refuses_a_lock_slower_than_the_window(path):
+    names, params, stop = deck_measures(path)
+    result, _ = gf.relock_figures(model_log(names, params, stop, td.GAP_DECKS[path], settle_periods=52))
     assert result["all_relocked"] == 0

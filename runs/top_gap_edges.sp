@@ -1,4 +1,4 @@
-dll_tdc channel: missing reference edges and a 250 ns reference gap, each followed by a relock
+dll_tdc channel: reference gaps of 1, 2 missing edges, each followed by a relock
 * written by benches/top_deck.py; edit the generator, not this deck
 .include $ROOT/cells/tdc_slice.spice
 .include $ROOT/cells/dll_chain.spice
@@ -155,101 +155,7 @@ vref refs 0 pwl(0.00000n 0 2.50000n 0 2.56000n {vdd} 7.50000n {vdd} 7.56000n 0 1
 + 2112.56000n {vdd} 2117.50000n {vdd} 2117.56000n 0 2122.50000n 0 2122.56000n {vdd} 2127.50000n {vdd}
 + 2127.56000n 0 2132.50000n 0 2132.56000n {vdd} 2137.50000n {vdd} 2137.56000n 0 2142.50000n 0
 + 2142.56000n {vdd} 2147.50000n {vdd} 2147.56000n 0 2152.50000n 0 2152.56000n {vdd} 2157.50000n {vdd}
-+ 2157.56000n 0 2192.50000n 0 2192.56000n {vdd} 2197.50000n {vdd} 2197.56000n 0 2202.50000n 0
-+ 2202.56000n {vdd} 2207.50000n {vdd} 2207.56000n 0 2212.50000n 0 2212.56000n {vdd} 2217.50000n {vdd}
-+ 2217.56000n 0 2222.50000n 0 2222.56000n {vdd} 2227.50000n {vdd} 2227.56000n 0 2232.50000n 0
-+ 2232.56000n {vdd} 2237.50000n {vdd} 2237.56000n 0 2242.50000n 0 2242.56000n {vdd} 2247.50000n {vdd}
-+ 2247.56000n 0 2252.50000n 0 2252.56000n {vdd} 2257.50000n {vdd} 2257.56000n 0 2262.50000n 0
-+ 2262.56000n {vdd} 2267.50000n {vdd} 2267.56000n 0 2272.50000n 0 2272.56000n {vdd} 2277.50000n {vdd}
-+ 2277.56000n 0 2282.50000n 0 2282.56000n {vdd} 2287.50000n {vdd} 2287.56000n 0 2292.50000n 0
-+ 2292.56000n {vdd} 2297.50000n {vdd} 2297.56000n 0 2302.50000n 0 2302.56000n {vdd} 2307.50000n {vdd}
-+ 2307.56000n 0 2312.50000n 0 2312.56000n {vdd} 2317.50000n {vdd} 2317.56000n 0 2322.50000n 0
-+ 2322.56000n {vdd} 2327.50000n {vdd} 2327.56000n 0 2332.50000n 0 2332.56000n {vdd} 2337.50000n {vdd}
-+ 2337.56000n 0 2342.50000n 0 2342.56000n {vdd} 2347.50000n {vdd} 2347.56000n 0 2352.50000n 0
-+ 2352.56000n {vdd} 2357.50000n {vdd} 2357.56000n 0 2362.50000n 0 2362.56000n {vdd} 2367.50000n {vdd}
-+ 2367.56000n 0 2372.50000n 0 2372.56000n {vdd} 2377.50000n {vdd} 2377.56000n 0 2382.50000n 0
-+ 2382.56000n {vdd} 2387.50000n {vdd} 2387.56000n 0 2392.50000n 0 2392.56000n {vdd} 2397.50000n {vdd}
-+ 2397.56000n 0 2402.50000n 0 2402.56000n {vdd} 2407.50000n {vdd} 2407.56000n 0 2412.50000n 0
-+ 2412.56000n {vdd} 2417.50000n {vdd} 2417.56000n 0 2422.50000n 0 2422.56000n {vdd} 2427.50000n {vdd}
-+ 2427.56000n 0 2432.50000n 0 2432.56000n {vdd} 2437.50000n {vdd} 2437.56000n 0 2442.50000n 0
-+ 2442.56000n {vdd} 2447.50000n {vdd} 2447.56000n 0 2452.50000n 0 2452.56000n {vdd} 2457.50000n {vdd}
-+ 2457.56000n 0 2462.50000n 0 2462.56000n {vdd} 2467.50000n {vdd} 2467.56000n 0 2472.50000n 0
-+ 2472.56000n {vdd} 2477.50000n {vdd} 2477.56000n 0 2482.50000n 0 2482.56000n {vdd} 2487.50000n {vdd}
-+ 2487.56000n 0 2492.50000n 0 2492.56000n {vdd} 2497.50000n {vdd} 2497.56000n 0 2502.50000n 0
-+ 2502.56000n {vdd} 2507.50000n {vdd} 2507.56000n 0 2512.50000n 0 2512.56000n {vdd} 2517.50000n {vdd}
-+ 2517.56000n 0 2522.50000n 0 2522.56000n {vdd} 2527.50000n {vdd} 2527.56000n 0 2532.50000n 0
-+ 2532.56000n {vdd} 2537.50000n {vdd} 2537.56000n 0 2542.50000n 0 2542.56000n {vdd} 2547.50000n {vdd}
-+ 2547.56000n 0 2552.50000n 0 2552.56000n {vdd} 2557.50000n {vdd} 2557.56000n 0 2562.50000n 0
-+ 2562.56000n {vdd} 2567.50000n {vdd} 2567.56000n 0 2572.50000n 0 2572.56000n {vdd} 2577.50000n {vdd}
-+ 2577.56000n 0 2582.50000n 0 2582.56000n {vdd} 2587.50000n {vdd} 2587.56000n 0 2592.50000n 0
-+ 2592.56000n {vdd} 2597.50000n {vdd} 2597.56000n 0 2602.50000n 0 2602.56000n {vdd} 2607.50000n {vdd}
-+ 2607.56000n 0 2612.50000n 0 2612.56000n {vdd} 2617.50000n {vdd} 2617.56000n 0 2622.50000n 0
-+ 2622.56000n {vdd} 2627.50000n {vdd} 2627.56000n 0 2632.50000n 0 2632.56000n {vdd} 2637.50000n {vdd}
-+ 2637.56000n 0 2642.50000n 0 2642.56000n {vdd} 2647.50000n {vdd} 2647.56000n 0 2652.50000n 0
-+ 2652.56000n {vdd} 2657.50000n {vdd} 2657.56000n 0 2662.50000n 0 2662.56000n {vdd} 2667.50000n {vdd}
-+ 2667.56000n 0 2672.50000n 0 2672.56000n {vdd} 2677.50000n {vdd} 2677.56000n 0 2682.50000n 0
-+ 2682.56000n {vdd} 2687.50000n {vdd} 2687.56000n 0 2692.50000n 0 2692.56000n {vdd} 2697.50000n {vdd}
-+ 2697.56000n 0 2702.50000n 0 2702.56000n {vdd} 2707.50000n {vdd} 2707.56000n 0 2712.50000n 0
-+ 2712.56000n {vdd} 2717.50000n {vdd} 2717.56000n 0 2722.50000n 0 2722.56000n {vdd} 2727.50000n {vdd}
-+ 2727.56000n 0 2732.50000n 0 2732.56000n {vdd} 2737.50000n {vdd} 2737.56000n 0 2742.50000n 0
-+ 2742.56000n {vdd} 2747.50000n {vdd} 2747.56000n 0 2752.50000n 0 2752.56000n {vdd} 2757.50000n {vdd}
-+ 2757.56000n 0 2762.50000n 0 2762.56000n {vdd} 2767.50000n {vdd} 2767.56000n 0 2772.50000n 0
-+ 2772.56000n {vdd} 2777.50000n {vdd} 2777.56000n 0 2782.50000n 0 2782.56000n {vdd} 2787.50000n {vdd}
-+ 2787.56000n 0 2792.50000n 0 2792.56000n {vdd} 2797.50000n {vdd} 2797.56000n 0 2802.50000n 0
-+ 2802.56000n {vdd} 2807.50000n {vdd} 2807.56000n 0 2812.50000n 0 2812.56000n {vdd} 2817.50000n {vdd}
-+ 2817.56000n 0 2822.50000n 0 2822.56000n {vdd} 2827.50000n {vdd} 2827.56000n 0 2832.50000n 0
-+ 2832.56000n {vdd} 2837.50000n {vdd} 2837.56000n 0 2842.50000n 0 2842.56000n {vdd} 2847.50000n {vdd}
-+ 2847.56000n 0 2852.50000n 0 2852.56000n {vdd} 2857.50000n {vdd} 2857.56000n 0 2862.50000n 0
-+ 2862.56000n {vdd} 2867.50000n {vdd} 2867.56000n 0 2872.50000n 0 2872.56000n {vdd} 2877.50000n {vdd}
-+ 2877.56000n 0 2882.50000n 0 2882.56000n {vdd} 2887.50000n {vdd} 2887.56000n 0 3142.50000n 0
-+ 3142.56000n {vdd} 3147.50000n {vdd} 3147.56000n 0 3152.50000n 0 3152.56000n {vdd} 3157.50000n {vdd}
-+ 3157.56000n 0 3162.50000n 0 3162.56000n {vdd} 3167.50000n {vdd} 3167.56000n 0 3172.50000n 0
-+ 3172.56000n {vdd} 3177.50000n {vdd} 3177.56000n 0 3182.50000n 0 3182.56000n {vdd} 3187.50000n {vdd}
-+ 3187.56000n 0 3192.50000n 0 3192.56000n {vdd} 3197.50000n {vdd} 3197.56000n 0 3202.50000n 0
-+ 3202.56000n {vdd} 3207.50000n {vdd} 3207.56000n 0 3212.50000n 0 3212.56000n {vdd} 3217.50000n {vdd}
-+ 3217.56000n 0 3222.50000n 0 3222.56000n {vdd} 3227.50000n {vdd} 3227.56000n 0 3232.50000n 0
-+ 3232.56000n {vdd} 3237.50000n {vdd} 3237.56000n 0 3242.50000n 0 3242.56000n {vdd} 3247.50000n {vdd}
-+ 3247.56000n 0 3252.50000n 0 3252.56000n {vdd} 3257.50000n {vdd} 3257.56000n 0 3262.50000n 0
-+ 3262.56000n {vdd} 3267.50000n {vdd} 3267.56000n 0 3272.50000n 0 3272.56000n {vdd} 3277.50000n {vdd}
-+ 3277.56000n 0 3282.50000n 0 3282.56000n {vdd} 3287.50000n {vdd} 3287.56000n 0 3292.50000n 0
-+ 3292.56000n {vdd} 3297.50000n {vdd} 3297.56000n 0 3302.50000n 0 3302.56000n {vdd} 3307.50000n {vdd}
-+ 3307.56000n 0 3312.50000n 0 3312.56000n {vdd} 3317.50000n {vdd} 3317.56000n 0 3322.50000n 0
-+ 3322.56000n {vdd} 3327.50000n {vdd} 3327.56000n 0 3332.50000n 0 3332.56000n {vdd} 3337.50000n {vdd}
-+ 3337.56000n 0 3342.50000n 0 3342.56000n {vdd} 3347.50000n {vdd} 3347.56000n 0 3352.50000n 0
-+ 3352.56000n {vdd} 3357.50000n {vdd} 3357.56000n 0 3362.50000n 0 3362.56000n {vdd} 3367.50000n {vdd}
-+ 3367.56000n 0 3372.50000n 0 3372.56000n {vdd} 3377.50000n {vdd} 3377.56000n 0 3382.50000n 0
-+ 3382.56000n {vdd} 3387.50000n {vdd} 3387.56000n 0 3392.50000n 0 3392.56000n {vdd} 3397.50000n {vdd}
-+ 3397.56000n 0 3402.50000n 0 3402.56000n {vdd} 3407.50000n {vdd} 3407.56000n 0 3412.50000n 0
-+ 3412.56000n {vdd} 3417.50000n {vdd} 3417.56000n 0 3422.50000n 0 3422.56000n {vdd} 3427.50000n {vdd}
-+ 3427.56000n 0 3432.50000n 0 3432.56000n {vdd} 3437.50000n {vdd} 3437.56000n 0 3442.50000n 0
-+ 3442.56000n {vdd} 3447.50000n {vdd} 3447.56000n 0 3452.50000n 0 3452.56000n {vdd} 3457.50000n {vdd}
-+ 3457.56000n 0 3462.50000n 0 3462.56000n {vdd} 3467.50000n {vdd} 3467.56000n 0 3472.50000n 0
-+ 3472.56000n {vdd} 3477.50000n {vdd} 3477.56000n 0 3482.50000n 0 3482.56000n {vdd} 3487.50000n {vdd}
-+ 3487.56000n 0 3492.50000n 0 3492.56000n {vdd} 3497.50000n {vdd} 3497.56000n 0 3502.50000n 0
-+ 3502.56000n {vdd} 3507.50000n {vdd} 3507.56000n 0 3512.50000n 0 3512.56000n {vdd} 3517.50000n {vdd}
-+ 3517.56000n 0 3522.50000n 0 3522.56000n {vdd} 3527.50000n {vdd} 3527.56000n 0 3532.50000n 0
-+ 3532.56000n {vdd} 3537.50000n {vdd} 3537.56000n 0 3542.50000n 0 3542.56000n {vdd} 3547.50000n {vdd}
-+ 3547.56000n 0 3552.50000n 0 3552.56000n {vdd} 3557.50000n {vdd} 3557.56000n 0 3562.50000n 0
-+ 3562.56000n {vdd} 3567.50000n {vdd} 3567.56000n 0 3572.50000n 0 3572.56000n {vdd} 3577.50000n {vdd}
-+ 3577.56000n 0 3582.50000n 0 3582.56000n {vdd} 3587.50000n {vdd} 3587.56000n 0 3592.50000n 0
-+ 3592.56000n {vdd} 3597.50000n {vdd} 3597.56000n 0 3602.50000n 0 3602.56000n {vdd} 3607.50000n {vdd}
-+ 3607.56000n 0 3612.50000n 0 3612.56000n {vdd} 3617.50000n {vdd} 3617.56000n 0 3622.50000n 0
-+ 3622.56000n {vdd} 3627.50000n {vdd} 3627.56000n 0 3632.50000n 0 3632.56000n {vdd} 3637.50000n {vdd}
-+ 3637.56000n 0 3642.50000n 0 3642.56000n {vdd} 3647.50000n {vdd} 3647.56000n 0 3652.50000n 0
-+ 3652.56000n {vdd} 3657.50000n {vdd} 3657.56000n 0 3662.50000n 0 3662.56000n {vdd} 3667.50000n {vdd}
-+ 3667.56000n 0 3672.50000n 0 3672.56000n {vdd} 3677.50000n {vdd} 3677.56000n 0 3682.50000n 0
-+ 3682.56000n {vdd} 3687.50000n {vdd} 3687.56000n 0 3692.50000n 0 3692.56000n {vdd} 3697.50000n {vdd}
-+ 3697.56000n 0 3702.50000n 0 3702.56000n {vdd} 3707.50000n {vdd} 3707.56000n 0 3712.50000n 0
-+ 3712.56000n {vdd} 3717.50000n {vdd} 3717.56000n 0 3722.50000n 0 3722.56000n {vdd} 3727.50000n {vdd}
-+ 3727.56000n 0 3732.50000n 0 3732.56000n {vdd} 3737.50000n {vdd} 3737.56000n 0 3742.50000n 0
-+ 3742.56000n {vdd} 3747.50000n {vdd} 3747.56000n 0 3752.50000n 0 3752.56000n {vdd} 3757.50000n {vdd}
-+ 3757.56000n 0 3762.50000n 0 3762.56000n {vdd} 3767.50000n {vdd} 3767.56000n 0 3772.50000n 0
-+ 3772.56000n {vdd} 3777.50000n {vdd} 3777.56000n 0 3782.50000n 0 3782.56000n {vdd} 3787.50000n {vdd}
-+ 3787.56000n 0 3792.50000n 0 3792.56000n {vdd} 3797.50000n {vdd} 3797.56000n 0 3802.50000n 0
-+ 3802.56000n {vdd} 3807.50000n {vdd} 3807.56000n 0 3812.50000n 0 3812.56000n {vdd} 3817.50000n {vdd}
-+ 3817.56000n 0 3822.50000n 0 3822.56000n {vdd} 3827.50000n {vdd} 3827.56000n 0 3832.50000n 0
-+ 3832.56000n {vdd} 3837.50000n {vdd} 3837.56000n 0 3842.50000n 0 3842.56000n {vdd} 3847.50000n {vdd}
-+ 3847.56000n 0)
++ 2157.56000n 0 2162.50000n 0 2162.56000n {vdd} 2167.50000n {vdd} 2167.56000n 0)
 Rref refs ref 100
 ven ens 0 pwl(0.00000n 0 30.00000n 0 30.06000n {vdd})
 Ren ens en 1k
@@ -291,10 +197,6 @@ Bcode codeword 0 V = 1*u(v(q0)-{vdd/2}) + 2*u(v(q1)-{vdd/2}) + 4*u(v(q2)-{vdd/2}
 .meas tran sched_gap1_end param='1.442530e-06'
 .meas tran sched_gap2_start param='1.442530e-06'
 .meas tran sched_gap2_end param='2.162530e-06'
-.meas tran sched_gap3_start param='2.162530e-06'
-.meas tran sched_gap3_end param='2.892530e-06'
-.meas tran sched_gap250_start param='2.892530e-06'
-.meas tran sched_gap250_end param='3.842530e-06'
 .meas tran vdd_level find v(vdd) at=1n
 
 * RESTARTS
@@ -324,7 +226,7 @@ Bcode codeword 0 V = 1*u(v(q0)-{vdd/2}) + 2*u(v(q1)-{vdd/2}) + 4*u(v(q2)-{vdd/2}
 .meas tran run_fall11 when v(xdut.run)={vdd/2} fall=11
 .meas tran run_rise12 when v(xdut.run)={vdd/2} rise=12
 .meas tran run_fall12 when v(xdut.run)={vdd/2} fall=12
-.meas tran run_last find v(xdut.run) at=3841.53000n
+.meas tran run_last find v(xdut.run) at=2161.53000n
 .meas tran ready_rise1 when v(ready)={vdd/2} rise=1
 .meas tran ready_fall1 when v(ready)={vdd/2} fall=1
 .meas tran ready_rise2 when v(ready)={vdd/2} rise=2
@@ -349,11 +251,11 @@ Bcode codeword 0 V = 1*u(v(q0)-{vdd/2}) + 2*u(v(q1)-{vdd/2}) + 4*u(v(q2)-{vdd/2}
 .meas tran ready_fall11 when v(ready)={vdd/2} fall=11
 .meas tran ready_rise12 when v(ready)={vdd/2} rise=12
 .meas tran ready_fall12 when v(ready)={vdd/2} fall=12
-.meas tran ready_last find v(ready) at=3841.53000n
+.meas tran ready_last find v(ready) at=2161.53000n
 
 * CHAIN DELAY
 * tap 0 and tap 32 rising edges, paired by the figure script inside each run of the chain
-.meas tran edge_slots param='335'
+.meas tran edge_slots param='195'
 .meas tran ea1 when v(xdut.tap0)={vdd/2} rise=1
 .meas tran eb1 when v(xdut.tap32)={vdd/2} rise=1
 .meas tran ea2 when v(xdut.tap0)={vdd/2} rise=2
@@ -744,289 +646,9 @@ Bcode codeword 0 V = 1*u(v(q0)-{vdd/2}) + 2*u(v(q1)-{vdd/2}) + 4*u(v(q2)-{vdd/2}
 .meas tran eb194 when v(xdut.tap32)={vdd/2} rise=194
 .meas tran ea195 when v(xdut.tap0)={vdd/2} rise=195
 .meas tran eb195 when v(xdut.tap32)={vdd/2} rise=195
-.meas tran ea196 when v(xdut.tap0)={vdd/2} rise=196
-.meas tran eb196 when v(xdut.tap32)={vdd/2} rise=196
-.meas tran ea197 when v(xdut.tap0)={vdd/2} rise=197
-.meas tran eb197 when v(xdut.tap32)={vdd/2} rise=197
-.meas tran ea198 when v(xdut.tap0)={vdd/2} rise=198
-.meas tran eb198 when v(xdut.tap32)={vdd/2} rise=198
-.meas tran ea199 when v(xdut.tap0)={vdd/2} rise=199
-.meas tran eb199 when v(xdut.tap32)={vdd/2} rise=199
-.meas tran ea200 when v(xdut.tap0)={vdd/2} rise=200
-.meas tran eb200 when v(xdut.tap32)={vdd/2} rise=200
-.meas tran ea201 when v(xdut.tap0)={vdd/2} rise=201
-.meas tran eb201 when v(xdut.tap32)={vdd/2} rise=201
-.meas tran ea202 when v(xdut.tap0)={vdd/2} rise=202
-.meas tran eb202 when v(xdut.tap32)={vdd/2} rise=202
-.meas tran ea203 when v(xdut.tap0)={vdd/2} rise=203
-.meas tran eb203 when v(xdut.tap32)={vdd/2} rise=203
-.meas tran ea204 when v(xdut.tap0)={vdd/2} rise=204
-.meas tran eb204 when v(xdut.tap32)={vdd/2} rise=204
-.meas tran ea205 when v(xdut.tap0)={vdd/2} rise=205
-.meas tran eb205 when v(xdut.tap32)={vdd/2} rise=205
-.meas tran ea206 when v(xdut.tap0)={vdd/2} rise=206
-.meas tran eb206 when v(xdut.tap32)={vdd/2} rise=206
-.meas tran ea207 when v(xdut.tap0)={vdd/2} rise=207
-.meas tran eb207 when v(xdut.tap32)={vdd/2} rise=207
-.meas tran ea208 when v(xdut.tap0)={vdd/2} rise=208
-.meas tran eb208 when v(xdut.tap32)={vdd/2} rise=208
-.meas tran ea209 when v(xdut.tap0)={vdd/2} rise=209
-.meas tran eb209 when v(xdut.tap32)={vdd/2} rise=209
-.meas tran ea210 when v(xdut.tap0)={vdd/2} rise=210
-.meas tran eb210 when v(xdut.tap32)={vdd/2} rise=210
-.meas tran ea211 when v(xdut.tap0)={vdd/2} rise=211
-.meas tran eb211 when v(xdut.tap32)={vdd/2} rise=211
-.meas tran ea212 when v(xdut.tap0)={vdd/2} rise=212
-.meas tran eb212 when v(xdut.tap32)={vdd/2} rise=212
-.meas tran ea213 when v(xdut.tap0)={vdd/2} rise=213
-.meas tran eb213 when v(xdut.tap32)={vdd/2} rise=213
-.meas tran ea214 when v(xdut.tap0)={vdd/2} rise=214
-.meas tran eb214 when v(xdut.tap32)={vdd/2} rise=214
-.meas tran ea215 when v(xdut.tap0)={vdd/2} rise=215
-.meas tran eb215 when v(xdut.tap32)={vdd/2} rise=215
-.meas tran ea216 when v(xdut.tap0)={vdd/2} rise=216
-.meas tran eb216 when v(xdut.tap32)={vdd/2} rise=216
-.meas tran ea217 when v(xdut.tap0)={vdd/2} rise=217
-.meas tran eb217 when v(xdut.tap32)={vdd/2} rise=217
-.meas tran ea218 when v(xdut.tap0)={vdd/2} rise=218
-.meas tran eb218 when v(xdut.tap32)={vdd/2} rise=218
-.meas tran ea219 when v(xdut.tap0)={vdd/2} rise=219
-.meas tran eb219 when v(xdut.tap32)={vdd/2} rise=219
-.meas tran ea220 when v(xdut.tap0)={vdd/2} rise=220
-.meas tran eb220 when v(xdut.tap32)={vdd/2} rise=220
-.meas tran ea221 when v(xdut.tap0)={vdd/2} rise=221
-.meas tran eb221 when v(xdut.tap32)={vdd/2} rise=221
-.meas tran ea222 when v(xdut.tap0)={vdd/2} rise=222
-.meas tran eb222 when v(xdut.tap32)={vdd/2} rise=222
-.meas tran ea223 when v(xdut.tap0)={vdd/2} rise=223
-.meas tran eb223 when v(xdut.tap32)={vdd/2} rise=223
-.meas tran ea224 when v(xdut.tap0)={vdd/2} rise=224
-.meas tran eb224 when v(xdut.tap32)={vdd/2} rise=224
-.meas tran ea225 when v(xdut.tap0)={vdd/2} rise=225
-.meas tran eb225 when v(xdut.tap32)={vdd/2} rise=225
-.meas tran ea226 when v(xdut.tap0)={vdd/2} rise=226
-.meas tran eb226 when v(xdut.tap32)={vdd/2} rise=226
-.meas tran ea227 when v(xdut.tap0)={vdd/2} rise=227
-.meas tran eb227 when v(xdut.tap32)={vdd/2} rise=227
-.meas tran ea228 when v(xdut.tap0)={vdd/2} rise=228
-.meas tran eb228 when v(xdut.tap32)={vdd/2} rise=228
-.meas tran ea229 when v(xdut.tap0)={vdd/2} rise=229
-.meas tran eb229 when v(xdut.tap32)={vdd/2} rise=229
-.meas tran ea230 when v(xdut.tap0)={vdd/2} rise=230
-.meas tran eb230 when v(xdut.tap32)={vdd/2} rise=230
-.meas tran ea231 when v(xdut.tap0)={vdd/2} rise=231
-.meas tran eb231 when v(xdut.tap32)={vdd/2} rise=231
-.meas tran ea232 when v(xdut.tap0)={vdd/2} rise=232
-.meas tran eb232 when v(xdut.tap32)={vdd/2} rise=232
-.meas tran ea233 when v(xdut.tap0)={vdd/2} rise=233
-.meas tran eb233 when v(xdut.tap32)={vdd/2} rise=233
-.meas tran ea234 when v(xdut.tap0)={vdd/2} rise=234
-.meas tran eb234 when v(xdut.tap32)={vdd/2} rise=234
-.meas tran ea235 when v(xdut.tap0)={vdd/2} rise=235
-.meas tran eb235 when v(xdut.tap32)={vdd/2} rise=235
-.meas tran ea236 when v(xdut.tap0)={vdd/2} rise=236
-.meas tran eb236 when v(xdut.tap32)={vdd/2} rise=236
-.meas tran ea237 when v(xdut.tap0)={vdd/2} rise=237
-.meas tran eb237 when v(xdut.tap32)={vdd/2} rise=237
-.meas tran ea238 when v(xdut.tap0)={vdd/2} rise=238
-.meas tran eb238 when v(xdut.tap32)={vdd/2} rise=238
-.meas tran ea239 when v(xdut.tap0)={vdd/2} rise=239
-.meas tran eb239 when v(xdut.tap32)={vdd/2} rise=239
-.meas tran ea240 when v(xdut.tap0)={vdd/2} rise=240
-.meas tran eb240 when v(xdut.tap32)={vdd/2} rise=240
-.meas tran ea241 when v(xdut.tap0)={vdd/2} rise=241
-.meas tran eb241 when v(xdut.tap32)={vdd/2} rise=241
-.meas tran ea242 when v(xdut.tap0)={vdd/2} rise=242
-.meas tran eb242 when v(xdut.tap32)={vdd/2} rise=242
-.meas tran ea243 when v(xdut.tap0)={vdd/2} rise=243
-.meas tran eb243 when v(xdut.tap32)={vdd/2} rise=243
-.meas tran ea244 when v(xdut.tap0)={vdd/2} rise=244
-.meas tran eb244 when v(xdut.tap32)={vdd/2} rise=244
-.meas tran ea245 when v(xdut.tap0)={vdd/2} rise=245
-.meas tran eb245 when v(xdut.tap32)={vdd/2} rise=245
-.meas tran ea246 when v(xdut.tap0)={vdd/2} rise=246
-.meas tran eb246 when v(xdut.tap32)={vdd/2} rise=246
-.meas tran ea247 when v(xdut.tap0)={vdd/2} rise=247
-.meas tran eb247 when v(xdut.tap32)={vdd/2} rise=247
-.meas tran ea248 when v(xdut.tap0)={vdd/2} rise=248
-.meas tran eb248 when v(xdut.tap32)={vdd/2} rise=248
-.meas tran ea249 when v(xdut.tap0)={vdd/2} rise=249
-.meas tran eb249 when v(xdut.tap32)={vdd/2} rise=249
-.meas tran ea250 when v(xdut.tap0)={vdd/2} rise=250
-.meas tran eb250 when v(xdut.tap32)={vdd/2} rise=250
-.meas tran ea251 when v(xdut.tap0)={vdd/2} rise=251
-.meas tran eb251 when v(xdut.tap32)={vdd/2} rise=251
-.meas tran ea252 when v(xdut.tap0)={vdd/2} rise=252
-.meas tran eb252 when v(xdut.tap32)={vdd/2} rise=252
-.meas tran ea253 when v(xdut.tap0)={vdd/2} rise=253
-.meas tran eb253 when v(xdut.tap32)={vdd/2} rise=253
-.meas tran ea254 when v(xdut.tap0)={vdd/2} rise=254
-.meas tran eb254 when v(xdut.tap32)={vdd/2} rise=254
-.meas tran ea255 when v(xdut.tap0)={vdd/2} rise=255
-.meas tran eb255 when v(xdut.tap32)={vdd/2} rise=255
-.meas tran ea256 when v(xdut.tap0)={vdd/2} rise=256
-.meas tran eb256 when v(xdut.tap32)={vdd/2} rise=256
-.meas tran ea257 when v(xdut.tap0)={vdd/2} rise=257
-.meas tran eb257 when v(xdut.tap32)={vdd/2} rise=257
-.meas tran ea258 when v(xdut.tap0)={vdd/2} rise=258
-.meas tran eb258 when v(xdut.tap32)={vdd/2} rise=258
-.meas tran ea259 when v(xdut.tap0)={vdd/2} rise=259
-.meas tran eb259 when v(xdut.tap32)={vdd/2} rise=259
-.meas tran ea260 when v(xdut.tap0)={vdd/2} rise=260
-.meas tran eb260 when v(xdut.tap32)={vdd/2} rise=260
-.meas tran ea261 when v(xdut.tap0)={vdd/2} rise=261
-.meas tran eb261 when v(xdut.tap32)={vdd/2} rise=261
-.meas tran ea262 when v(xdut.tap0)={vdd/2} rise=262
-.meas tran eb262 when v(xdut.tap32)={vdd/2} rise=262
-.meas tran ea263 when v(xdut.tap0)={vdd/2} rise=263
-.meas tran eb263 when v(xdut.tap32)={vdd/2} rise=263
-.meas tran ea264 when v(xdut.tap0)={vdd/2} rise=264
-.meas tran eb264 when v(xdut.tap32)={vdd/2} rise=264
-.meas tran ea265 when v(xdut.tap0)={vdd/2} rise=265
-.meas tran eb265 when v(xdut.tap32)={vdd/2} rise=265
-.meas tran ea266 when v(xdut.tap0)={vdd/2} rise=266
-.meas tran eb266 when v(xdut.tap32)={vdd/2} rise=266
-.meas tran ea267 when v(xdut.tap0)={vdd/2} rise=267
-.meas tran eb267 when v(xdut.tap32)={vdd/2} rise=267
-.meas tran ea268 when v(xdut.tap0)={vdd/2} rise=268
-.meas tran eb268 when v(xdut.tap32)={vdd/2} rise=268
-.meas tran ea269 when v(xdut.tap0)={vdd/2} rise=269
-.meas tran eb269 when v(xdut.tap32)={vdd/2} rise=269
-.meas tran ea270 when v(xdut.tap0)={vdd/2} rise=270
-.meas tran eb270 when v(xdut.tap32)={vdd/2} rise=270
-.meas tran ea271 when v(xdut.tap0)={vdd/2} rise=271
-.meas tran eb271 when v(xdut.tap32)={vdd/2} rise=271
-.meas tran ea272 when v(xdut.tap0)={vdd/2} rise=272
-.meas tran eb272 when v(xdut.tap32)={vdd/2} rise=272
-.meas tran ea273 when v(xdut.tap0)={vdd/2} rise=273
-.meas tran eb273 when v(xdut.tap32)={vdd/2} rise=273
-.meas tran ea274 when v(xdut.tap0)={vdd/2} rise=274
-.meas tran eb274 when v(xdut.tap32)={vdd/2} rise=274
-.meas tran ea275 when v(xdut.tap0)={vdd/2} rise=275
-.meas tran eb275 when v(xdut.tap32)={vdd/2} rise=275
-.meas tran ea276 when v(xdut.tap0)={vdd/2} rise=276
-.meas tran eb276 when v(xdut.tap32)={vdd/2} rise=276
-.meas tran ea277 when v(xdut.tap0)={vdd/2} rise=277
-.meas tran eb277 when v(xdut.tap32)={vdd/2} rise=277
-.meas tran ea278 when v(xdut.tap0)={vdd/2} rise=278
-.meas tran eb278 when v(xdut.tap32)={vdd/2} rise=278
-.meas tran ea279 when v(xdut.tap0)={vdd/2} rise=279
-.meas tran eb279 when v(xdut.tap32)={vdd/2} rise=279
-.meas tran ea280 when v(xdut.tap0)={vdd/2} rise=280
-.meas tran eb280 when v(xdut.tap32)={vdd/2} rise=280
-.meas tran ea281 when v(xdut.tap0)={vdd/2} rise=281
-.meas tran eb281 when v(xdut.tap32)={vdd/2} rise=281
-.meas tran ea282 when v(xdut.tap0)={vdd/2} rise=282
-.meas tran eb282 when v(xdut.tap32)={vdd/2} rise=282
-.meas tran ea283 when v(xdut.tap0)={vdd/2} rise=283
-.meas tran eb283 when v(xdut.tap32)={vdd/2} rise=283
-.meas tran ea284 when v(xdut.tap0)={vdd/2} rise=284
-.meas tran eb284 when v(xdut.tap32)={vdd/2} rise=284
-.meas tran ea285 when v(xdut.tap0)={vdd/2} rise=285
-.meas tran eb285 when v(xdut.tap32)={vdd/2} rise=285
-.meas tran ea286 when v(xdut.tap0)={vdd/2} rise=286
-.meas tran eb286 when v(xdut.tap32)={vdd/2} rise=286
-.meas tran ea287 when v(xdut.tap0)={vdd/2} rise=287
-.meas tran eb287 when v(xdut.tap32)={vdd/2} rise=287
-.meas tran ea288 when v(xdut.tap0)={vdd/2} rise=288
-.meas tran eb288 when v(xdut.tap32)={vdd/2} rise=288
-.meas tran ea289 when v(xdut.tap0)={vdd/2} rise=289
-.meas tran eb289 when v(xdut.tap32)={vdd/2} rise=289
-.meas tran ea290 when v(xdut.tap0)={vdd/2} rise=290
-.meas tran eb290 when v(xdut.tap32)={vdd/2} rise=290
-.meas tran ea291 when v(xdut.tap0)={vdd/2} rise=291
-.meas tran eb291 when v(xdut.tap32)={vdd/2} rise=291
-.meas tran ea292 when v(xdut.tap0)={vdd/2} rise=292
-.meas tran eb292 when v(xdut.tap32)={vdd/2} rise=292
-.meas tran ea293 when v(xdut.tap0)={vdd/2} rise=293
-.meas tran eb293 when v(xdut.tap32)={vdd/2} rise=293
-.meas tran ea294 when v(xdut.tap0)={vdd/2} rise=294
-.meas tran eb294 when v(xdut.tap32)={vdd/2} rise=294
-.meas tran ea295 when v(xdut.tap0)={vdd/2} rise=295
-.meas tran eb295 when v(xdut.tap32)={vdd/2} rise=295
-.meas tran ea296 when v(xdut.tap0)={vdd/2} rise=296
-.meas tran eb296 when v(xdut.tap32)={vdd/2} rise=296
-.meas tran ea297 when v(xdut.tap0)={vdd/2} rise=297
-.meas tran eb297 when v(xdut.tap32)={vdd/2} rise=297
-.meas tran ea298 when v(xdut.tap0)={vdd/2} rise=298
-.meas tran eb298 when v(xdut.tap32)={vdd/2} rise=298
-.meas tran ea299 when v(xdut.tap0)={vdd/2} rise=299
-.meas tran eb299 when v(xdut.tap32)={vdd/2} rise=299
-.meas tran ea300 when v(xdut.tap0)={vdd/2} rise=300
-.meas tran eb300 when v(xdut.tap32)={vdd/2} rise=300
-.meas tran ea301 when v(xdut.tap0)={vdd/2} rise=301
-.meas tran eb301 when v(xdut.tap32)={vdd/2} rise=301
-.meas tran ea302 when v(xdut.tap0)={vdd/2} rise=302
-.meas tran eb302 when v(xdut.tap32)={vdd/2} rise=302
-.meas tran ea303 when v(xdut.tap0)={vdd/2} rise=303
-.meas tran eb303 when v(xdut.tap32)={vdd/2} rise=303
-.meas tran ea304 when v(xdut.tap0)={vdd/2} rise=304
-.meas tran eb304 when v(xdut.tap32)={vdd/2} rise=304
-.meas tran ea305 when v(xdut.tap0)={vdd/2} rise=305
-.meas tran eb305 when v(xdut.tap32)={vdd/2} rise=305
-.meas tran ea306 when v(xdut.tap0)={vdd/2} rise=306
-.meas tran eb306 when v(xdut.tap32)={vdd/2} rise=306
-.meas tran ea307 when v(xdut.tap0)={vdd/2} rise=307
-.meas tran eb307 when v(xdut.tap32)={vdd/2} rise=307
-.meas tran ea308 when v(xdut.tap0)={vdd/2} rise=308
-.meas tran eb308 when v(xdut.tap32)={vdd/2} rise=308
-.meas tran ea309 when v(xdut.tap0)={vdd/2} rise=309
-.meas tran eb309 when v(xdut.tap32)={vdd/2} rise=309
-.meas tran ea310 when v(xdut.tap0)={vdd/2} rise=310
-.meas tran eb310 when v(xdut.tap32)={vdd/2} rise=310
-.meas tran ea311 when v(xdut.tap0)={vdd/2} rise=311
-.meas tran eb311 when v(xdut.tap32)={vdd/2} rise=311
-.meas tran ea312 when v(xdut.tap0)={vdd/2} rise=312
-.meas tran eb312 when v(xdut.tap32)={vdd/2} rise=312
-.meas tran ea313 when v(xdut.tap0)={vdd/2} rise=313
-.meas tran eb313 when v(xdut.tap32)={vdd/2} rise=313
-.meas tran ea314 when v(xdut.tap0)={vdd/2} rise=314
-.meas tran eb314 when v(xdut.tap32)={vdd/2} rise=314
-.meas tran ea315 when v(xdut.tap0)={vdd/2} rise=315
-.meas tran eb315 when v(xdut.tap32)={vdd/2} rise=315
-.meas tran ea316 when v(xdut.tap0)={vdd/2} rise=316
-.meas tran eb316 when v(xdut.tap32)={vdd/2} rise=316
-.meas tran ea317 when v(xdut.tap0)={vdd/2} rise=317
-.meas tran eb317 when v(xdut.tap32)={vdd/2} rise=317
-.meas tran ea318 when v(xdut.tap0)={vdd/2} rise=318
-.meas tran eb318 when v(xdut.tap32)={vdd/2} rise=318
-.meas tran ea319 when v(xdut.tap0)={vdd/2} rise=319
-.meas tran eb319 when v(xdut.tap32)={vdd/2} rise=319
-.meas tran ea320 when v(xdut.tap0)={vdd/2} rise=320
-.meas tran eb320 when v(xdut.tap32)={vdd/2} rise=320
-.meas tran ea321 when v(xdut.tap0)={vdd/2} rise=321
-.meas tran eb321 when v(xdut.tap32)={vdd/2} rise=321
-.meas tran ea322 when v(xdut.tap0)={vdd/2} rise=322
-.meas tran eb322 when v(xdut.tap32)={vdd/2} rise=322
-.meas tran ea323 when v(xdut.tap0)={vdd/2} rise=323
-.meas tran eb323 when v(xdut.tap32)={vdd/2} rise=323
-.meas tran ea324 when v(xdut.tap0)={vdd/2} rise=324
-.meas tran eb324 when v(xdut.tap32)={vdd/2} rise=324
-.meas tran ea325 when v(xdut.tap0)={vdd/2} rise=325
-.meas tran eb325 when v(xdut.tap32)={vdd/2} rise=325
-.meas tran ea326 when v(xdut.tap0)={vdd/2} rise=326
-.meas tran eb326 when v(xdut.tap32)={vdd/2} rise=326
-.meas tran ea327 when v(xdut.tap0)={vdd/2} rise=327
-.meas tran eb327 when v(xdut.tap32)={vdd/2} rise=327
-.meas tran ea328 when v(xdut.tap0)={vdd/2} rise=328
-.meas tran eb328 when v(xdut.tap32)={vdd/2} rise=328
-.meas tran ea329 when v(xdut.tap0)={vdd/2} rise=329
-.meas tran eb329 when v(xdut.tap32)={vdd/2} rise=329
-.meas tran ea330 when v(xdut.tap0)={vdd/2} rise=330
-.meas tran eb330 when v(xdut.tap32)={vdd/2} rise=330
-.meas tran ea331 when v(xdut.tap0)={vdd/2} rise=331
-.meas tran eb331 when v(xdut.tap32)={vdd/2} rise=331
-.meas tran ea332 when v(xdut.tap0)={vdd/2} rise=332
-.meas tran eb332 when v(xdut.tap32)={vdd/2} rise=332
-.meas tran ea333 when v(xdut.tap0)={vdd/2} rise=333
-.meas tran eb333 when v(xdut.tap32)={vdd/2} rise=333
-.meas tran ea334 when v(xdut.tap0)={vdd/2} rise=334
-.meas tran eb334 when v(xdut.tap32)={vdd/2} rise=334
-.meas tran ea335 when v(xdut.tap0)={vdd/2} rise=335
-.meas tran eb335 when v(xdut.tap32)={vdd/2} rise=335
 
 .options klu
-.tran 50p 3842.53000n
+.tran 50p 2162.53000n
 
 .save v(vdd) v(ref) v(vcn) v(vcp) v(ready) v(xdut.run) v(xdut.tap0) v(xdut.tap32)
 .end
