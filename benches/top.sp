@@ -58,9 +58,9 @@ Cready ready 0 5f
 Bcode codeword 0 V = 1*u(v(q0)-{vdd/2}) + 2*u(v(q1)-{vdd/2}) + 4*u(v(q2)-{vdd/2}) + 8*u(v(q3)-{vdd/2}) + 16*u(v(q4)-{vdd/2}) + 32*u(v(q5)-{vdd/2}) + 64*u(v(q6)-{vdd/2}) + 128*u(v(q7)-{vdd/2}) + 256*u(v(q8)-{vdd/2}) + 512*u(v(q9)-{vdd/2}) + 1024*u(v(q10)-{vdd/2}) + 2048*u(v(q11)-{vdd/2}) + 4096*u(v(q12)-{vdd/2}) + 8192*u(v(q13)-{vdd/2}) + 16384*u(v(q14)-{vdd/2}) + 32768*u(v(q15)-{vdd/2}) + 65536*u(v(q16)-{vdd/2})
 
 * MEASURES
-* the power window, at 10 Mhit/s, is also the window of the static phase error
+* the power window, at 10 Mhit/s, ends with the window of the static phase error
 .meas tran sched_ten param='3.000000e-08'
-.meas tran sched_tphase param='5.525300e-07'
+.meas tran sched_tphase param='6.025300e-07'
 .meas tran sched_tphase_end param='6.525300e-07'
 .meas tran code_enlow find v(codeword) at=27.53000n
 .meas tran code_power find v(codeword) at=607.53000n

@@ -26,6 +26,7 @@ TESTS = (
 )
 OFFSET_HITS = ("b0", "b5", "b10", "b15")
 POWER_PERIODS = 10      # 100 ns power window, one hit in it
+PHASE_PERIODS = 5       # the phase window is the last 50 ns of it, after slow_cold has settled
 POWER_HIT_BIN = 7
 
 # reference gaps: name, missing edges; two decks of two events each, so both halves run at once
@@ -158,7 +159,7 @@ def first_run_edge(t_enable):
 
 
 def top_deck(vcn_load="", vcp_load="", k_start=55, powerup=False, title=None):
-    """Lock, then the 100 ns power window at 10 Mhit/s, which is also the phase window, then the tests."""
+    """Lock, then the 100 ns power window at 10 Mhit/s, which ends with the phase window, then the tests."""
     t_enable = 0.0 if powerup else 30e-9
     t_power = ref_edge(k_start)
     power_hit = ref_edge(k_start + POWER_PERIODS // 2) - (POWER_HIT_BIN + 0.5) * BIN
@@ -190,9 +191,9 @@ def top_deck(vcn_load="", vcp_load="", k_start=55, powerup=False, title=None):
 
     window = f"from={fmt(t_power)} to={fmt(t_power + POWER_PERIODS * PERIOD)}"
     deck.add("", "* MEASURES",
-             "* the power window, at 10 Mhit/s, is also the window of the static phase error",
+             "* the power window, at 10 Mhit/s, ends with the window of the static phase error",
              f".meas tran sched_ten param='{t_enable:.6e}'",
-             f".meas tran sched_tphase param='{t_power:.6e}'",
+             f".meas tran sched_tphase param='{t_power + (POWER_PERIODS - PHASE_PERIODS) * PERIOD:.6e}'",
              f".meas tran sched_tphase_end param='{t_power + POWER_PERIODS * PERIOD:.6e}'")
     if powerup:
         deck.add(".meas tran sched_no_enlow param='1'")

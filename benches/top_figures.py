@@ -95,8 +95,8 @@ def loop_figures(values, edges):
     errors = [(taps0[k + 1], taps32[k] - taps0[k + 1], taps32[k] - taps0[k])
               for k in range(len(taps0) - 1)]
     window = [(e, d) for t, e, d in errors if t_phase <= t <= t_phase_end]
-    if len(window) < 9:
-        raise MeasureError("fewer than nine PFD comparisons in the phase window")
+    if len(window) < 4:
+        raise MeasureError("fewer than four PFD comparisons in the phase window")
     phase = sum(e for e, _ in window) / len(window)
     delay = sum(d for _, d in window) / len(window)
     result = {

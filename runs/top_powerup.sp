@@ -61,9 +61,9 @@ Bcode codeword 0 V = 1*u(v(q0)-{vdd/2}) + 2*u(v(q1)-{vdd/2}) + 4*u(v(q2)-{vdd/2}
 .ic v(vcn)=0 v(vcp)={vdd} v(xdut.xctrl.pork)=0
 
 * MEASURES
-* the power window, at 10 Mhit/s, is also the window of the static phase error
+* the power window, at 10 Mhit/s, ends with the window of the static phase error
 .meas tran sched_ten param='0.000000e+00'
-.meas tran sched_tphase param='8.025300e-07'
+.meas tran sched_tphase param='8.525300e-07'
 .meas tran sched_tphase_end param='9.025300e-07'
 .meas tran sched_no_enlow param='1'
 .meas tran code_power find v(codeword) at=857.53000n

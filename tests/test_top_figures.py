@@ -280,5 +280,5 @@ def test_old_power_up_runs_stop_measuring_before_the_window_ends(corner):
     values, edges = tf.parse_log(log)
     assert len(edges) == 55
     assert edges[-1][1] < values["sched_tphase_end"]
-    with pytest.raises(tf.MeasureError, match="fewer than nine PFD comparisons"):
+    with pytest.raises(tf.MeasureError, match="fewer than four PFD comparisons"):
         tf.figures(log)
