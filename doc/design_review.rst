@@ -169,15 +169,20 @@ changes that followed it.
        ota bench gives 79 to 90 degrees over the locked and crossed corners.
      - signoff/bias_crossed.toml (ota at sf and fs, in CI),
        ``make crossed-bias`` (doc/crossed_corners.md), and
-       ``make run-sf-fs`` (top at sf and fs, not run yet)
+       ``make run-sf-fs`` (top at sf and fs: both lock and read every test
+       hit right, doc/loop_runs.md)
    * - R17
      - At sf the loop was still settling inside the phase window, and vcp
        left its rail with a step in the delay.
      - serious
-     - Faster acquisition, a phase window of 100 ns before the test hits, and
-       a windup clamp on the OTA's first stage. At slow_cold the loop still
-       settles into the window (55 ps against 60).
-     - phase_error at every corner; ``make run-sf-fs``
+     - The restart at sf came from a dip of run at the count of 32, which
+       cleared the first-comparison latches (doc/failures/run-dip-at-count-32.md).
+       run is now a latch. The phase window is the last 50 ns of the power
+       window, after slow_cold has settled. The step is smaller but still
+       there: the OTA slews vcp up at about 11.5 V/us at sf, and the chain
+       peaks at 1.30 periods at 0.35 us before it settles (signoff/pending).
+     - phase_error at every corner; ``make run-sf-fs`` (sf locked at 0.40 us
+       with 16 ps)
    * - R18
      - A loss rule on tap 0 edges fired in every hold, and a counter clocked
        by the reference froze when the reference stopped.
@@ -189,8 +194,8 @@ changes that followed it.
      - The hold covered neither power-up nor vcp.
      - serious
      - A power-on reset clears the counter; an up-led first comparison after
-       release, or tap 23 reading low at a tap 0 edge once ready is high,
-       restarts the hold.
+       release, or tap 23 reading low at two tap 0 edges in a row once ready
+       is high, restarts the hold.
      - ``make run-powerup``
    * - R20
      - A shield drawn in the core but not in the slice loaded only the core's

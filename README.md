@@ -121,7 +121,7 @@ Run the tests, as CI does:
 
 `make test` regenerates the gm/ID tables from the PDK and compares them with the committed copy, checks that the generated decks match their generator, runs the unit tests of the measurement code, draws the core, runs `signoff run` whole on each configuration in `signoff/` (the channel, the drawn core and the bias loop at the crossed corners), prints `signoff/pending` and the CPU time taken. It fails on SIGNOFF FAIL or ERROR.
 
-Longer runs are make targets, recorded in `doc/loop_runs.md`, `doc/crossed_corners.md` and `doc/mismatch.md`: `run-powerup`, `run-gaps`, `run-load`, `run-sf-fs`, `run-mismatch`, `crossed-bias` and `crossed-blocks`. `make layout` writes the GDS of the slice and the core under `build/gds` and the picture in `doc/tdc_core.png`, and `make slice-row` compares a lone extracted slice with the middle one of a row of three.
+Longer runs are make targets, recorded in `doc/loop_runs.md`, `doc/crossed_corners.md` and `doc/mismatch.md`: `run-powerup`, `run-gaps`, `run-load`, `run-sf-fs`, `run-crossed`, `run-mismatch`, `crossed-bias` and `crossed-blocks`. Each of the whole-channel runs takes 1.7 GB of memory, so `JOBS` should leave room for them. `make layout` writes the GDS of the slice and the core under `build/gds` and the picture in `doc/tdc_core.png`, and `make slice-row` compares a lone extracted slice with the middle one of a row of three.
 
 ## Tools
 

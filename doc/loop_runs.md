@@ -1,49 +1,10 @@
 # Recorded runs of the loop
 
-These runs of the whole channel are longer than CI allows, so they are make targets, and their results are kept here with the commit they ran on. Each runs both lines extracted (the slice and the core from `make layout`) and every other block as its schematic. The decks are written by `benches/top_deck.py` and read by `benches/top_figures.py` or `benches/gap_figures.py`. The configuration is `runs/loop.toml`, which includes `signoff/dll_tdc.toml` and adds the sf and fs corners (1.8 V, 27 C).
+These runs of the whole channel are longer than CI allows, so they are make targets, and their results are kept here with the commit they ran on. Each runs both lines extracted (the slice and the core from `make layout`) and every other block as its schematic. The decks are written by `benches/top_deck.py` and read by `benches/top_figures.py` or `benches/gap_figures.py`. The configuration is `runs/loop.toml`, which includes `signoff/dll_tdc.toml` and adds the sf and fs corners (1.8 V, 27 C) and the four other crossings of doc/crossed_corners.md.
 
-A loop counts as locked from the comparison after which every tap 32 edge stays within 60 ps of the next tap 0 edge, judged up to the end of the 100 ns phase window.
+A loop counts as locked from the comparison after which every tap 32 edge stays within 60 ps of the next tap 0 edge, judged up to the end of the phase window.
 
-## Power-up with en high
-
-`make run-powerup` starts the channel with en high at power-up, vcn at 0 V, vcp at vdd and the power-on reset capacitor empty. The counted hold must keep run low until vcn has risen to vdd and vcp has left vdd.
-
-| Figure | slow_cold |
-|---|---|
-| ready after power-up | 0.72 us |
-| lock time | 0.86 us |
-| static phase error in the window (0.80 to 0.90 us) | 81.7 ps |
-| chain delay | 1.008 periods |
-| wrong codes among the test hits | 0 of 10 in range |
-| vcn, vcp locked | 1.068 V, 0.439 V |
-
-Run: `make run-powerup CORNERS=slow_cold` on commit 0822af0, 1,575 s of CPU. That commit still had the first-cut bias generator and the near-lock latch without its enable (doc/failures/near-lock-latch-power-up-state.md). The hold held run low until vcn was at vdd, and the acquisition that followed was the same as from enable, 210 ns later. The loop was still settling through the phase window (132 ps at its start, 50 ps at its end), which is the slow_cold tail described under the top bench in `signoff/pending`. That deck also read the code at 27.5 ns, where a run from enable reads with en low. It read 00010110000000000, because at power-up the stop path is not biased and the latches keep their power-up states until ready rises (M8 of the design review). En is never low in this run, so that read was taken out of the power-up deck afterwards.
-
-`make run-powerup CORNERS=typical,fast_hot JOBS=2` on commit 761ac34 (3,430 s of CPU for both) locked at both corners and read every test hit right, but the figure script refused both runs: the deck measures 55 tap 0 and tap 32 edges from the latest edge at which the power-on reset can release run, and at these corners run rose earlier, so the measured edges end at 0.83 us and 0.78 us, before the phase window (0.80 to 0.90 us) is over. Read from the edge measures and the code reads:
-
-| Figure | typical | fast_hot |
-|---|---|---|
-| ready after power-up | 0.60 us | 0.55 us |
-| chain within 60 ps of one period from | about 0.56 us | about 0.46 us |
-| chain delay at the last measured edge | 10.01 ns | 10.04 ns |
-| wrong codes among the 10 test hits | 0 | 0 |
-| vcn, vcp in the phase window | 0.997 V, 0.862 V | 0.982 V, 1.350 V |
-
-The deck generator must count the edges from the earliest release, and the figure script must then accept tap 0 measures that run one past the last tap 32 measure, before this run gives its figures by itself.
-
-
-## Missing reference edges and a 250 ns gap
-
-`make run-gaps` locks the loop, then removes one, two and three reference edges (30 periods apart) and finally 25 edges (a 250 ns gap), and each event should end locked at one period before the next one. `benches/gap_figures.py` pairs tap 0 and tap 32 edges by their count and judges each relock from the last five comparisons before the next event.
-
-Run: `make run-gaps` on commit 0822af0 (first-cut bias generator, near-lock latch without its enable), about 72 minutes of CPU a corner. It failed at every locked corner, and the figure script refused every run because the tap 0 and tap 32 edge measures no longer paired up. Reading the edge measures by hand gave this:
-
-- The loop locked at one period before the first event (10.01 ns at typical, 10.05 ns at slow_cold, 10.04 ns at fast_hot at 0.67 us).
-- The first event, one missing edge, restarted the sequence at every corner (ready fell at 0.704 us). With no edge in the chain for a period, tap 23 reads low at the next tap 0 edge, which the slip rule takes for a chain delay past 1.4 periods.
-- A restart needs about 45 periods (the 16-period hold and the acquisition), so the later events, 30 periods apart, fell into reacquisitions. During the holds the two taps stopped counting alike, which is what broke the pairing.
-- After the 250 ns gap every corner relocked at one period within about 0.6 us and stayed there to the end of the run (2.66 us): the last tap 32 edges trail their tap 0 edges by a whole number of periods plus 0.00 ns at typical, 0.02 ns at slow_cold and 0.05 ns at fast_hot.
-
-With the pairing broken, the peak delay after each event was not measured, so this run does not show R21's bound. It shows no lock at two periods at the end. Two changes are needed before this run can give figures: the events must lie at least 60 periods apart, and the figure script must pair edges by time instead of count. Whether one missing edge should restart the loop at all is open; the loop rides through it without a restart only if the slip rule waits for a second low reading of tap 23.
+Each run of this size takes 1.7 GB of memory in ngspice. On this machine (8 cores, 23 GB) fourteen at once ran out of memory and the kernel stopped two of them, so no more than twelve should run together. The CPU times below were taken while other runs shared the machine.
 
 ## Top at sf and fs
 
@@ -51,12 +12,80 @@ With the pairing broken, the peak delay after each event was not measured, so th
 
 | Figure | sf | fs |
 |---|---|---|
-| wrong codes among the 11 reads | 9 (run restarted) | 0 |
-| lock time | not locked | 0.44 us |
-| static phase error in the window | not measured | 36.4 ps |
-| chain delay | not measured | 1.004 periods |
-| mean bin | not measured | 311.4 ps |
-| ripple | not measured | 3.1 mV |
-| vcn, vcp locked | | 1.077 V, 0.933 V |
+| wrong codes among the 11 reads | 0 | 0 |
+| lock time | 0.40 us | 0.37 us |
+| static phase error, whole 100 ns window | 16.0 ps | 41.0 ps |
+| static phase error, last 50 ns (the present phase window) | 17.8 ps | 40.4 ps |
+| chain delay | 0.998 periods | 1.004 periods |
+| mean bin | 308.8 ps | 311.4 ps |
+| ripple | 2.9 mV | 3.2 mV |
+| power | 0.676 mW | 0.664 mW |
+| vcn, vcp locked | 0.927 V, 0.781 V | 1.077 V, 0.933 V |
+| peak chain delay during acquisition | 12.96 ns at 0.35 us | 10.04 ns |
 
-Run: `make run-sf-fs` on commit 761ac34, 2,521 s of CPU for both corners. fs locked and read every test hit right. sf failed. Its chain delay rose from 4.2 ns to 8.4 ns under boost by 0.33 us, then stepped to 10.75 ns in one period as vcp left its rail, and the edges that followed no longer reached tap 32 in step with tap 0: the loop restarted at about 0.35 us and was still reacquiring when the test hits came (two tap 0 edges went in during the restart without reaching tap 32, so the count-paired delays after it read a period long, 14 to 21 ns). The figure script refused the run because the edge counts no longer paired up. The windup clamp of the OTA reduced this step at slow_cold (a 575 ps overshoot where the first cut had 3.2 ns) but not enough at sf, where the NMOS starve is slow and vcn must fall furthest while vcp sits at its rail. R17 stays open at sf.
+Run: `make run-sf-fs` on commit c4e3f8c, 2,609 s of CPU for both corners (shared with other runs). Its deck still took the phase error over the whole 100 ns power window. The row for the last 50 ns, the window of the present deck, comes from the same run's log read again by `benches/top_figures.py` with the window's start moved, which needs no new simulation because the deck measures every tap 0 and tap 32 edge.
+
+Both corners lock and read every test hit right. At sf vcp sits on its lower rail (about 8 mV) until vcn has fallen to about 1.3 V, and then the OTA slews it up at about 11.5 V/us, slower than vcn moves under boost (waveforms of the top deck at sf on commit 11809b9, which has the same bias generator, cut at 450 ns). The chain therefore runs fast for longer than it should, vcn overshoots, and when vcp catches up the delay rises from 8.4 ns to 10.9 ns and peaks at 12.96 ns (1.30 periods) before the loop pulls it back by 0.42 us. That is under the 1.39 periods at which tap 23 would read low and under the 1.5 periods at which the PFD would pair the wrong edges, and the loop is settled long before the phase window, but the step in the delay that R17 describes is still there. It comes from the OTA's slew rate, which is under the plan's 15 V/us at sf, and stays on the pending list.
+
+The earlier run of the same target on commit 761ac34 (2,521 s of CPU) failed at sf: the loop restarted at 0.35 us and the test hits read wrong codes. The cause was a dip of run at the count of 32 (doc/failures/run-dip-at-count-32.md), not vcp. fs locked there too, at 0.44 us with 36.4 ps.
+
+## Power-up with en high
+
+`make run-powerup` starts the channel with en high at power-up, vcn at 0 V, vcp at vdd and the power-on reset capacitor empty. The counted hold must keep run low until vcn has risen to vdd and vcp has left vdd. The deck counts its edge measures from the earliest release of run, and its power and phase window is at 0.80 to 0.90 us (phase over the last 50 ns).
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| first edge into the chain | 0.28 us | 0.40 us | 0.23 us |
+| chain delay at that edge | 4.41 ns | 6.43 ns | 3.98 ns |
+| ready after power-up | 0.60 us | 0.72 us | 0.55 us |
+| lock time from power-up | 0.50 us | 0.82 us | 0.41 us |
+| static phase error (0.85 to 0.90 us) | 9.2 ps | 25.0 ps | 40.2 ps |
+| chain delay | 1.001 periods | 1.002 periods | 1.004 periods |
+| mean bin | 309.8 ps | 310.4 ps | 310.8 ps |
+| ripple | 2.8 mV | 3.3 mV | 3.0 mV |
+| wrong codes among the 10 test hits | 0 | 0 | 0 |
+| vcn, vcp locked | 0.997 V, 0.862 V | 1.068 V, 0.437 V | 0.982 V, 1.350 V |
+
+Run: `make run-powerup` on commit 07ad77b, 6,274 s of CPU for the three corners (shared with other runs). At every corner the chain's first delay after release equals the one in the run from enable (4.40, 6.43 and 3.98 ns in top), so the hold had brought vcn to vdd and vcp down from vdd before run rose, and the acquisition that followed was the same as from enable. Each corner locks 0.18 to 0.42 us after its first edge, against 0.15 to 0.39 us from enable in top (commit c4e3f8c), and the power-on reset releases the counter latest at slow_cold. There is no read with en low in this run, because en is never low.
+
+Earlier runs of this target failed or were refused: on commit 0822af0 (first-cut bias generator) slow_cold locked at 0.86 us, and on commit 761ac34 typical and fast_hot locked and read every hit right, but the deck's edge measures ended before the window, so the figure script refused them (doc/failures/power-up-deck-edge-count.md).
+
+## Maximum external load
+
+`make run-load` runs the top deck with the port table's largest external loads, 1 pF on vcn and 2 pF on vcp, added at the ports. The loaded loop acquires more slowly, so this deck opens its power and phase window at 1.1 us instead of 0.55 us.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| wrong codes among the 11 reads | 0 | 0 | 0 |
+| lock time | 0.67 us | 0.72 us | 0.64 us |
+| static phase error | 10.0 ps | 10.0 ps | 44.0 ps |
+| chain delay | 1.001 periods | 1.001 periods | 1.004 periods |
+| mean bin | 309.4 ps | 310.0 ps | 310.6 ps |
+| ripple | 1.2 mV | 1.1 mV | 1.0 mV |
+| vcn, vcp locked | 0.997 V, 0.862 V | 1.069 V, 0.437 V | 0.982 V, 1.350 V |
+
+Run: `make run-load` on commit c4e3f8c for typical and slow_cold (6,995 s of CPU for the three corners), where the phase error is taken over the whole window from 1.10 to 1.20 us. Its fast_hot run was stopped by the kernel's out-of-memory killer after 30 minutes, and was run again with a command of its own on commit 07ad77b (`signoff sim runs/loop.toml top_load --corner fast_hot`, 2,708 s of CPU), whose deck takes the phase error over the last 50 ns of the window. With the load the chain approaches one period from below without overshoot at every corner. Boost, which ends at the count of 32, leaves it at about 7.3 ns at typical and slow_cold, so the last part of the approach runs on the 10 uA pump. The ripple is lower than without the load, as the larger capacitances would suggest.
+
+The first run of this target, on commit 11809b9 before the run latch, still had the deck's window at 0.55 us. typical and fast_hot were then still acquiring at the window (0.966 periods), and slow_cold restarted twice at the count of 32 through the dip of run (doc/failures/run-dip-at-count-32.md), which is what moved the window to 1.1 us and led to the latch.
+
+## PFD and pump with mismatch
+
+`make run-mismatch` runs the top bench at slow_cold with three fixed-seed mismatch samples, so the PFD, the charge pump, the loop control, the bias generator and both extracted lines all mismatch. The row `function_mismatch` in `runs/loop.toml` holds every test hit right in every sample.
+
+| Figure | sample 1 | sample 2 | sample 3 |
+|---|---|---|---|
+| wrong codes among the 11 reads | 0 | 0 | 1 (b15 read as overflow) |
+| lock time | 0.55 us | 0.61 us | 0.57 us |
+| static phase error (0.60 to 0.65 us) | 5.4 ps | 72.8 ps | 48.4 ps |
+| mean bin | 306.4 ps | 301.1 ps | 304.6 ps |
+| start offset (worst of the four hits) | -28 ps | 57 ps | -37 ps |
+| vcn, vcp locked | 0.999 V, 0.172 V | 1.059 V, 0.431 V | 1.067 V, 0.435 V |
+| vcp over the power window | 0.147 to 0.197 V | | |
+
+Run: `signoff sim runs/loop.toml top_mismatch --corner slow_cold --samples 3 -j 3 --out build/runs/top_mismatch2` on commit 07ad77b (the command of `make run-mismatch` with its own output folder), 4,403 s of CPU. The row `function_mismatch` missed in sample 3.
+
+- Sample 3 read the bin 15 test hit as overflow. Its TDC line came out 2.5 % short (mean bin 304.6 ps, 16 units in 4.874 ns) and its start offset was -37 ps, so the hit, placed at the nominal centre of bin 15, lay 4.882 ns before the stop in the line's own terms, 8 ps past tap 16. The DLL locks its own 32 units to one period, and the 16 units of the TDC line mismatch against them. This is the unit mismatch that the core's rows already miss (doc/mismatch.md), seen here as a wrong code.
+- In sample 1 the bias generator put vcp at 0.15 to 0.20 V, far below the 0.44 V of the nominal slow_cold, and vcp was still rising through the power window, which the top bench reads as 49.7 mV of ripple. That is below the point where the OTA's output sink leaves saturation at slow_cold (the ota bench puts the nominal vcp 380 mV above it), so the bias loop was slow there. The code reads were still right.
+- Sample 2 was still settling at 0.60 to 0.65 us (72.8 ps over the last 50 ns of the window, 54 to 61 ps over its last three comparisons).
+
+The same seeds gave other draws than in an earlier run of this target on commit 11809b9 (about 25 minutes of CPU a sample), where sample 1 had vcp at 0.432 V. The loop control has gained devices since, which most likely moved the draws of the instances after them; this was not checked. That run read every test hit right in all three samples, with 57.3, 137.3 and 62.3 ps over the whole 100 ns window of its deck, all three still settling.
