@@ -71,10 +71,8 @@ changes that followed it.
      - loop_ctrl restarts the counted hold when dn has been held for about
        40 ns (a timer on a copy of ibias and a MIM capacitor), or on a slip
        (R19, R21).
-     - ``make run-gaps``: the 250 ns gap at every locked corner, recorded in
-       doc/loop_runs.md (first run failed: one missing edge restarts the
-       loop, and the figure script lost the edge pairing; every corner ended
-       locked at one period)
+     - ``make run-gaps``: the 250 ns gap restarts the loop through the loss
+       timer and it relocks at one period (doc/loop_runs.md)
    * - R9
      - The extracted core and a chain with estimated wires see different tap
        loads, and each fF moves the bin by 4 to 6 %.
@@ -131,7 +129,8 @@ changes that followed it.
        W 4 um, L 0.5 um (about 95 uA at slow_cold, about 50 pA of leakage at
        fast_hot).
      - ``make run-powerup``: vcn at 0 V, vcp at vdd and en high at power-up,
-       every locked corner (slow_cold run: locked at 0.86 us)
+       every locked corner (locked at 0.50, 0.82 and 0.41 us, every test hit
+       right, doc/loop_runs.md)
    * - R12
      - While run was low the stop path was held too, so the latches kept the
        last code, valid included.
@@ -189,7 +188,8 @@ changes that followed it.
      - serious
      - The loss timer runs on a copy of ibias and a MIM capacitor while dn is
        high, so it depends on neither the reference nor vcn.
-     - top at every corner (no restart); ``make run-gaps``
+     - top at every corner (no restart); ``make run-gaps`` (the 250 ns gap
+       restarts the loop 42 to 65 ns in)
    * - R19
      - The hold covered neither power-up nor vcp.
      - serious
@@ -206,11 +206,15 @@ changes that followed it.
    * - R21
      - A fast loop turns one missing reference edge into a two-period lock.
      - serious
-     - The locked pump current is unchanged (loop gain about 0.15 to 0.25 a
+     - The locked pump current is unchanged (loop gain about 0.12 to 0.26 a
        cycle); three times that current flows only between release and the
-       first up-led comparison, for at most 16 periods.
-     - ``make run-gaps``: one, two and three missing edges, the peak delay
-       after each
+       first up-led comparison, for at most 16 periods. A slip needs two low
+       readings of tap 23 in a row, so one missing edge does not restart the
+       loop.
+     - ``make run-gaps``: one missing edge stretches the chain to 1.13 to
+       1.20 periods and the loop rides through it; two and three missing
+       edges that pass about 1.4 periods restart it, and every event ends
+       locked at one period
    * - C1
      - vcn and vcp are offered to other channels with no load limit. Eight
        more 18-unit lines add about 1.8 pF on vcp, which lowers the bias
@@ -219,8 +223,8 @@ changes that followed it.
      - serious
      - The port table states at most 1 pF on vcn and 2 pF on vcp. The ota and
        startup benches run with and without it.
-     - ota and startup at every corner; ``make run-load`` (top with the load,
-       not run yet)
+     - ota and startup at every corner; ``make run-load`` (top with the load:
+       locked at 0.67, 0.72 and 0.64 us, every test hit right)
    * - M6
      - No test hit fell in the clear after a stop or as the second hit of a
        period.

@@ -34,7 +34,7 @@ Every figure in the table comes from `make crossed-bias JOBS=6` on commit 49ecfd
 
 The first cut of the OTA gave 36 degrees at fs without external load, and the cascode-compensated OTA as first ported to the stronger unit gave 9.3 degrees at fs with 2 pF (doc/failures/bias-loop-stronger-unit-margin.md). At sf vcp rests near 8 mV from vcn = 1.33 V up, and the sweep finds no crossover there.
 
-These runs cover the bias generator only. The range and core benches at the same corners follow below, and the whole channel at sf and fs (`make run-sf-fs`) is in doc/loop_runs.md.
+These runs cover the bias generator only. The range and core benches and the whole channel at the same corners follow below.
 
 ## Range and unit match
 
@@ -74,14 +74,29 @@ Every latch's two intervals closed to 2 ps within six runs at every crossing. Re
 
 The line locks 2.4 to 3.4 mV below the vcn that the ota bench's 32-unit lock search found at the same crossing (the first table), which fits its faster unit. The bench picks its first lock point, its bias nodesets and the centre of its latch bracket by the supply, so a crossing takes the guesses of the locked corner with the same vdd. At sf, fs, ff_low_vdd and ss_high_vdd that cost 4 or 5 lock points, where a locked corner without mismatch takes 1. Every sampling point still lay within 23 ps of the bracket's centre, well inside its 64 ps.
 
+## The whole channel
+
+The PFD, the charge pump, the loop capacitor, the loop control and the hit control have no bench of their own, so their shortest bench is top. `make run-sf-fs` runs it at sf and fs and `make run-crossed` at the other four crossings, both from `runs/loop.toml` with both lines extracted. The deck is the CI's top deck, with its phase window at 0.60 to 0.65 us (at sf and fs the run's deck still took the whole 100 ns window from 0.55 us).
+
+| Corner | Wrong codes (11 reads) | Lock time | Static phase error | Chain delay | Mean bin | Ripple | Peak chain delay in acquisition | vcn, vcp locked |
+|---|---|---|---|---|---|---|---|---|
+| sf | 0 | 0.40 us | 16.0 ps | 0.998 periods | 308.8 ps | 2.9 mV | 12.96 ns | 0.927 V, 0.781 V |
+| fs | 0 | 0.37 us | 41.0 ps | 1.004 periods | 311.4 ps | 3.2 mV | 10.04 ns | 1.077 V, 0.933 V |
+| ff_low_vdd | 0 | 0.50 us | 56.4 ps | 1.006 periods | 311.6 ps | 3.1 mV | 10.19 ns | 0.944 V, 0.969 V |
+| ss_high_vdd | 0 | 0.45 us | 16.8 ps | 0.998 periods | 308.9 ps | 3.4 mV | 9.99 ns | 1.050 V, 0.846 V |
+| ff_passives_high | 0 | 0.49 us | 25.2 ps | 1.002 periods | 310.7 ps | 3.3 mV | 10.04 ns | 0.982 V, 1.350 V |
+| ss_passives_low | 0 | 0.53 us | 20.2 ps | 1.002 periods | 310.3 ps | 3.1 mV | 12.13 ns | 1.069 V, 0.437 V |
+
+Runs: `make run-sf-fs` on commit c4e3f8c (2,609 s of CPU) and `make run-crossed JOBS=2` on commit 07ad77b (5,873 s of CPU for the four corners, shared with other runs). The specification's rows hold at the locked corners only, and none of these figures is a row, but every crossing locked and read every test hit right, and the phase error, bin, ripple and chain delay stayed inside the limits that the locked corners must meet. ff at 1.62 V and 125 C is the closest, at 56.4 ps of static phase error, and it had stayed within 60 ps since 0.50 us. The power row is given at typical only, and reads 0.76 mW at ss, 1.98 V and 1.01 mW at ff, 1.98 V. Where vcp starts on its lower rail (sf and ss, 1.62 V with passives low) the chain overshoots to 1.30 and 1.21 periods during acquisition, the OTA slew limit that `signoff/pending` lists.
+
 ## Runs and CPU time
 
-Both tables come from one run of `make crossed-blocks JOBS=2` on commit 44ed8bf (range, then core, two corners at a time). It took 1,322 s of CPU (user and system time of the make, which includes drawing the layout and extracting both drawn cells for each bench) and 11.9 minutes of wall time on this machine's 8 cores, which other simulations shared at the time. ngspice's own run time was 91 to 134 s a corner for range (641 s in all) and 65 to 153 s for core (669 s in all). The core runs with 4 or 5 lock points took 111 to 153 s, and those with 2 took 65 and 71 s.
+The range and core tables come from one run of `make crossed-blocks JOBS=2` on commit 44ed8bf (range, then core, two corners at a time). It took 1,322 s of CPU (user and system time of the make, which includes drawing the layout and extracting both drawn cells for each bench) and 11.9 minutes of wall time on this machine's 8 cores, which other simulations shared at the time. ngspice's own run time was 91 to 134 s a corner for range (641 s in all) and 65 to 153 s for core (669 s in all). The core runs with 4 or 5 lock points took 111 to 153 s, and those with 2 took 65 and 71 s.
 
-Nothing missed at the crossings. These runs do not cover the following:
+Nothing missed at the crossings. The range and core runs do not cover the following:
 
 - Mismatch at the crossings. The core's unit and latch spread rows, which miss at the locked corners (doc/mismatch.md), were not run here.
 - Temperatures other than each crossing's own, in particular the range rows at the other end.
 - The core with wire resistance, so the stop skew here is 0 by construction.
 - The noise bench.
-- The blocks that only the whole channel exercises (PFD, charge pump, loop capacitor, loop control and hit control) at ff_low_vdd, ss_high_vdd, ff_passives_high and ss_passives_low. The whole channel at sf and fs is in doc/loop_runs.md.
+- Mismatch in the whole channel at the crossings. The whole channel with mismatch runs at slow_cold only (doc/loop_runs.md).

@@ -27,7 +27,7 @@ Run: `make run-sf-fs` on commit c4e3f8c, 2,609 s of CPU for both corners (shared
 
 Both corners lock and read every test hit right. At sf vcp sits on its lower rail (about 8 mV) until vcn has fallen to about 1.3 V, and then the OTA slews it up at about 11.5 V/us, slower than vcn moves under boost (waveforms of the top deck at sf on commit 11809b9, which has the same bias generator, cut at 450 ns). The chain therefore runs fast for longer than it should, vcn overshoots, and when vcp catches up the delay rises from 8.4 ns to 10.9 ns and peaks at 12.96 ns (1.30 periods) before the loop pulls it back by 0.42 us. That is under the 1.39 periods at which tap 23 would read low and under the 1.5 periods at which the PFD would pair the wrong edges, and the loop is settled long before the phase window, but the step in the delay that R17 describes is still there. It comes from the OTA's slew rate, which is under the plan's 15 V/us at sf, and stays on the pending list.
 
-The earlier run of the same target on commit 761ac34 (2,521 s of CPU) failed at sf: the loop restarted at 0.35 us and the test hits read wrong codes. The cause was a dip of run at the count of 32 (doc/failures/run-dip-at-count-32.md), not vcp. fs locked there too, at 0.44 us with 36.4 ps.
+The earlier run of the same target on commit 761ac34 (2,521 s of CPU) failed at sf: the loop restarted at 0.35 us and the test hits read wrong codes. The restart came from a dip of run at the count of 32 (doc/failures/run-dip-at-count-32.md), which cleared the first-comparison latches while vcp was still catching up. fs locked there too, at 0.44 us with 36.4 ps.
 
 ## Power-up with en high
 
@@ -67,6 +67,31 @@ Earlier runs of this target failed or were refused: on commit 0822af0 (first-cut
 Run: `make run-load` on commit c4e3f8c for typical and slow_cold (6,995 s of CPU for the three corners), where the phase error is taken over the whole window from 1.10 to 1.20 us. Its fast_hot run was stopped by the kernel's out-of-memory killer after 30 minutes, and was run again with a command of its own on commit 07ad77b (`signoff sim runs/loop.toml top_load --corner fast_hot`, 2,708 s of CPU), whose deck takes the phase error over the last 50 ns of the window. With the load the chain approaches one period from below without overshoot at every corner. Boost, which ends at the count of 32, leaves it at about 7.3 ns at typical and slow_cold, so the last part of the approach runs on the 10 uA pump. The ripple is lower than without the load, as the larger capacitances would suggest.
 
 The first run of this target, on commit 11809b9 before the run latch, still had the deck's window at 0.55 us. typical and fast_hot were then still acquiring at the window (0.966 periods), and slow_cold restarted twice at the count of 32 through the dip of run (doc/failures/run-dip-at-count-32.md), which is what moved the window to 1.1 us and led to the latch.
+
+## Missing reference edges and a 250 ns gap
+
+`make run-gaps` locks the loop from enable and then takes reference edges away: one edge, two edges, three edges and 25 edges (a 250 ns gap), each event 70 periods after the end of the one before. The four events are split over two decks that run at once, `runs/top_gap_edges.sp` (one and two edges, 2.16 us) and `runs/top_gap_long.sp` (three edges and the 250 ns gap, 2.41 us). `benches/gap_figures.py` pairs the tap 0 and tap 32 edges in order within each run of the chain, from one rise of run to the next, prints whether the loop restarted, the peak chain delay after the event, and judges each relock from the last five comparisons before the next event or the end.
+
+| Event | Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| lock from enable | chain delay, phase | 1.001 periods, 10.8 ps | 1.002 periods, 19.8 ps | 1.004 periods, 44 ps |
+| one missing edge | restart | no | no | no |
+| | peak chain delay | 1.18 periods | 1.13 periods | 1.20 periods |
+| | relocked | 1.001 periods, 10 ps | 1.001 periods, 10 ps | 1.005 periods, 50 ps |
+| two missing edges | restart | yes (slip) | no | yes (slip) |
+| | peak chain delay | 1.48 periods | 1.37 periods | 1.53 periods |
+| | relocked | 1.001 periods, 6 ps | 1.001 periods, 10 ps | 1.005 periods, 50 ps |
+| three missing edges | restart | yes (slip) | yes (slip) | yes (slip) |
+| | peak chain delay | 1.86 periods | 1.67 periods | 1.88 periods |
+| | relocked | 1.001 periods, 8 ps | 1.002 periods, 24 ps | 1.005 periods, 50 ps |
+| 250 ns gap | restart | yes (loss) | yes (loss) | yes (loss) |
+| | relocked | 1.001 periods, 8 ps | 1.002 periods, 20 ps | 1.005 periods, 50 ps |
+
+Run: `make run-gaps` on commit 2a029a7 (the loop control of c4e3f8c), 23,734 s of CPU for the six runs. The kernel's out-of-memory killer stopped the long deck at fast_hot, which was then run with a command of its own, `signoff sim runs/loop.toml top_gap_long --corner fast_hot --out build/runs/top_gap_fh`, on commit 07ad77b (the same deck and circuits), 4,660 s of CPU.
+
+One missing edge leaves dn on for a period, and the loop gain at lock (0.12 to 0.26 a period) stretches the chain to 1.13 to 1.20 periods. The slip rule then sees tap 23 low only once, for the empty period, and the loop rides through without a restart, as R21 asks. Two missing edges stretch it to 1.37 to 1.53 periods. At typical and fast_hot tap 23 then reads low twice in a row and the loop restarts, which is the slip rule doing its work: past 1.5 periods the PFD would pair the wrong edges and settle at two periods. Three missing edges go past 1.5 periods at every corner and restart the loop the same way. The 250 ns gap holds dn for longer than the loss timer, which restarts the loop 42 to 65 ns after the first missing edge. Every event ended locked at one period, and no run locked at two periods. Edge times after 1 us are printed to 10 ps, so the phase figures late in the run have that resolution.
+
+The first run of this target, on commit 0822af0, failed at every corner: one missing edge restarted the loop through the slip rule, the events were 30 periods apart and fell into the reacquisitions, and the figure script paired edges by count and lost the pairing after each restart (doc/failures/slip-rule-on-missing-edge.md). Every corner still ended locked at one period after the 250 ns gap.
 
 ## PFD and pump with mismatch
 
