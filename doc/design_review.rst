@@ -178,8 +178,9 @@ changes that followed it.
        cleared the first-comparison latches (doc/failures/run-dip-at-count-32.md).
        run is now a latch. The phase window is the last 50 ns of the power
        window, after slow_cold has settled. The step is smaller but still
-       there: the OTA slews vcp up at about 11.5 V/us at sf, and the chain
-       peaks at 1.30 periods at 0.35 us before it settles (signoff/pending).
+       there: the OTA slews vcp up at about 11.5 V/us at sf (waveforms of top
+       at sf on commit 11809b9), and the chain peaks at 1.30 periods at
+       0.35 us before it settles (signoff/pending).
      - phase_error at every corner; ``make run-sf-fs`` (sf locked at 0.40 us
        with 16 ps)
    * - R18

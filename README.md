@@ -44,7 +44,7 @@ Every figure below comes from one run of `make test` (the CI command) on commit 
 | Bias loop phase margin at sf and fs (project row) | 55 deg | sf 84.8 deg | fs 87.3 deg | | ota (bias_crossed) |
 | DNL, INL, model agreement, logic, flow | | not built | | | |
 
-The drawn core passes DRC (KLayout and Magic) and LVS in `signoff/tdc_core.toml`, and both planted faults are caught: the broken OTA compensation by `ota_phase_margin` and the core's missing via by LVS. The core's mismatch rows miss at every corner, because the unit and the latch are near minimum area. Every test hit read its expected code at every corner: a read while en is low, the centres of bins 0, 5, 10 and 15, a hit at the stop edge (bin 0), an overflow hit, a period with no hit, a hit in the clear after a stop, two hits in one period (the first is measured) and the hit in the power window. The jitter row is a stretch row and gates nothing. The static phase error is the mean over the last 50 ns of the power window (0.60 to 0.65 us), where slow_cold has settled. Over the whole 100 ns window slow_cold still reads 73.6 ps, because its loop settles slowly after an overshoot (`slow_cold_settling` in `signoff/pending`). What is still open is listed in `signoff/pending`, which CI prints.
+The drawn core passes DRC (KLayout and Magic) and LVS in `signoff/tdc_core.toml`, and both planted faults are caught: the broken OTA compensation by `ota_phase_margin` and the core's missing via by LVS. The core's mismatch rows miss at every corner, because the unit and the latch are near minimum area. Every test hit read its expected code at every corner: a read while en is low, the centres of bins 0, 5, 10 and 15, a hit at the stop edge (bin 0), an overflow hit, a period with no hit, a hit in the clear after a stop, two hits in one period (the first is measured) and the hit in the power window. The jitter row is a stretch row and gates nothing. The static phase error is the mean over the last 50 ns of the power window (0.60 to 0.65 us), where slow_cold has settled. Over the whole 100 ns window slow_cold still reads 73.6 ps (top on commit c4e3f8c), because its loop settles slowly after an overshoot (`slow_cold_settling` in `signoff/pending`). What is still open is listed in `signoff/pending`, which CI prints.
 
 The top bench also prints these figures, from the same run:
 
@@ -81,7 +81,7 @@ CPU time of the same `make test` run on this machine's 8 cores, with nothing els
 
 The sum is over the 180 minutes that CI allows on two cores. The same benches, top with its earlier loop control, took 176.4 minutes in the sign-off run of commit 04e757b on this machine. In this run every bench took 5 to 25 % longer, the unchanged range, ota, startup and noise benches as much as top, so the machine ran slower than it did then. The miss is on `signoff/pending`, and most of it is the 30 core samples and the three top runs.
 
-The recorded runs that CI does not make (power-up, reference gaps, sf and fs, external load, PFD and pump mismatch, crossed corners) and their results, failures included, are in `doc/loop_runs.md` and `doc/crossed_corners.md`. In those runs the channel locks and reads every test hit right from power-up with en high, with the largest external load, at sf, fs and the four other crossings, and after one, two and three missing reference edges and a 250 ns gap at every locked corner (one missing edge is ridden through, the others restart the loop and it relocks at one period). With mismatch at slow_cold one of three samples reads the bin 15 hit as overflow, because its TDC line comes out 2.5 % short against the DLL chain. The core's mismatch runs are in `doc/mismatch.md`, and the bias generator's figures in `doc/bias_generator.md`.
+The recorded runs that CI does not make (power-up, reference gaps, sf and fs, external load, PFD and pump mismatch, crossed corners) and their results, failures included, are in `doc/loop_runs.md` and `doc/crossed_corners.md`. In those runs the channel locks and reads every test hit right from power-up with en high, with the largest external load, at sf, fs and the four other crossings, and after one, two and three missing reference edges and a 250 ns gap at every locked corner (one missing edge is ridden through, the others restart the loop and it relocks at one period). With mismatch at slow_cold (`make run-mismatch` on commit 07ad77b) one of three samples reads the bin 15 hit as overflow, because its TDC line comes out 2.5 % short against the DLL chain. The core's mismatch runs are in `doc/mismatch.md`, and the bias generator's figures in `doc/bias_generator.md`.
 
 ## Ports of dll_tdc
 

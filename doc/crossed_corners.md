@@ -11,7 +11,7 @@ The locked corners move both device types the same way, so none of them shows a 
 | ff_passives_high | ff | 1.98 V | 125 C | high |
 | ss_passives_low | ss | 1.62 V | -40 C | low |
 
-sf and fs are held in CI by `signoff/bias_crossed.toml`, which runs the ota bench there and holds `ota.pm_deg` to at least 55 degrees. `make crossed-bias` runs the ota and startup benches at all six corners from `runs/crossed.toml`, which adds the other four corners and the startup bench to that configuration:
+sf and fs are held in CI by `signoff/bias_crossed.toml`, which runs the ota bench there and holds `ota.pm_deg` to at least 55 degrees. `make crossed-bias` runs the ota and startup benches at all six corners from `runs/crossed.toml`, which adds the other four corners (from `runs/crossed_corners.toml`, which `runs/loop.toml` includes too) and the startup bench to that configuration:
 
 ```
 make crossed-bias

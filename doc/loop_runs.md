@@ -1,10 +1,10 @@
 # Recorded runs of the loop
 
-These runs of the whole channel are longer than CI allows, so they are make targets, and their results are kept here with the commit they ran on. Each runs both lines extracted (the slice and the core from `make layout`) and every other block as its schematic. The decks are written by `benches/top_deck.py` and read by `benches/top_figures.py` or `benches/gap_figures.py`. The configuration is `runs/loop.toml`, which includes `signoff/dll_tdc.toml` and adds the sf and fs corners (1.8 V, 27 C) and the four other crossings of doc/crossed_corners.md.
+These runs of the whole channel are longer than CI allows, so they are make targets, and their results are kept here with the commit they ran on. Each runs both lines extracted (the slice and the core from `make layout`) and every other block as its schematic. The decks are written by `benches/top_deck.py` and read by `benches/top_figures.py` or `benches/gap_figures.py`. The configuration is `runs/loop.toml`, which includes `signoff/dll_tdc.toml` and adds the sf and fs corners (1.8 V, 27 C) and, from `runs/crossed_corners.toml`, the four other crossings of doc/crossed_corners.md.
 
 A loop counts as locked from the comparison after which every tap 32 edge stays within 60 ps of the next tap 0 edge, judged up to the end of the phase window.
 
-Each run of this size takes 1.7 GB of memory in ngspice. On this machine (8 cores, 23 GB) fourteen at once ran out of memory and the kernel stopped two of them, so no more than twelve should run together. The CPU times below were taken while other runs shared the machine.
+Each run of this size takes 1.7 GB of memory in ngspice (resident size read with ps during `make run-gaps`). On this machine (8 cores, 23 GB) fourteen at once ran out of memory and the kernel stopped two of them, so no more than twelve should run together. The CPU times below were taken while other runs shared the machine.
 
 ## Top at sf and fs
 
