@@ -25,16 +25,21 @@ def bench_of(log, root):
 
 
 def bench_times(root):
-    """Per (configuration, bench): logs, ngspice elapsed and analysis seconds, logs without them."""
+    """Per (configuration, bench): logs, ngspice elapsed and analysis seconds, logs without them.
+
+    A deck's run writes run.log and a command's command.log, which holds the totals of every
+    ngspice run that the command made.
+    """
     table = collections.defaultdict(lambda: [0, 0.0, 0.0, 0])
-    for log in sorted(root.rglob("run.log")):
+    logs = [*root.rglob("run.log"), *root.rglob("command.log")]
+    for log in sorted(logs):
         text = log.read_text(errors="replace")
         row = table[bench_of(log, root)]
         row[0] += 1
-        elapsed, analysis = ELAPSED.search(text), ANALYSIS.search(text)
+        elapsed, analysis = ELAPSED.findall(text), ANALYSIS.findall(text)
         if elapsed and analysis:
-            row[1] += float(elapsed.group(1))
-            row[2] += float(analysis.group(1))
+            row[1] += sum(map(float, elapsed))
+            row[2] += sum(map(float, analysis))
         else:
             row[3] += 1
     return dict(table)

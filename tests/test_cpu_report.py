@@ -31,6 +31,16 @@ def test_log_without_totals_is_counted_apart(tmp_path):
     assert elapsed == pytest.approx(120.25)
 
 
+def test_command_log_sums_its_runs(tmp_path):
+    write(tmp_path / "dll_tdc/spec/core/typical_sample_1/command.log", "y = 2\n" + TOTALS + TOTALS)
+    assert cr.bench_times(tmp_path)[("dll_tdc", "core")] == [1, pytest.approx(240.5), pytest.approx(201.0), 0]
+
+
+def test_command_log_without_totals_is_counted_apart(tmp_path):
+    write(tmp_path / "tdc_core/spec/stop_tree/typical/command.log", "spread_ps = 1.2\n")
+    assert cr.bench_times(tmp_path)[("tdc_core", "stop_tree")] == [1, 0.0, 0.0, 1]
+
+
 def test_fault_runs_are_their_own_row(tmp_path):
     write(tmp_path / "dll_tdc/faults/ota_compensation/run/spec/ota/typical/run.log", TOTALS)
     assert ("dll_tdc", "fault ota_compensation") in cr.bench_times(tmp_path)

@@ -1,45 +1,15 @@
-* TDC LINE
-* The including deck drives vdd, vss and vcp, and the source vcn, whose value when the section
-* below starts is the control voltage measured. The taps are probed inside the core as
-* xcore.t0 to xcore.t16, which the drawn core carries as labels.
-vstart starts 0 pulse(0 {vdd} 0.6n 60p 60p 20n 40n)
-Rstart starts start 100
-Cw_start start vss 2f
-xcore start stop vcn vcp q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 vdd vss tdc_core
-* decoder flop inputs and wiring
-Cq0 q0 vss 5f
-Cq1 q1 vss 5f
-Cq2 q2 vss 5f
-Cq3 q3 vss 5f
-Cq4 q4 vss 5f
-Cq5 q5 vss 5f
-Cq6 q6 vss 5f
-Cq7 q7 vss 5f
-Cq8 q8 vss 5f
-Cq9 q9 vss 5f
-Cq10 q10 vss 5f
-Cq11 q11 vss 5f
-Cq12 q12 vss 5f
-Cq13 q13 vss 5f
-Cq14 q14 vss 5f
-Cq15 q15 vss 5f
-Cq16 q16 vss 5f
+TDC latch row: sampling points of seventeen latches and their shift with the held value, one mismatch sample
 
-* STOP TO THE CORE
-* the last two clock-tree stages of hit_ctrl, from a 100 ohm source with 60 ps edges
-vstop stops 0 pulse(0 {vdd} 0.2n 60p 60p 20n 40n)
-Rstop stops stop_in 100
-XS1P stop_mid stop_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS1N stop_mid stop_in vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XS2P stop stop_mid vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
-XS2N stop stop_mid vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-Cw_stop_mid stop_mid vss 1f
+* SUPPLY
+vdd vdd 0 {vdd}
+vss vss 0 0
 
 * LATCH ROW
 * Seventeen sample_latch instances, each with its own mismatch, driven by stiff sources. Every
 * tap source rises along the shape of the core's tap 8, and the shared clock along the core's
-* stop at its clock pins, both taken from the unit-delay run of the same sample. A stiff source
-* is not kicked by its latch, so the offset of a test is exactly the distance between the two
+* stop at its clock pins, both taken from the line run of the same sample and given below as
+* tap_shape_0 to 4 and clock_shape_0 to 4, in seconds from the vdd/2 point. A stiff source is
+* not kicked by its latch, so the offset of a test is exactly the distance between the two
 * sources' vdd/2 points.
 vrowclk row_clk 0 pwl(0 0 1n 0)
 
@@ -111,150 +81,34 @@ vrow16 row_tap16 0 pwl(0 0 1n 0)
 xrow16 row_tap16 row_clk row_q16 vdd vss sample_latch
 Crq16 row_q16 vss 5f
 
-* Every run starts with the row latches holding 0, which the first test needs. The core's
-* latches are guided to 0 too, because a latch left to the operating point can settle mid-rail,
-* and the solver then falls back on gmin stepping, which costs seconds on every analysis.
-.nodeset v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0 v(q8)=0 v(xcore.qdummy)=0
-.nodeset v(q9)=0 v(q10)=0 v(q11)=0 v(q12)=0 v(q13)=0 v(q14)=0 v(q15)=0 v(q16)=0
+.options klu
+
+* every run starts with the latches holding 0, which the first test needs
 .ic v(row_q0)=0 v(row_q1)=0 v(row_q2)=0 v(row_q3)=0 v(row_q4)=0 v(row_q5)=0 v(row_q6)=0 v(row_q7)=0 v(row_q8)=0
 .ic v(row_q9)=0 v(row_q10)=0 v(row_q11)=0 v(row_q12)=0 v(row_q13)=0 v(row_q14)=0 v(row_q15)=0 v(row_q16)=0
 
 .control
 set num_threads=1
-
-* OPERATING POINT
 setplot const
-op
-let line_vdd = v(vdd)
-let line_vcn = v(vcn)
-let line_vcp = v(vcp)
-let line_half = 0.5*v(vdd)
-let line_high = 0.8*v(vdd)
+let line_vdd = @vdd[dc]
+let line_half = 0.5*line_vdd
 set line_vdd = "$&line_vdd"
 set line_half = "$&line_half"
-set line_high = "$&line_high"
-echo "vcn_core_v = $&line_vcn"
-echo "vcp_core_v = $&line_vcp"
-destroy $curplot
 
-* SAVED NODES
-* With capacitance-only extraction every latch clock pin of the core is the node stop, so the
-* spread reads 0. Pins with nodes of their own are listed here.
-set line_clock_pins = ( stop )
-save v(xcore.t0) v(xcore.t1) v(xcore.t2) v(xcore.t3) v(xcore.t4) v(xcore.t5) v(xcore.t6) v(xcore.t7) v(xcore.t8)
-save v(xcore.t9) v(xcore.t10) v(xcore.t11) v(xcore.t12) v(xcore.t13) v(xcore.t14) v(xcore.t15) v(xcore.t16)
-foreach pin $line_clock_pins
-  save v($pin)
-end
-
-* UNIT DELAYS AND STOP
-* The core's stop rises at 0.2 ns and the start at 0.6 ns, and the run ends once tap 16 is high.
-* A run that the including deck names in line_plot, made with the same sources at the same vcn,
-* stands in for it.
+* EDGE SHAPES
 setplot const
-let line_tap = vector(17)
-let line_skew = 0
 let shape_tap = vector(5)
 let shape_clock = vector(5)
 let shape_level = vector(5)
+foreach j 0 1 2 3 4
+  let shape_tap[$j] = tap_shape_$j
+  let shape_clock[$j] = clock_shape_$j
+end
 let shape_level[0] = 0
 let shape_level[1] = 0.2
 let shape_level[2] = 0.5
 let shape_level[3] = 0.8
 let shape_level[4] = 1
-if $?line_plot
-  setplot $line_plot
-else
-  alter vstart pulse = [ 0 $line_vdd 0.6n 60p 60p 20n 40n ]
-  stop when v(xcore.t16) > $line_high
-  tran 10p 8n 0 20p
-end
-if vecmax(v(xcore.t16)) < $line_high
-  echo "line: tap 16 did not switch within 8 ns"
-  quit 1
-end
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  let cross = -1
-  meas tran cross when v(xcore.t$k)=$line_half rise=1
-  if cross < 0
-    echo "line: tap $k did not switch"
-    quit 1
-  end
-  let const.line_tap[$k] = cross
-end
-
-let line_stop_first = 1
-let line_stop_last = 0
-foreach pin $line_clock_pins
-  let cross = -1
-  meas tran cross when v($pin)=$line_half rise=1
-  if cross < 0
-    echo "line: the stop did not reach $pin"
-    quit 1
-  end
-  if cross < line_stop_first
-    let line_stop_first = cross
-  end
-  if cross > line_stop_last
-    let line_stop_last = cross
-  end
-end
-let const.line_skew = line_stop_last - line_stop_first
-
-* EDGE SHAPES
-* crossings at 20, 50 and 80 % of vdd, with the ends drawn on to the rails along the slope of
-* their own half
-set shape_pin = stop
-foreach j 1 2 3
-  let level = shape_level[$j]*$line_vdd
-  let cross = -1
-  meas tran cross when v(xcore.t8)=$&level rise=1
-  let const.shape_tap[$j] = cross
-  let cross = -1
-  meas tran cross when v($shape_pin)=$&level rise=1
-  let const.shape_clock[$j] = cross
-end
-destroy all
-setplot const
-if vecmin(shape_tap) < 0
-  echo "line: tap 8 did not cross every level"
-  quit 1
-end
-if vecmin(shape_clock) < 0
-  echo "line: the stop did not cross every level"
-  quit 1
-end
-let shape_tap[0] = shape_tap[1] - (shape_tap[2] - shape_tap[1])*2/3
-let shape_tap[4] = shape_tap[3] + (shape_tap[3] - shape_tap[2])*2/3
-let shape_clock[0] = shape_clock[1] - (shape_clock[2] - shape_clock[1])*2/3
-let shape_clock[4] = shape_clock[3] + (shape_clock[3] - shape_clock[2])*2/3
-let shape_tap = shape_tap - shape_tap[2]
-let shape_clock = shape_clock - shape_clock[2]
-let tap_rise_ps = 1e12*(shape_tap[3] - shape_tap[1])
-let clock_rise_ps = 1e12*(shape_clock[3] - shape_clock[1])
-echo "tap_rise_ps = $&tap_rise_ps"
-echo "clock_rise_ps = $&clock_rise_ps"
-
-let unit = line_tap[1,16] - line_tap[0,15]
-if vecmin(unit) < 1e-12
-  echo "line: the taps did not switch in order"
-  quit 1
-end
-let unit_mean = mean(unit)
-let unit_dev = unit - unit_mean
-let unit_sigma = sqrt(mean(unit_dev*unit_dev)*16/15)
-let unit_sigma_pct = 100*unit_sigma/unit_mean
-let unit_worst_pct = 100*vecmax(abs(unit_dev))/unit_mean
-let bin_ps = unit_mean*1e12
-let stop_skew_ps = line_skew*1e12
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  let delay = 1e12*unit[$k - 1]
-  echo "unit $k: $&delay ps"
-end
-echo "bin_ps = $&bin_ps"
-echo "unit_sigma_pct = $&unit_sigma_pct"
-echo "unit_worst_pct = $&unit_worst_pct"
-echo "stop_skew_ps = $&stop_skew_ps"
 
 * LATCH SEARCH
 * The row clock rises three times: at c1 for the test holding 0 (the latches start at 0), at
@@ -316,8 +170,6 @@ foreach c 1 2 3
   end
 end
 alter vrowclk pwl = [ $clock_pwl ]
-alter vstart pulse = [ 0 0 0.6n 60p 60p 20n 40n ]
-alter vstop pulse = [ 0 0 0.2n 60p 60p 20n 40n ]
 save v(row_q0) v(row_q1) v(row_q2) v(row_q3) v(row_q4) v(row_q5) v(row_q6) v(row_q7) v(row_q8)
 save v(row_q9) v(row_q10) v(row_q11) v(row_q12) v(row_q13) v(row_q14) v(row_q15) v(row_q16)
 let latch_fall = latch_c2 + 0.3e-9
@@ -466,3 +318,4 @@ echo "history_mean_ps = $&history_mean_ps"
 * run time for the CI report
 rusage all
 .endc
+.end

@@ -1,19 +1,19 @@
 # Mismatch of the TDC core
 
-The TDC line is simulated alone, with fixed-seed mismatch, at the control voltage where it is locked: `tdc_core` (input dummy, 16 units, output dummy, 17 latches and the stop tree) with vcp from the channel's `bias_gen`. The bench is `benches/core.sp`, and its measuring part is `benches/core_measure.inc`, which takes the control voltage that the source `vcn` holds and can therefore follow any trim.
+The TDC line is simulated alone, with fixed-seed mismatch, at the control voltage where it is locked: `tdc_core` (input dummy, 16 units, output dummy, 17 latches and the stop tree) with vcp from the channel's `bias_gen`. The bench is a command, `benches/core.py`, that runs two decks at the corner's header and netlist: `benches/core_line.sp` finds the lock control and measures the line and the stop, and `benches/core_latch.sp` measures the sampling points of a row of latches with the edge shapes that the line deck printed. The behavioural model's bench is to call the same two functions.
 
 ## Bench
 
 - **Lock control.** A secant on the logarithm of the delay from tap 0 to tap 16 trims vcn until the 16 units span 5 ns within 10 ps, which is where a line equal to the DLL chain is locked (half a reference period). It starts from the corner's lock point without mismatch. Every point runs at 20 ps steps, and the last one is also the unit-delay run.
 - **Unit delays.** One rising edge runs down the extracted line, and unit k is the time from tap k-1 to tap k at vdd/2. The bin is their mean.
 - **Stop skew.** The spread of the stop's vdd/2 crossing over the latch clock pins. The channel's configuration extracts the core with capacitance only, so the 17 pins are the one node `stop` and the figure reads 0 by construction. The spread with wire resistance is held by the core's own configuration, at 1.0 to 1.4 ps (Drawn TDC core, "Sign-off of the core").
-- **Latch sampling points.** A row of seventeen `sample_latch` instances (schematic), each with its own mismatch, shares one clock. Every latch input is a stiff piecewise-linear source that rises along the shape of the extracted core's tap 8, and the clock follows the core's stop at its clock pins. Both shapes are taken from the unit-delay run of the same sample, as the edge's 20, 50 and 80 % points, with the ends drawn on to the rails along the slope of their own half. A source is not kicked by its latch, so the offset of a test is exactly the distance between the two sources' vdd/2 points.
+- **Latch sampling points.** A row of seventeen `sample_latch` instances (schematic), each with its own mismatch, shares one clock. The row is a deck of its own, so the quiet core does not load its runs. It draws its mismatch from the sample's seed plus 100,000, written into its copy of the header, because with the same seed its latches would repeat the draws of the line deck's first devices (ngspice keeps the first seed option it reads, so a second option line is not enough). Every latch input is a stiff piecewise-linear source that rises along the shape of the extracted core's tap 8, and the clock follows the core's stop at its clock pins. Both shapes are taken from the unit-delay run of the same sample, as the edge's 20, 50 and 80 % points, with the ends drawn on to the rails along the slope of their own half. A source is not kicked by its latch, so the offset of a test is exactly the distance between the two sources' vdd/2 points.
 
 The latches start at 0 and are tested at the first clock, are set to 1 by a 0.6 ns clock pulse, and are tested again at the third clock. Tests keep the clock high 2.5 ns, as the channel's half reference period does, and are read 2.3 ns after the clock. A read still between 20 and 80 % of vdd is counted in the log, and it reads as the value the latch held. Both points of every latch are bisected in the same runs, from a bracket 64 ps either side of the corner's points without mismatch (about six sigma of the latch spread), until every interval is 2 ps or less with a reading on each side. That takes six runs, and the point is the middle of the interval, to 1 ps. A side never read moves out by 128 ps once the interval has closed, and a closed interval is parked 60 ps late for the rest of the search, because a latch probed at its boundary regenerates slowly and fills the run with small time steps. The latch runs take steps of up to 50 ps, which only the quiet holds reach.
 
 The row replaces seventeen whole slices, which cost about 200 devices more and kicked their own taps by 1 to 5 ps near the boundary. The stiff source leaves that kick out of the sampling point, and the row latches carry no extracted wiring.
 
-The taps are probed inside the core as `xcore.t0` to `xcore.t16`, which the drawn core carries as labels. The core's latches are given a `.nodeset` of 0 and the row's an `.ic` of 0, because a latch left to the operating point can settle mid-rail and send every analysis into gmin stepping. The bias loop's nodes have `.nodeset` guesses at each corner, told apart by vdd, and the deck uses KLU.
+The taps are probed inside the core as `xcore.t0` to `xcore.t16`, which the drawn core carries as labels. The core's latches are given a `.nodeset` of 0 and the row's an `.ic` of 0, because a latch left to the operating point can settle mid-rail and send every analysis into gmin stepping. The bias loop's nodes have `.nodeset` guesses at each corner, told apart by vdd, and both decks use KLU. The command runs ngspice with signoff's own settings (`ngbehavior=hsa`, one thread) and fails when a deck fails or leaves out a figure, a unit delay, a sampling point or an edge shape.
 
 ## Figures
 
@@ -63,7 +63,7 @@ The search settings move the points by more than their resolution at slow_cold. 
 
 ### Mismatch samples
 
-Ten fixed-seed samples at each locked corner, both lines extracted, from
+Ten fixed-seed samples at each locked corner, both lines extracted, from the single-deck bench that had the latch row and the core in one circuit (the row then drew other mismatch than it does now):
 
     signoff sim signoff/dll_tdc.toml core --corner typical --samples 10 -j 2 --out build/runs/core_typ10
     signoff sim signoff/dll_tdc.toml core --corner slow_cold --samples 10 -j 1 --out build/runs/core_sc10
@@ -152,11 +152,13 @@ The budget is 75 s of CPU a run, setup included, because CI runs 10 samples at e
 | 32 ps bracket to 1 ps, 50 ps steps | typical, no mismatch | 85.5 s |
 | 32 ps bracket to 2 ps, reads at 1.1 ns, 100 ps steps, lock run reused | typical, two samples | 81.4 s a sample |
 | Committed deck | typical, slow_cold, fast_hot, no mismatch | 66.6 s, 67.1 s, 48.8 s |
-| Committed deck | typical, slow_cold, fast_hot, ten samples each | 98.3 s, 104.2 s, 91.8 s a sample |
+| Single deck, as in the runs above | typical, slow_cold, fast_hot, ten samples each | 98.3 s, 104.2 s, 91.8 s a sample |
+| Line and latch row as two decks (committed) | typical, no mismatch | 22.6 s of ngspice time (14.1 s line, 8.5 s row), 26 s for the whole `signoff sim` |
+| Line and latch row as two decks (committed) | slow_cold, fast_hot, two samples each | 52.2 s and 42.3 s, 35.2 s and 46.7 s of ngspice time a sample |
 
 In a plain ngspice run of one typical deck, setting up the circuit took 22 to 25 s, the first operating point 0.5 s once the latch nodesets were in (6 s of gmin stepping before), and a 6 ns lock point about 7 s with KLU (9.5 s with the default solver). Setup grows faster than the device count: the core alone set up in 13 s and the row alone in 6 s, but both together in 25 s. The latch runs grow as the search closes in, from about 220 time points in the first run to about 670 in the last, because latches probed within a few ps of their boundary regenerate slowly. A latch whose interval has closed is therefore parked away from its boundary.
 
-A mismatch sample takes one to three lock points (about 7 s each) where a run without mismatch takes one, and its latch runs are longer because the 17 latches decide at different times. The 10-sample runs above took 983 s of CPU at typical, 1,042 s at slow_cold and 918 s at fast_hot (user and system time of the whole `signoff sim`), so 92 to 104 s a sample, against the 75 s budget. The 30 runs of CI come to about 51 minutes.
+A mismatch sample takes one to three lock points (about 7 s each) where a run without mismatch takes one, and its latch runs are longer because the 17 latches decide at different times. The 10-sample runs above took 983 s of CPU at typical, 1,042 s at slow_cold and 918 s at fast_hot (user and system time of the whole `signoff sim`), so 92 to 104 s a sample, against the 75 s budget, and the sign-off run of commit d723e25 took 62.1 minutes of ngspice time for its 30 samples. In that single deck the six latch runs took about 84 s of a 112 s fast_hot sample, because the idle core's 18 slices were solved at every time point. With the row in a deck of its own its six runs take 8 to 26 s.
 
 ## Not run
 
