@@ -27,6 +27,17 @@ xload_stop vss load_stop vcn vcp vdd vss delay_unit
 Cw_load_vcp vcp vss 60f
 Cw_load_vcn vcn vss 40f
 
+* PARKED CHAIN GUESSES
+* The trim input is low at every operating point, the lock search's included, so every tap
+* rests near 0 V. A nodeset is only a starting guess. Without these the taps break direct Newton
+* and every operating point falls back to gmin stepping.
+.nodeset v(xtrim.t0)=0 v(xtrim.t1)=0 v(xtrim.t2)=0 v(xtrim.t3)=0 v(xtrim.t4)=0 v(xtrim.t5)=0
+.nodeset v(xtrim.t6)=0 v(xtrim.t7)=0 v(xtrim.t8)=0 v(xtrim.t9)=0 v(xtrim.t10)=0 v(xtrim.t11)=0
+.nodeset v(xtrim.t12)=0 v(xtrim.t13)=0 v(xtrim.t14)=0 v(xtrim.t15)=0 v(xtrim.t16)=0 v(xtrim.t17)=0
+.nodeset v(xtrim.t18)=0 v(xtrim.t19)=0 v(xtrim.t20)=0 v(xtrim.t21)=0 v(xtrim.t22)=0 v(xtrim.t23)=0
+.nodeset v(xtrim.t24)=0 v(xtrim.t25)=0 v(xtrim.t26)=0 v(xtrim.t27)=0 v(xtrim.t28)=0 v(xtrim.t29)=0
+.nodeset v(xtrim.t30)=0 v(xtrim.t31)=0 v(xtrim.t32)=0 v(xtrim.t33)=0 v(trim_tap0)=0 v(trim_tap32)=0
+
 .control
 * LOCK POINT
 * Newton steps on the logarithm of the 32-unit delay. The first point is a seed picked by the
@@ -36,20 +47,18 @@ Cw_load_vcn vcn vss 40f
 * still moves the next point the right way. Every point runs at 20 ps steps in a 13 ns window,
 * and the search ends within 5 ps of 10 ns.
 set num_threads=1
-op
-let lock_half = 0.5*v(vdd)
+let lock_top_v = @vdd[dc]
+let lock_half = 0.5*lock_top_v
 set lock_half = "$&lock_half"
-let lock_top_v = v(vdd)
 set lock_top_v = "$&lock_top_v"
 let lock_seed = 0.996
-if v(vdd) < 1.71
+if $lock_top_v < 1.71
   let lock_seed = 1.068
 end
-if v(vdd) > 1.89
+if $lock_top_v > 1.89
   let lock_seed = 0.982
 end
 set lock_x = "$&lock_seed"
-destroy all
 set lock_step = 0
 set lock_done = 0
 while $lock_step < 8
@@ -103,7 +112,8 @@ if $lock_done = 0
 end
 
 * The trim chain is parked, and the bench goes on with vcn at the lock point and vcp from its
-* generator.
+* generator. This operating point stays the current plot, and the bench reads it instead of
+* solving the same circuit again.
 alter @vtrim[pulse] = [ 0 0 1n 60p 60p 20n 40n ]
 set vcn_lock = "$lock_x"
 alter vcn dc = $vcn_lock
@@ -112,5 +122,4 @@ let lock_vcp = v(vcp)
 set vcp_lock = "$&lock_vcp"
 echo "vcn_lock_v = $vcn_lock"
 echo "vcp_lock_v = $vcp_lock"
-destroy all
 .endc

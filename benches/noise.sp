@@ -17,6 +17,15 @@ vpark vpark 0 {0.5*vdd}
 vcn vcn 0 {vdd}
 xbias vcn vcp ibias vdd vss bias_gen
 
+* OPERATING POINT GUESSES
+* The generator's nodes at each corner's lock point, told apart by vdd. A nodeset is only a
+* starting guess. A poor one costs time, and the answer moves only within the solver's tolerance.
+.nodeset v(vcp)={vdd < 1.71 ? 0.437 : (vdd > 1.89 ? 1.35 : 0.862)}
+.nodeset v(xbias.x)={vdd < 1.71 ? 1.043 : (vdd > 1.89 ? 0.75 : 0.918)}
+.nodeset v(xbias.vref)={vdd < 1.71 ? 1.039 : (vdd > 1.89 ? 0.741 : 0.913)}
+.nodeset v(xbias.xota.o1)={vdd < 1.71 ? 0.433 : (vdd > 1.89 ? 1.065 : 0.726)}
+.nodeset v(xbias.xota.d1)={vdd < 1.71 ? 0.483 : (vdd > 1.89 ? 1.195 : 0.803)}
+
 * UNIT UNDER TEST
 * The drawn slice is simulated extracted, where device and inner net names are lost, so the
 * unit under test is the schematic delay_unit with the slice's own latch (clock idle low) and
@@ -34,6 +43,10 @@ xlatch tap vss qdut vdd vss sample_latch
 Cw_tap tap vss 0.9f
 xnext tap tap_next vss qnext vcn vcp vdd vss tdc_slice
 Itest 0 xdut.mid dc 0 ac 0
+* the unit's nodes at its switching point, guesses like the generator's
+.nodeset v(trip)={vdd < 1.71 ? 0.781 : (vdd > 1.89 ? 0.965 : 0.899)}
+.nodeset v(xdut.mid)={vdd < 1.71 ? 0.818 : (vdd > 1.89 ? 1.0 : 0.909)}
+.nodeset v(tap)={vdd < 1.71 ? 0.331 : (vdd > 1.89 ? 0.668 : 0.793)}
 
 .include $ROOT/benches/lock_point.inc
 
@@ -41,7 +54,7 @@ Itest 0 xdut.mid dc 0 ac 0
 set num_threads=1
 
 * SWITCHING POINT
-op
+* The servo already holds the unit there at the lock search's last operating point.
 let vtrip = v(trip)
 let vmid = v(xdut.mid)
 echo "switching_point_v = $&vtrip"

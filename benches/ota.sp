@@ -27,23 +27,45 @@ Vinj vcp vota dc 0 ac 0
 Iinj vss vcp dc 0 ac 0
 Cext_vcp vcp vss 0
 
+* OPERATING POINT GUESSES
+* The loop's nodes at each corner's lock point, told apart by vdd. A nodeset is only a starting
+* guess. A poor one costs time, and the answer moves only within the solver's tolerance.
+.nodeset v(vcp)={vdd < 1.71 ? 0.437 : (vdd > 1.89 ? 1.35 : 0.862)}
+.nodeset v(x)={vdd < 1.71 ? 1.043 : (vdd > 1.89 ? 0.75 : 0.918)}
+.nodeset v(vref)={vdd < 1.71 ? 1.039 : (vdd > 1.89 ? 0.741 : 0.913)}
+.nodeset v(xota.o1)={vdd < 1.71 ? 0.433 : (vdd > 1.89 ? 1.065 : 0.726)}
+.nodeset v(xota.d1)={vdd < 1.71 ? 0.483 : (vdd > 1.89 ? 1.195 : 0.803)}
+
 * INPUT RANGE
 * a second OTA as a unity-gain follower, driven around vref
 xfollow fin fout fout fcomp ibias vdd vss ota
 vfin fin 0 {0.5*vdd}
-* without it every operating point of the deck falls back to gmin stepping
+* the follower's nodes near vref, without which the sweep's points fall back to gmin stepping
 .nodeset v(fout)={0.5*vdd}
+.nodeset v(xfollow.o1)={vdd < 1.71 ? 0.422 : (vdd > 1.89 ? 1.078 : 0.725)}
+.nodeset v(xfollow.d1)={vdd < 1.71 ? 0.498 : (vdd > 1.89 ? 1.173 : 0.804)}
 .option klu
 
 .include $ROOT/benches/lock_point.inc
 
 .control
 set num_threads=1
-op
+
+* LOCK POINT FIGURES
+* From the lock search's last operating point: vcp over the output sink's saturation voltage
+* (model vdsat), OTA current and generator power
 let vsup = v(vdd)
 set vsupply = "$&vsup"
 let vref_now = v(vref)
 set vref_lock = "$&vref_now"
+let sink_vdsat = @m.xota.xs1.msky130_fd_pr__nfet_01v8[vdsat]
+let margin = (v(vcp) - sink_vdsat)*1e3
+let ota_ua = -i(vdd_ota)*1e6
+let power = -(i(vdd_ota) + i(vdd_sense))*v(vdd)*1e6
+echo "sink_vdsat_v = $&sink_vdsat"
+echo "vcp_margin_mv = $&margin"
+echo "ota_current_ua = $&ota_ua"
+echo "bias_power_uw = $&power"
 destroy all
 
 * FOLLOWER ERROR OVER VREF +- 150 mV
@@ -60,34 +82,24 @@ destroy all
 * vcn at the lock point and in 0.3 V steps above it up to vdd, each bare and with 2 pF on
 * vcp. Above the lock point the pull-up may no longer match the pull-down: vcp then rests at
 * vss, the loop has no crossover, and every higher vcn pins it harder, so the sweep ends
-* there. The lock point must have a crossover, or the deck stops.
+* there. The lock point must have a crossover, or the deck stops. Its vcp is the lock search's.
 set pm_worst = 1000
 set fc_worst = 0
 set ugf_worst = 1000
 set fc_lock = 0
 set step = 0
 set vcn_now = "$vcn_lock"
+set vcp_op = "$vcp_lock"
 set more = 1
 while $more = 1
   alter vcn dc = $vcn_now
   alter Cext_vcp = 0
-  op
-  let vcp_op = v(vcp)
-  set vcp_op = "$&vcp_op"
-
-  * lock point figures: vcp over the output sink's saturation voltage (model vdsat), OTA
-  * current and generator power
-  if $step = 0
-    let sink_vdsat = @m.xota.xs1.msky130_fd_pr__nfet_01v8[vdsat]
-    let margin = (v(vcp) - sink_vdsat)*1e3
-    let ota_ua = -i(vdd_ota)*1e6
-    let power = -(i(vdd_ota) + i(vdd_sense))*v(vdd)*1e6
-    echo "sink_vdsat_v = $&sink_vdsat"
-    echo "vcp_margin_mv = $&margin"
-    echo "ota_current_ua = $&ota_ua"
-    echo "bias_power_uw = $&power"
+  if $step > 0
+    op
+    let vcp_op = v(vcp)
+    set vcp_op = "$&vcp_op"
+    destroy all
   end
-  destroy all
 
   set pinned = 0
   if $vcp_op < 5e-3
