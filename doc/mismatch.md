@@ -130,15 +130,17 @@ The unit spread is far above the plan's 4 % worst unit: the sigma of the 16 unit
 
 ### In the sign-off run
 
-The CI command (`make test`, commit 04e757b) runs the same rows with ten samples at each locked corner and draws other samples than the runs above. Its ranges over the ten samples:
+The CI command (`make test` on a fresh clone of commit 7cbfa12) runs the same rows with ten samples at each locked corner, with the line and the latch row as two decks. Its unit figures agree within 0.02 % with those of the single-deck bench on commit 04e757b, whose samples had the same seeds. The latch row now draws from its own seed, so its figures are new samples. The ranges over the ten samples:
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| worst unit (%) | 6.95 to 13.12 | 6.81 to 14.40 | 5.87 to 9.50 |
-| unit sigma (%) | 4.27 to 5.36 | 4.25 to 5.43 | 3.28 to 4.54 |
-| worst latch (ps) | 20.59 to 32.94 | 18.06 to 34.00 | 19.82 to 29.94 |
-| latch sigma (ps) | 10.97 to 19.57 | 9.84 to 18.18 | 10.52 to 17.63 |
-| history (ps) | 2.80 to 7.20 | 10.20 to 16.20 | 4.30 |
+| worst unit (%) | 6.95 to 13.12 | 6.79 to 14.40 | 5.87 to 9.51 |
+| unit sigma (%) | 4.27 to 5.36 | 4.26 to 5.43 | 3.27 to 4.54 |
+| worst latch (ps) | 14.35 to 46.65 | 13.29 to 36.35 | 11.53 to 42.53 |
+| latch sigma (ps) | 8.85 to 20.56 | 7.44 to 16.19 | 8.21 to 18.15 |
+| history (ps) | 2.80 to 4.80 | 10.20 to 16.20 | 4.30 |
+
+The 30 samples took 23.2 minutes of ngspice time, 46 s a sample on average.
 
 ## CPU time
 
