@@ -157,8 +157,9 @@ changes that followed it.
      - CI's CPU time depended on the machine and did not fit 2 cores.
      - serious
      - Extra pump current before lock only, a 16-period hold, a shorter
-       schedule, and the CPU time of each bench in the README from the
-       landing's own run.
+       schedule, the core's latch row in a deck of its own, operating-point
+       guesses in the benches that find the lock point, and the CPU time of
+       each bench in the README from the landing's own run.
      - the README's CPU table
    * - R16
      - The bias loop oscillated at fs, 1.8 V, 27 C.
