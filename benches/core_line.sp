@@ -15,15 +15,9 @@ xbias vcn vcp ibias vdd vss bias_gen
 Cw_vcn vcn vss 40f
 Cw_vcp vcp vss 60f
 
-* OPERATING POINT GUESSES
-* Without them every run's operating point takes about 1,000 iterations of gmin stepping on the
-* bias loop. The values are the loop's nodes near lock at each corner, told apart by vdd; a
-* wrong guess costs time, not accuracy.
-.nodeset v(vcp)={vdd < 1.71 ? 0.44 : (vdd > 1.89 ? 1.35 : 0.865)}
-.nodeset v(xbias.x)={vdd < 1.71 ? 1.04 : (vdd > 1.89 ? 0.744 : 0.916)}
-.nodeset v(xbias.vref)={vdd < 1.71 ? 1.04 : (vdd > 1.89 ? 0.744 : 0.916)}
-.nodeset v(xbias.xota.o1)={vdd < 1.71 ? 0.51 : (vdd > 1.89 ? 1.18 : 0.82)}
-.nodeset v(xbias.xota.d1)={vdd < 1.71 ? 0.51 : (vdd > 1.89 ? 1.2 : 0.83)}
+* Without the guesses every run's operating point takes about 1,000 iterations of gmin stepping
+* on the bias loop.
+.include $ROOT/benches/bias_guess.inc
 
 .options klu
 

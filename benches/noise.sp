@@ -17,14 +17,7 @@ vpark vpark 0 {0.5*vdd}
 vcn vcn 0 {vdd}
 xbias vcn vcp ibias vdd vss bias_gen
 
-* OPERATING POINT GUESSES
-* The generator's nodes at each corner's lock point, told apart by vdd. A nodeset is only a
-* starting guess. A poor one costs time, and the answer moves only within the solver's tolerance.
-.nodeset v(vcp)={vdd < 1.71 ? 0.437 : (vdd > 1.89 ? 1.35 : 0.862)}
-.nodeset v(xbias.x)={vdd < 1.71 ? 1.043 : (vdd > 1.89 ? 0.75 : 0.918)}
-.nodeset v(xbias.vref)={vdd < 1.71 ? 1.039 : (vdd > 1.89 ? 0.741 : 0.913)}
-.nodeset v(xbias.xota.o1)={vdd < 1.71 ? 0.433 : (vdd > 1.89 ? 1.065 : 0.726)}
-.nodeset v(xbias.xota.d1)={vdd < 1.71 ? 0.483 : (vdd > 1.89 ? 1.195 : 0.803)}
+.include $ROOT/benches/bias_guess.inc
 
 * UNIT UNDER TEST
 * The drawn slice is simulated extracted, where device and inner net names are lost, so the

@@ -18,16 +18,9 @@ vcn vcn 0 {vdd}
 xbias vcn vcp ibias vdd vss bias_gen
 Cext_vcp vcp vss 0
 
-* OPERATING POINT GUESSES
-* The generator's nodes at each corner's lock point, told apart by vdd. A nodeset is only a
-* starting guess. A poor one costs time, and the answer moves only within the solver's tolerance.
-* The cases start with ibias at 0, far from these, and their operating points still take gmin
-* stepping.
-.nodeset v(vcp)={vdd < 1.71 ? 0.437 : (vdd > 1.89 ? 1.35 : 0.862)}
-.nodeset v(xbias.x)={vdd < 1.71 ? 1.043 : (vdd > 1.89 ? 0.75 : 0.918)}
-.nodeset v(xbias.vref)={vdd < 1.71 ? 1.039 : (vdd > 1.89 ? 0.741 : 0.913)}
-.nodeset v(xbias.xota.o1)={vdd < 1.71 ? 0.433 : (vdd > 1.89 ? 1.065 : 0.726)}
-.nodeset v(xbias.xota.d1)={vdd < 1.71 ? 0.483 : (vdd > 1.89 ? 1.195 : 0.803)}
+* The cases start with ibias at 0, far from these guesses, and their operating points still take
+* gmin stepping.
+.include $ROOT/benches/bias_guess.inc
 
 * RAIL PRESET
 * Until the ibias step one of these devices holds vcp at a rail, and both are off after it.
