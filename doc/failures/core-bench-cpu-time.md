@@ -21,3 +21,16 @@ With the drawn core extracted, the same bench layout took 156 s at typical and 2
 Fix: the latch row is 17 schematic `sample_latch` cells on stiff sources shaped like the extracted tap and stop, the search ends at 2 ps intervals and parks closed latches 60 ps late, the last lock point doubles as the unit-delay run, and the deck uses KLU. A run without mismatch now takes 66.6 s of CPU at typical and 67.1 s at slow_cold (`/usr/bin/time -v signoff sim signoff/dll_tdc.toml core --corner X --samples 0 -j 1`). A mismatch sample needs one to three lock points and took 92 to 104 s in the 10-sample runs at the three corners, over the 75 s budget, and setting up the circuit alone takes 22 to 25 s of it. The item stays on the pending list.
 
 A shorter latch test (read 1.1 ns after the clock, steps of up to 100 ps) saved about 7 s a run but moved the slow_cold point holding 1 by 6 ps, because undecided latches read as the value they held, and was dropped.
+
+## The idle core in the latch runs
+
+A core bench sample took about 2.1 minutes of ngspice time in the sign-off run of commit d723e25 (62.1 minutes for the 30 samples, against a 75 s budget a sample). In a copy of that run's fast_hot sample 1 the six latch runs took 84 s of the 112 s, at 11 to 21 s each.
+
+Cause:
+- The latch row and the extracted core were one circuit. During the latch search the core is idle (start and stop held low), but its 18 slices and stop path were still solved at every time point of every latch run, more than half of the devices in the circuit.
+
+Fix:
+- The bench is a command, `benches/core.py`, that runs the line (`benches/core_line.sp`) and the latch row (`benches/core_latch.sp`) as two decks at the corner's header and netlist. The line deck prints the tap and clock edge shapes, and the command hands them to the latch deck as `.csparam` values. The six latch runs now take 8 to 26 s, and a sample 35 to 50 s (`signoff sim signoff/dll_tdc.toml core --corner slow_cold --samples 2`, and fast_hot). In the sign-off run of commit 7cbfa12 the 30 samples took 23.2 minutes.
+- The latch deck must not draw the same mismatch as the line deck, or its latches repeat the draws of the line deck's first devices. ngspice keeps the first `.option seed` it reads, and a second option line after the header changed no figure. The command therefore writes a copy of the header with the seed moved by 100,000.
+
+At 46 s a sample on average the bench is inside its 75 s budget, and the item is off the pending list.
