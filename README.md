@@ -18,7 +18,7 @@ While `en` is low the loop capacitor holds vcn at vdd (the fastest delay) and th
 
 ## Results
 
-Every figure below comes from one run of `make test` (the CI command, `.ci/run` on a fresh clone) on commit 7cbfa12 on this machine (8 cores), with both lines (the slice and the core) extracted from the drawn layout and every other block simulated from its schematic. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 125 C, low). The range rows run both temperature ends at each corner, and the worse is shown.
+Every figure below comes from one run of `make test` (the CI command, `.ci/run` on a fresh clone) on commit b2f9119 on this machine (8 cores), with both lines (the slice and the core) extracted from the drawn layout and every other block simulated from its schematic. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 125 C, low). The range rows run both temperature ends at each corner, and the worse is shown.
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -37,7 +37,7 @@ Every figure below comes from one run of `make test` (the CI command, `.ci/run` 
 | Jitter at the end of the range (stretch, .noise estimate) | 10 ps | 12.9 ps | 65.2 ps | 16.8 ps | noise |
 | Worst unit against the line's mean, 10 samples (project row) | 4 % | 6.9 to 13.1 % | 6.8 to 14.4 % | 5.9 to 9.5 % | core |
 | Unit delay sigma, 10 samples (project row) | 4 % | 4.3 to 5.4 % | 4.3 to 5.4 % | 3.3 to 4.5 % | core |
-| Worst latch sampling point against the mean, 10 samples (project row) | 10 ps | 14.4 to 46.6 ps | 13.3 to 36.4 ps | 11.5 to 42.5 ps | core |
+| Worst latch sampling point against the mean, 10 samples (project row) | 10 ps | 14.4 to 46.6 ps | 13.3 to 36.2 ps | 11.5 to 42.5 ps | core |
 | Latch sampling-point sigma, 10 samples (project row) | 10 ps | 8.9 to 20.6 ps | 7.4 to 16.2 ps | 8.2 to 18.2 ps | core |
 | Sampling-point shift with the held value (project row) | 10 ps | 2.8 to 4.8 ps | 10.2 to 16.2 ps | 4.3 ps | core |
 | Stop spread over the 17 latch clocks, extracted with resistance | 10 ps | 1.22 ps | 1.03 ps | 1.36 ps | stop_tree (tdc_core) |
@@ -59,27 +59,27 @@ The top bench also prints these figures, from the same run:
 
 ### CPU time
 
-CPU time of the same `make test` run on this machine's 8 cores, with nothing else running, as `make test` prints it: user and system time of each `signoff run` from GNU time, and for each bench the sum of ngspice's own run time over its runs. Every bench runs one thread. The whole run took 32.9 minutes of wall time.
+CPU time of the same `make test` run on this machine's 8 cores, with nothing else running, as `make test` prints it: user and system time of each `signoff run` from GNU time, and for each bench the sum of ngspice's own run time over its runs. Every bench runs one thread. The whole run took 31.5 minutes of wall time.
 
 | Configuration | CPU time | Wall time |
 |---|---|---|
-| bias_crossed | 7.8 min | 4.0 min |
-| dll_tdc | 136.2 min | 27.1 min |
+| bias_crossed | 5.8 min | 3.0 min |
+| dll_tdc | 137.9 min | 26.7 min |
 | tdc_core | 3.5 min | 1.4 min |
-| all | 147.4 min | |
+| all | 147.3 min | |
 
 | Bench | Runs | ngspice time, all runs | A run at typical | Budget a run |
 |---|---|---|---|---|
-| top | 3 | 74.7 min | 25.1 min | 25 min |
-| core (two decks a run) | 30 (10 samples a corner) | 23.2 min | 0.8 min (sample 1) | 1.25 min |
-| range | 6 (two temperatures a corner) | 13.0 min | 2.6 and 2.1 min | 3 min |
-| ota | 3 | 6.5 min | 1.8 min | 3 min |
-| startup | 3 | 11.0 min | 3.4 min | 3 min |
-| noise | 3 | 8.0 min | 1.9 min | 3 min |
-| ota with the planted compensation fault | 3 | 4.8 min | | |
-| ota at sf and fs (bias_crossed) | 2 | 7.8 min | | |
+| top | 3 | 73.4 min | 24.6 min | 25 min |
+| core (two decks a run) | 30 (10 samples a corner) | 26.3 min | 0.8 min (sample 1) | 1.25 min |
+| range | 6 (two temperatures a corner) | 9.8 min | 1.9 and 1.5 min | 3 min |
+| ota | 3 | 5.7 min | 1.6 min | 3 min |
+| startup | 3 | 10.2 min | 3.1 min | 3 min |
+| noise | 3 | 7.8 min | 1.9 min | 3 min |
+| ota with the planted compensation fault | 3 | 5.0 min | | |
+| ota at sf and fs (bias_crossed) | 2 | 5.8 min | | |
 
-The sum is inside the 180 minutes that CI allows on two cores and the 150 minute aim. Two changes made it: the core bench runs the latch row as a deck of its own, so the idle core no longer loads the latch search (`doc/mismatch.md`), and the benches that find the lock point give the solver starting guesses for their operating points (`doc/failures/bias-bench-operating-points.md`). top at typical took 25.1 minutes, just over its 25 minute budget, where the same deck took 23.4 minutes on commit d723e25. The unchanged range bench took 16 % longer in this run than in that one, so the machine ran slower, but the figure is over the budget and stands in `signoff/pending`.
+The sum is inside the 180 minutes that CI allows on two cores and the 150 minute aim. Two changes made it: the core bench runs the latch row as a deck of its own, so the idle core no longer loads the latch search (`doc/mismatch.md`), and the benches that find the lock point give the solver starting guesses for their operating points (`doc/failures/bias-bench-operating-points.md`). top at typical took 24.6 minutes, inside its 25 minute budget with little margin: the same deck took 25.1 minutes in the sign-off run of commit 7cbfa12 and 23.4 minutes in that of d723e25, as the machine's speed varied from run to run.
 
 The recorded runs that CI does not make (power-up, reference gaps, sf and fs, external load, PFD and pump mismatch, crossed corners) and their results, failures included, are in `doc/loop_runs.md` and `doc/crossed_corners.md`. In those runs the channel locks and reads every test hit right from power-up with en high, with the largest external load, at sf, fs and the four other crossings, and after one, two and three missing reference edges and a 250 ns gap at every locked corner (one missing edge is ridden through, the others restart the loop and it relocks at one period). With mismatch at slow_cold (`make run-mismatch` on commit 07ad77b) one of three samples reads the bin 15 hit as overflow, because its TDC line comes out 2.5 % short against the DLL chain. The core's mismatch runs are in `doc/mismatch.md`, and the bias generator's figures in `doc/bias_generator.md`.
 

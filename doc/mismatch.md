@@ -130,17 +130,17 @@ The unit spread is far above the plan's 4 % worst unit: the sigma of the 16 unit
 
 ### In the sign-off run
 
-The CI command (`make test` on a fresh clone of commit 7cbfa12) runs the same rows with ten samples at each locked corner, with the line and the latch row as two decks. Its unit figures agree within 0.02 % with those of the single-deck bench on commit 04e757b, whose samples had the same seeds. The latch row now draws from its own seed, so its figures are new samples. The ranges over the ten samples:
+The CI command (`make test` on a fresh clone of commit b2f9119) runs the same rows with ten samples at each locked corner, with the line and the latch row as two decks. Its unit figures agree within 0.02 % with those of the single-deck bench on commit 04e757b, whose samples had the same seeds. The latch row now draws from its own seed, so its figures are new samples. The ranges over the ten samples:
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | worst unit (%) | 6.95 to 13.12 | 6.79 to 14.40 | 5.87 to 9.51 |
 | unit sigma (%) | 4.27 to 5.36 | 4.26 to 5.43 | 3.27 to 4.54 |
-| worst latch (ps) | 14.35 to 46.65 | 13.29 to 36.35 | 11.53 to 42.53 |
+| worst latch (ps) | 14.35 to 46.65 | 13.29 to 36.24 | 11.53 to 42.53 |
 | latch sigma (ps) | 8.85 to 20.56 | 7.44 to 16.19 | 8.21 to 18.15 |
 | history (ps) | 2.80 to 4.80 | 10.20 to 16.20 | 4.30 |
 
-The 30 samples took 23.2 minutes of ngspice time, 46 s a sample on average.
+The 30 samples took 26.3 minutes of ngspice time, 53 s a sample on average (23.2 minutes in the sign-off run of commit 7cbfa12, with the same decks but for the generator's guesses, now shared with startup and noise).
 
 ## CPU time
 

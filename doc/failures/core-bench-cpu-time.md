@@ -33,4 +33,4 @@ Fix:
 - The bench is a command, `benches/core.py`, that runs the line (`benches/core_line.sp`) and the latch row (`benches/core_latch.sp`) as two decks at the corner's header and netlist. The line deck prints the tap and clock edge shapes, and the command hands them to the latch deck as `.csparam` values. The six latch runs now take 8 to 26 s, and a sample 35 to 50 s (`signoff sim signoff/dll_tdc.toml core --corner slow_cold --samples 2`, and fast_hot). In the sign-off run of commit 7cbfa12 the 30 samples took 23.2 minutes.
 - The latch deck must not draw the same mismatch as the line deck, or its latches repeat the draws of the line deck's first devices. ngspice keeps the first `.option seed` it reads, and a second option line after the header changed no figure. The command therefore writes a copy of the header with the seed moved by 100,000.
 
-At 46 s a sample on average the bench is inside its 75 s budget, and the item is off the pending list.
+At 46 s a sample on average in that run, and 53 s in the sign-off run of commit b2f9119, the bench is inside its 75 s budget, and the item is off the pending list.

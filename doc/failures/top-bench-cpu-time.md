@@ -10,4 +10,4 @@ Second fix: the deck runs on KLU (about a quarter less CPU than the default solv
 
 ## Over the budget again
 
-In the sign-off run of commit 7cbfa12 top took 1,504 s of ngspice time at typical (25.1 minutes), just over the budget. The deck had not changed in a way that moves its steps: its figures agree with those of the run on d723e25 as the README prints them, and there it took 23.4 minutes. The unchanged range bench took 16 % longer in the same run, so most of the rise is the machine. No fix is made here, and the figure stands in the pending list as top_cpu_time.
+In the sign-off run of commit 7cbfa12 top took 1,504 s of ngspice time at typical (25.1 minutes), just over the budget. The deck had not changed in a way that moves its steps: its figures agree with those of the run on d723e25 as the README prints them, and there it took 23.4 minutes. The unchanged range bench took 16 % longer in the same run, so most of the rise is the machine. No fix was made. The next sign-off run, of commit b2f9119 with the same top deck, took 1,473 s (24.6 minutes), inside the budget, so the budget holds with about 2 % margin on this machine and the item is off the pending list.
