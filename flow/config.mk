@@ -1,0 +1,21 @@
+LOGIC_FLOW := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = tdc_histogram
+export DESIGN_NICKNAME = tdc_histogram
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(abspath $(LOGIC_FLOW)/../rtl/tdc_histogram.sv)
+export SDC_FILE = $(LOGIC_FLOW)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# TIMING CORNERS
+# the slowest and fastest Liberty of the kit inside the channel's supply and temperature range
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# FLOORPLAN
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.6
