@@ -1,8 +1,7 @@
-"""Core bench: the TDC line at its lock control, then its latches alone, at one corner and sample."""
+"""Core decks: the TDC line at a given control, then its latches alone, at one corner and sample."""
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,7 +40,7 @@ def simulate(name, text, folder):
     (folder / ".spiceinit").write_text(SPICEINIT)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder), ROOT=str(ROOT))
     run = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True, cwd=folder, env=env)
     log = run.stdout + run.stderr
     (folder / f"{name}.log").write_text(log)
@@ -68,11 +67,12 @@ def shapes(log):
     return "".join(f".csparam {kind}_shape_{j}={found[kind, j]}\n" for kind in ("tap", "clock") for j in range(5))
 
 
-def line(header, netlist, folder):
-    """Lock control, unit delays and stop skew of the core; the figures and the latch deck's shapes."""
-    log = simulate("line", compose(LINE_DECK, header, netlist), folder)
+def line(header, netlist, folder, control):
+    """Unit delays, stop skew and start offset of the core at the control that the .param lines give;
+    the figures and the latch deck's shapes."""
+    log = simulate("line", compose(LINE_DECK, header, netlist, control), folder)
     names = ["vcn_core_v", "vcp_core_v", "bin_ps", "unit_sigma_pct", "unit_worst_pct", "stop_skew_ps",
-             "tap_rise_ps", "clock_rise_ps"]
+             "start_offset_ps", "tap_rise_ps", "clock_rise_ps"]
     units = [float(value) for value in re.findall(r"(?m)^unit \d+: ([-+0-9.eE]+) ps\s*$", log)]
     if len(units) != 16:
         raise BenchError(f"the line deck printed {len(units)} unit delays, not 16")
@@ -102,32 +102,3 @@ def latches(header, netlist, folder, edge_shapes, seed):
     if len(points) != 17:
         raise BenchError(f"the latch deck printed {len(points)} sampling points, not 17")
     return figures(log, names, "the latch deck"), [(float(zero), float(one)) for _, zero, one in points], log
-
-
-def main():
-    header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    seed = os.environ.get("SIGNOFF_SEED") or None
-    try:
-        line_figures, units, edge_shapes, line_log = line(header, netlist, folder)
-        latch_figures, points, latch_log = latches(header, netlist, folder, edge_shapes,
-                                                   int(seed) if seed else None)
-    except BenchError as error:
-        sys.exit(f"core: {error}")
-
-    for k, delay in enumerate(units, 1):
-        print(f"unit {k}: {delay:.6g} ps")
-    for k, (zero, one) in enumerate(points):
-        print(f"latch {k}: sampling point {zero:.6g} ps holding 0, {one:.6g} ps holding 1")
-    for name, value in {**line_figures, **latch_figures}.items():
-        print(f"{name} = {value:.6g}")
-
-    # ngspice's own totals of both decks, for the CPU report
-    for log in (line_log, latch_log):
-        print(ELAPSED.search(log).group(0))
-        analysis = ANALYSIS.search(log)
-        if analysis:
-            print(analysis.group(0))
-
-
-if __name__ == "__main__":
-    main()

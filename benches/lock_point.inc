@@ -77,7 +77,11 @@ while $lock_step < 8
   let lock_delay = lock_t32 - lock_t0 + 1e-12
   let lock_g = ln(lock_delay/10e-9)
   let lock_ns = lock_delay*1e9
-  echo "lock search: vcn $lock_x V, 32 units $&lock_ns ns"
+  if lock_t32 < 13e-9
+    echo "lock search: vcn $lock_x V, 32 units $&lock_ns ns"
+  else
+    echo "lock search: vcn $lock_x V, tap 32 still low, 32 units over $&lock_ns ns"
+  end
   if abs(lock_delay - 10e-9) < 5e-12
     set lock_done = 1
     destroy all
