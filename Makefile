@@ -107,10 +107,10 @@ crossed-bias: layout
 	signoff sim runs/crossed.toml ota --corner $(CROSSED) -j $(JOBS) --out build/runs/crossed_ota
 	signoff sim runs/crossed.toml startup --corner $(CROSSED) -j $(JOBS) --out build/runs/crossed_startup
 
-# range and the core without mismatch at the same corners, both lines extracted
+# range and the model bench without mismatch at the same corners, both lines extracted
 crossed-blocks: layout
 	signoff sim runs/crossed.toml range --corner $(CROSSED) -j $(JOBS) --out build/runs/crossed_range
-	signoff sim runs/crossed.toml core --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/runs/crossed_core
+	signoff sim runs/crossed.toml model --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/runs/crossed_core
 
 clean:
 	rm -rf build spec
