@@ -37,8 +37,9 @@ changes that followed it.
      - serious
      - The model's bin is taken at the control voltages that the transistor
        trim finds, and compared with the transistor bin there.
-     - model_agreement and a model test with a doubled delay table (model
-       work, still to come)
+     - model_agreement on the model bench at every corner, the test with a
+       delay table scaled by two in tests/test_model.py, and the planted
+       fault core_unit_size (one core unit with narrow pMOS starve devices)
    * - R4
      - At the pump floor tap 32 never switches, so a delay measure fails.
      - serious
@@ -118,7 +119,8 @@ changes that followed it.
        0.1 LSB of INL.
      - minor
      - The model keeps only the first hit after each re-arm.
-     - a model test at a known rate (model work, still to come)
+     - the pile-up tests in tests/test_model.py (10 Mhit/s, and the same
+       with the sign swapped, which must fail), and the dnl and inl rows
    * - R11
      - The loop could start with vcn far below vdd (after a pump-down, at
        power-up with en high, or with en raised early), because the reset
@@ -247,3 +249,14 @@ changes that followed it.
      - A ``ready`` output rises 32 periods after run; the logic counts only
        while it is high.
      - top prints ready_us
+   * - R24
+     - DNL is met, but the latches spend most of its margin: from the core's
+       fixed-seed samples, bin k is unit k+1 plus the difference of the
+       sampling points of latches k and k+1, and with the latch offsets set
+       to zero the worst DNL falls from about 0.25 to 0.06 to 0.14 LSB.
+     - budget
+     - Enlarge the devices that set the sampling point and do not load the
+       tap, the sense amplifier's input pair first, found by drawing
+       mismatch on one device group at a time. Not made yet.
+     - the model bench's dnl and inl rows, 10 samples at each locked corner,
+       and the project's latch rows on the same samples
