@@ -38,7 +38,7 @@ These runs cover the bias generator only. The range and core benches and the who
 
 ## Range and unit match
 
-`make crossed-blocks` runs the range bench and the core bench at the six corners above from the same `runs/crossed.toml`, which gives the core its layout as `signoff/dll_tdc.toml` does. Both lines are extracted with capacitance only (the slice and the core from `make layout`), and the bias generator and the pump copy that sets the floor are schematics. Each crossing runs at its own temperature only. The range rows of the locked corners run each corner at -40 and 125 C, and that sweep is not repeated here.
+`make crossed-blocks` ran the range bench and the core bench at the six corners above from the same `runs/crossed.toml`, which gives the core its layout as `signoff/dll_tdc.toml` does. Both lines are extracted with capacitance only (the slice and the core from `make layout`), and the bias generator and the pump copy that sets the floor are schematics. Each crossing runs at its own temperature only. The range rows of the locked corners run each corner at -40 and 125 C, and that sweep is not repeated here.
 
 ```
 make crossed-blocks JOBS=2
@@ -57,7 +57,7 @@ Every crossing met both limits of the specification and the 1.5 % project row on
 
 ## TDC core without mismatch
 
-The core bench trims vcn until the extracted 16-unit line spans 5 ns and measures the line, the stop and the latch row there. These runs have no mismatch (`--samples 0`, and every deck sets the kit's mismatch switch to 0). The seventeen row latches are then alike, and `latch_sigma_ps` and `latch_worst_ps` print about 1e-15 ps, which is no figure. The unit spread is only the bow of the extracted line, and the stop skew reads 0 by construction, because the core is extracted without wire resistance and every clock pin is the node `stop`. The figures that carry the corner are the lock point, the two sampling points of the latch, their shift with the held value, and the reads left undecided.
+These runs were made with the core bench, which the model bench has since replaced. `make crossed-blocks` now runs the model bench without mismatch in its place, and a plain model run takes the line's control from a trim of the DLL chain, so its figures will differ slightly from the table below, which was not run again. The core bench trimmed vcn until the extracted 16-unit line spans 5 ns and measures the line, the stop and the latch row there. These runs have no mismatch (`--samples 0`, and every deck sets the kit's mismatch switch to 0). The seventeen row latches are then alike, and `latch_sigma_ps` and `latch_worst_ps` print about 1e-15 ps, which is no figure. The unit spread is only the bow of the extracted line, and the stop skew reads 0 by construction, because the core is extracted without wire resistance and every clock pin is the node `stop`. The figures that carry the corner are the lock point, the two sampling points of the latch, their shift with the held value, and the reads left undecided.
 
 | Corner | vcn, vcp at lock | `bin_ps` | Unit sigma, worst (%) | Sampling point holding 0, 1 | `history_ps` (at most 10 ps) | `stop_skew_ps` (budget 10 ps) | Undecided reads | Lock points |
 |---|---|---|---|---|---|---|---|---|

@@ -1,10 +1,10 @@
 # Mismatch of the TDC core
 
-The TDC line is simulated alone, with fixed-seed mismatch, at the control voltage where it is locked: `tdc_core` (input dummy, 16 units, output dummy, 17 latches and the stop tree) with vcp from the channel's `bias_gen`. The bench is a command, `benches/core.py`, that runs two decks at the corner's header and netlist: `benches/core_line.sp` finds the lock control and measures the line and the stop, and `benches/core_latch.sp` measures the sampling points of a row of latches with the edge shapes that the line deck printed. The behavioural model's bench is to call the same two functions.
+The TDC line is simulated alone, with fixed-seed mismatch, at the control voltage where it is locked: `tdc_core` (input dummy, 16 units, output dummy, 17 latches and the stop tree) with vcp from the channel's `bias_gen`. The runs are part of the model bench (`benches/model_bench.py`, described in doc/model.md), which calls the two functions of `benches/core.py` at the corner's header and netlist: `benches/core_line.sp` measures the line and the stop, and `benches/core_latch.sp` measures the sampling points of a row of latches with the edge shapes that the line deck printed. A sampled run finds the line's own lock control as below. A plain run takes the control from the model bench's trim of the DLL chain instead and runs the line once there.
 
 ## Bench
 
-- **Lock control.** A secant on the logarithm of the delay from tap 0 to tap 16 trims vcn until the 16 units span 5 ns within 10 ps, which is where a line equal to the DLL chain is locked (half a reference period). It starts from the corner's lock point without mismatch. Every point runs at 20 ps steps, and the last one is also the unit-delay run.
+- **Lock control (sampled runs).** A secant on the logarithm of the delay from tap 0 to tap 16 trims vcn until the 16 units span 5 ns within 10 ps, which is where a line equal to the DLL chain is locked (half a reference period). It starts from the corner's lock point without mismatch and always takes at least two points, which the model uses as its delay table. Every point runs at 20 ps steps, and the last one is also the unit-delay run.
 - **Unit delays.** One rising edge runs down the extracted line, and unit k is the time from tap k-1 to tap k at vdd/2. The bin is their mean.
 - **Stop skew.** The spread of the stop's vdd/2 crossing over the latch clock pins. The channel's configuration extracts the core with capacitance only, so the 17 pins are the one node `stop` and the figure reads 0 by construction. The spread with wire resistance is held by the core's own configuration, at 1.0 to 1.4 ps (Drawn TDC core, "Sign-off of the core").
 - **Latch sampling points.** A row of seventeen `sample_latch` instances (schematic), each with its own mismatch, shares one clock. The row is a deck of its own, so the quiet core does not load its runs. It draws its mismatch from the sample's seed plus 100,000, written into its copy of the header, because with the same seed its latches would repeat the draws of the line deck's first devices (ngspice keeps the first seed option it reads, so a second option line is not enough). Every latch input is a stiff piecewise-linear source that rises along the shape of the extracted core's tap 8, and the clock follows the core's stop at its clock pins. Both shapes are taken from the unit-delay run of the same sample, as the edge's 20, 50 and 80 % points, with the ends drawn on to the rails along the slope of their own half. A source is not kicked by its latch, so the offset of a test is exactly the distance between the two sources' vdd/2 points.
@@ -31,6 +31,7 @@ Each run is one mismatch sample and prints:
 | `history_ps` | largest shift of a sampling point between holding 1 and holding 0 |
 | `history_mean_ps` | mean of that shift over the 17 latches, holding 1 less holding 0 |
 | `stop_skew_ps` | spread of the stop over the latch clock pins |
+| `start_offset_ps` | the core's part of the start offset: start pin to tap 0 less stop source to the latch clocks |
 | `latch_resolution_ps` | widest final interval of any latch (the point is its middle) |
 | `tap_rise_ps`, `clock_rise_ps` | 20 to 80 % rise of the core's tap 8 and stop, as copied to the row |
 
