@@ -43,9 +43,6 @@ module logic_tb;
     return n;
   endfunction
 
-  // The flag read in period j reflects the codes up to period j - LATENCY: a code is captured
-  // half a period after its stop, then passes the retiming, group and hit registers before the
-  // flag. A clear empties the flag at the next edge and drops the codes still in the pipeline.
   task automatic drive_period(input int period, input logic [20:0] word, input logic flag_before);
     @(posedge clk);
     #(UNDECIDED);
@@ -67,6 +64,9 @@ module logic_tb;
     return vectors[period < periods ? period : periods - 1][20];
   endfunction
 
+  // The flag read in period j reflects the codes up to period j - LATENCY: a code is captured
+  // half a period after its stop, then passes the retiming, group and hit registers before the
+  // flag. A clear empties the flag at the next edge and drops the codes still in the pipeline.
   function automatic logic flag_seen(input int period);
     for (int back = 1; back < LATENCY; back++)
       if (period - back >= 0 && period - back < periods && vectors[period - back][19])
