@@ -33,8 +33,9 @@ BUBBLE_SHARE = 0.1       # of the in-range hits
 SATURATED_BIN = 9
 
 # SCHEDULE
-# Segments in order, each (pool rows or "saturate", ready). A clear period sits between the
-# first two counted segments, so every count read back starts from a clear.
+# Segments in order, each (length, ready). A length is a count of the pool's rows in turn, "clear"
+# for one row with clear high, or "saturate" for rows of one bin only. The clear sits between the
+# first two counted segments, so every count read back starts from it.
 SEGMENTS = [
     (50, "low"),
     (1500, "high"),

@@ -78,6 +78,28 @@ These are the slowest and fastest of the kit's sky130_fd_sc_hd views inside the 
 | violations | the last detailed-routing violation count in `5_2_route.log`, plus the nets that `check_antennas` finds in the final database |
 | derate_pct | the smaller of the early and late derates in the SDC that the flow wrote at the end (`6_final.sdc`) |
 
+### Results
+
+From `signoff sim signoff/dll_tdc.toml flow` on commit b87a8bf, on this machine:
+
+| Figure | slow | fast |
+|---|---|---|
+| Worst setup slack | 1.962 ns | 1.944 ns |
+| Worst hold slack | 0.265 ns | 0.195 ns |
+
+| Figure | Value |
+|---|---|
+| setup_slack_ns, hold_slack_ns (worst of both corners) | 1.944 ns, 0.195 ns |
+| Routing violations after detailed routing | 0 |
+| Antenna violations in the final design | 0 |
+| derate_pct | 5 % |
+| Die | 178.1 um x 178.1 um |
+| Cells, without taps and fill | 1278 (241 flip-flops, 99 repair buffers, 52 clock buffers and inverters) |
+| Cell area | 14,565 um2, 48 % of the core |
+| Run time | 9.2 min of wall time on two threads, 14.4 min of CPU |
+
+Setup at both corners is set by q and valid into the falling-edge registers, whose budget is fixed by the 3 ns input delay. The register-to-register paths keep 3.3 ns at the slow corner. Hold is closest on the read port (address into count) and on the reset's removal at the counters. Detailed routing and the two pin-access passes take about 7 of the 9 minutes. Three other runs of the same design took 7.2, 9.4 and 9.5 minutes as the load on the machine varied, so the flow stays close to its 10 minute budget.
+
 ## Verification
 
 The logic bench, `benches/logic.py`, builds its test vectors from the channel model (`model/channel.py`). A line of 16 units of 312.5 ps with 3 % mismatch and latch sampling points spread by 25 ps (6 ps later for a held one) is drawn with a fixed seed, and the model's `periods` gives 12,000 periods of codes at 100 Mhit/s, which include empty periods and overflow hits. A single bubble beside the transition is then added to 10 % of the in-range hits (one latch above it reads high, or one below it reads low). The vectors follow this schedule:
