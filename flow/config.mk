@@ -10,7 +10,8 @@ export SDC_FILE = $(LOGIC_FLOW)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # TIMING CORNERS
-# the slowest and fastest Liberty of the kit inside the channel's supply and temperature range
+# The kit has no 1.62 V or 1.98 V view, so slow sits just below the channel's supply range
+# and fast just inside it. At 1.60 V the -40 C view is slower than the 100 C one.
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib

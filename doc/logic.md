@@ -68,7 +68,7 @@ The q inputs thus have 2 ns to the falling edge, less the register's setup time,
 - slow: `sky130_fd_sc_hd__ss_n40C_1v60.lib`
 - fast: `sky130_fd_sc_hd__ff_n40C_1v95.lib`
 
-These are the slowest and fastest of the kit's sky130_fd_sc_hd views inside the channel's range (the kit has no 1.62 V or 1.98 V view, and at 1.60 V the -40 C view is slower than the 100 C one). Hold is repaired to a margin of 0.1 ns. The floorplan is set by a core utilization of 40 % and a placement density of 0.6. Work and results go to `$SIGNOFF_DIR` when signoff runs the flow, and to `build/flow` otherwise.
+These are the kit's sky130_fd_sc_hd views at the slow and fast ends of the channel's range. The kit has no 1.62 V or 1.98 V view, so the slow one sits at 1.60 V, just below the range, and the fast one at 1.95 V. At 1.60 V the -40 C view is slower than the 100 C one. Hold is repaired to a margin of 0.1 ns. The floorplan is set by a core utilization of 40 % and a placement density of 0.6. Work and results go to `$SIGNOFF_DIR` when signoff runs the flow, and to `build/flow` otherwise.
 
 `benches/flow.py` runs the script and reads its figures back from the flow's own files:
 
