@@ -1,7 +1,7 @@
 jitter estimate of the delay unit at its switching point, at the DLL chain's trim control
 .include $ROOT/cells/bias_gen.spice
-* KLU breaks .noise, so the whole deck runs on the sparse solver
-.options sparse
+* The operating points run on KLU, and the noise analysis on the sparse solver
+.options klu
 
 .include $ROOT/benches/bias_bench.inc
 

@@ -21,6 +21,8 @@ Itest 0 xdut.mid dc 0 ac 0
 .nodeset v(tap)={vdd < 1.71 ? 0.331 : (vdd > 1.89 ? 0.668 : 0.793)}
 
 .control
+* KLU breaks .noise, so the analyses below run on the sparse solver
+option sparse
 set num_threads=1
 
 * SWITCHING POINT
