@@ -38,11 +38,14 @@ Cw_load_vcn vcn vss 40f
 .nodeset v(xtrim.t24)=0 v(xtrim.t25)=0 v(xtrim.t26)=0 v(xtrim.t27)=0 v(xtrim.t28)=0 v(xtrim.t29)=0
 .nodeset v(xtrim.t30)=0 v(xtrim.t31)=0 v(xtrim.t32)=0 v(xtrim.t33)=0 v(trim_tap0)=0 v(trim_tap32)=0
 
+* corner temperature, read by the lock search to pick its seed
+Block_temp lock_temp 0 V=temper
+
 .control
 * LOCK POINT
 * Newton steps on the logarithm of the 32-unit delay. The first point is a seed picked by the
-* supply (the search, not the seed, sets the result), the first step takes a slope of -3.9 per
-* volt of vcn, and later steps the secant through the last two points. A point where tap 32 has
+* supply and temperature (the search, not the seed, sets the result), the first step takes a
+* slope of -3.9 per volt of vcn, and later steps the secant through the last two points. A point where tap 32 has
 * not switched by the end of the window takes the window as its delay, a lower bound, which
 * still moves the next point the right way. Every point runs at 20 ps steps in a 13 ns window,
 * and the search ends within 5 ps of 10 ns.
@@ -51,9 +54,16 @@ let lock_top_v = @vdd[dc]
 let lock_half = 0.5*lock_top_v
 set lock_half = "$&lock_half"
 set lock_top_v = "$&lock_top_v"
+op
+let lock_temp = v(lock_temp)
+set lock_temp = "$&lock_temp"
+destroy all
 let lock_seed = 0.996
 if $lock_top_v < 1.71
   let lock_seed = 1.068
+  if $lock_temp > 50
+    let lock_seed = 1.131
+  end
 end
 if $lock_top_v > 1.89
   let lock_seed = 0.982
