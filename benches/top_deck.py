@@ -289,6 +289,31 @@ def gap_deck(gaps):
     return deck
 
 
+def lock_deck(t_stop=0.7e-6, step=2e-9):
+    """Enable and lock with no hits, writing vcn, vcp, en and ready to lock_wave.txt."""
+    t_enable = 30e-9
+    deck = Deck("dll_tdc channel from enable: lock transient of vcn, vcp and ready",
+                "written by benches/top_deck.py; edit the generator, not this deck")
+    header(deck, ("tdc_slice", "dll_chain", "tdc_core", "hit_ctrl", "bias_gen", "dll_tdc"))
+    deck.add("vdd vdd 0 {vdd}", "vss vss 0 0", "Iib vdd ibias 10u", "", "* STIMULI")
+    deck.add(f"vref refs 0 pulse(0 {{vdd}} {fmt(REF_START)} 60p 60p {fmt(HIGH)} 10n)", "Rref refs ref 100")
+    deck.add(*pwl("ven", "ens", [(0.0, 0), (t_enable, 0), (t_enable + EDGE, 1)]))
+    deck.add("Ren ens en 1k", "vhit hits 0 0", "Rhit hits hit 100")
+    channel(deck, "", "")
+    deck.add("", ".options klu", ".save v(vcn) v(vcp) v(en) v(ready)", "",
+             ".control",
+             "* WAVEFORMS",
+             f"* 50 ps steps as in the top deck, written every {step * 1e9:g} ns",
+             f"tran {fmt(step)} {fmt(t_stop)} 0 50p",
+             "linearize v(vcn) v(vcp) v(en) v(ready)",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             "wrdata lock_wave.txt v(vcn) v(vcp) v(en) v(ready)",
+             "rusage all",
+             ".endc")
+    return deck
+
+
 DECKS = {
     "benches/top.sp": lambda: top_deck(),
     "runs/top_load.sp": lambda: top_deck(vcn_load="1p", vcp_load="2p", k_start=110,
@@ -296,6 +321,7 @@ DECKS = {
     "runs/top_powerup.sp": lambda: top_deck(powerup=True, k_start=80,
                                             title="dll_tdc channel from power-up with en high, vcn at 0 V and vcp at vdd"),
     **{path: (lambda gaps=gaps: gap_deck(gaps)) for path, gaps in GAP_DECKS.items()},
+    "runs/top_lock.sp": lambda: lock_deck(),
 }
 
 
