@@ -10,7 +10,8 @@ RUNS := runs/loop.toml
 CORE := signoff/tdc_core.toml
 
 .PHONY: all tables check-tables decks check-decks unit-tests layout slice-row signoff pending test demo \
-	sim clean run-sf-fs run-crossed run-load run-powerup run-gaps run-mismatch crossed-bias crossed-blocks
+	sim clean run-sf-fs run-crossed run-load run-powerup run-gaps run-mismatch crossed-bias crossed-blocks \
+	plots plot-linearity matplotlib
 
 all: test
 
@@ -111,6 +112,30 @@ crossed-bias: layout
 crossed-blocks: layout
 	signoff sim runs/crossed.toml range --corner $(CROSSED) -j $(JOBS) --out build/runs/crossed_range
 	signoff sim runs/crossed.toml core --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/runs/crossed_core
+
+# PLOTS
+# PNGs in doc/ for the datasheet; doc/plots.md records the runs that made them
+PLOTS := build/runs/plots
+
+matplotlib:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+
+# The lock run (one core) goes on in the background while the sweep takes the other two.
+plots: layout matplotlib
+	mkdir -p $(PLOTS)
+	signoff sim runs/plots.toml top_lock --corner typical --out $(PLOTS)/top_lock > $(PLOTS)/top_lock.log 2>&1 & \
+	lock=$$!; \
+	signoff sim runs/plots.toml unit_delay --corner $(CORNERS) -j 2 --out $(PLOTS)/unit_delay; \
+	status=$$?; \
+	wait $$lock || { echo "top_lock failed: see $(PLOTS)/top_lock.log"; status=1; }; \
+	exit $$status
+	$(PYTHON) benches/plots.py unit-delay $(PLOTS)/unit_delay doc/unit_delay.png
+	$(PYTHON) benches/plots.py lock $(PLOTS)/top_lock doc/lock.png
+
+# LOG is the log of one model bench run, for example build/signoff/dll_tdc/spec/model/typical/command.log
+plot-linearity: matplotlib
+	@test -n "$(LOG)" || { echo "LOG is not set"; exit 1; }
+	$(PYTHON) benches/plots.py linearity $(LOG) doc/linearity.png $(if $(LABEL),--label "$(LABEL)")
 
 clean:
 	rm -rf build spec

@@ -53,9 +53,19 @@ Bcode codeword 0 V = 1*u(v(q0)-{vdd/2}) + 2*u(v(q1)-{vdd/2}) + 4*u(v(q2)-{vdd/2}
 .save v(vcn) v(vcp) v(en) v(ready)
 
 .control
-* WAVEFORMS
-* 50 ps steps as in the top deck, written every 2 ns
+* 50 ps steps as in the top deck, with the waveforms written every 2 ns
 tran 2.00000n 700.00000n 0 50p
+
+* FIGURES
+let wave_half = 0.5*@vdd[dc]
+set wave_half = "$&wave_half"
+meas tran en_at when v(en)=$wave_half rise=1
+meas tran ready_at when v(ready)=$wave_half rise=1
+* means over the last whole reference period
+meas tran vcn_end avg v(vcn) from=689.00000n to=699.00000n
+meas tran vcp_end avg v(vcp) from=689.00000n to=699.00000n
+
+* WAVEFORMS
 linearize v(vcn) v(vcp) v(en) v(ready)
 set wr_singlescale
 set wr_vecnames
