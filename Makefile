@@ -114,7 +114,7 @@ crossed-blocks: layout
 	signoff sim runs/crossed.toml core --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/runs/crossed_core
 
 # PLOTS
-# PNGs in doc/ for the datasheet; doc/plots.md records the runs that made them
+# PNGs in doc/ for the datasheet, with their runs recorded in doc/plots.md
 PLOTS := build/runs/plots
 
 matplotlib:
@@ -132,7 +132,7 @@ plots: layout matplotlib
 	$(PYTHON) benches/plots.py unit-delay $(PLOTS)/unit_delay doc/unit_delay.png
 	$(PYTHON) benches/plots.py lock $(PLOTS)/top_lock doc/lock.png
 
-# LOG is the log of one model bench run, for example build/signoff/dll_tdc/spec/model/typical/command.log
+# LOG is the command.log of one model bench run, for example build/runs/model_typical/spec/model/typical_sample_1/command.log
 plot-linearity: matplotlib
 	@test -n "$(LOG)" || { echo "LOG is not set"; exit 1; }
 	$(PYTHON) benches/plots.py linearity $(LOG) doc/linearity.png $(if $(LABEL),--label "$(LABEL)")

@@ -106,27 +106,33 @@ def lock_wave(text):
     return columns
 
 
-def rise_time(time, values, level):
-    """First time at which values rise through level, interpolated; None if they never do."""
-    for k in range(1, len(values)):
-        if values[k - 1] < level <= values[k]:
-            fraction = (level - values[k - 1]) / (values[k] - values[k - 1])
-            return time[k - 1] + fraction * (time[k] - time[k - 1])
-    return None
+def figures(log, names):
+    """Values of the lines 'name = number' that the deck's measures print, for the names given."""
+    found = {}
+    for name in names:
+        lines = re.findall(rf"^{name}\s*=.*$", log, re.M)
+        if not lines:
+            raise PlotError(f"no line '{name} = number'")
+        match = re.match(rf"^{name}\s*=\s*{NUMBER}(\s|$)", lines[-1])
+        if not match:
+            raise PlotError(f"garbled line: {lines[-1]!r}")
+        found[name] = float(match.group(1))
+    return found
 
 
 def read_lock(out):
     folder = run_folder(out, "top_lock", "typical")
-    conditions, vdd = run_conditions(read(folder / "run.sp"), folder / "run.sp")
+    conditions, _ = run_conditions(read(folder / "run.sp"), folder / "run.sp")
+    try:
+        times = figures(read(folder / "run.log"), ["en_at", "ready_at"])
+    except PlotError as error:
+        raise PlotError(f"{folder / 'run.log'}: {error}") from None
     path = folder / "lock_wave.txt"
     try:
         wave = lock_wave(read(path))
     except PlotError as error:
         raise PlotError(f"{path}: {error}") from None
-    enable = rise_time(wave["time"], wave["v(en)"], vdd / 2)
-    if enable is None:
-        raise PlotError(f"{path}: en never rises through half the supply")
-    return conditions, vdd, wave, enable
+    return conditions, wave, times["en_at"], times["ready_at"]
 
 
 # LINEARITY
@@ -204,26 +210,26 @@ def plot_unit_delay(out, png):
 
 
 def plot_lock(out, png):
-    conditions, vdd, wave, enable = read_lock(out)
+    conditions, wave, enable, ready = read_lock(out)
     time_us = [(t - enable) * 1e6 for t in wave["time"]]
     kept = [k for k, t in enumerate(time_us) if t >= 0]
-    ready = rise_time(wave["time"], wave["v(ready)"], vdd / 2)
     pyplot, fig, axes = figure()
-    for name in ("vcn", "vcp", "ready"):
+    labels = {"vcn": "vcn", "vcp": "vcp", "ready": f"ready, up at {(ready - enable) * 1e6:.3f} us"}
+    for name, label in labels.items():
         values = wave[f"v({name})"]
-        axes.plot([time_us[k] for k in kept], [values[k] for k in kept], label=name,
+        axes.plot([time_us[k] for k in kept], [values[k] for k in kept], label=label,
                   linestyle=":" if name == "ready" else "-")
     axes.set_xlim(0, time_us[-1])
     axes.set_xlabel("time from en rising (us)")
     axes.set_ylabel("voltage (V)")
     axes.set_title("dll_tdc lock from en rising, no hits (runs/top_lock.sp)", fontsize=10)
     axes.grid(True, alpha=0.3)
-    axes.legend(title=f"typical ({conditions})", fontsize=8, title_fontsize=8)
+    axes.legend(title=f"typical ({conditions})", fontsize=8, title_fontsize=8, loc="lower right",
+                bbox_to_anchor=(0.69, 0.06))
     save(pyplot, fig, png)
     end = len(time_us) - 1
-    print(f"en at {enable * 1e9:.2f} ns, ready "
-          + (f"{(ready - enable) * 1e6:.3f} us after en" if ready is not None else "never rises")
-          + f", at the end vcn {wave['v(vcn)'][end]:.3f} V, vcp {wave['v(vcp)'][end]:.3f} V")
+    print(f"en at {enable * 1e9:.2f} ns, ready {(ready - enable) * 1e6:.3f} us after en, "
+          f"at the end vcn {wave['v(vcn)'][end]:.3f} V, vcp {wave['v(vcp)'][end]:.3f} V")
 
 
 def plot_linearity(log_path, png, label):
@@ -237,7 +243,7 @@ def plot_linearity(log_path, png, label):
     axes.set_xticks(range(BINS))
     axes.set_xlabel("bin")
     axes.set_ylabel("DNL, INL (LSB)")
-    axes.set_title("Code density of the channel model (benches/model_bench.py)", fontsize=10)
+    axes.set_title("Channel model code density (benches/model_bench.py)", fontsize=10)
     axes.grid(True, axis="y", alpha=0.3)
     axes.legend(fontsize=8)
     save(pyplot, fig, png)

@@ -98,19 +98,38 @@ def lock_rows():
     return rows
 
 
+LOCK_LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+en_at               =  3.003100e-08
+ready_at            =  5.089900e-07
+vcn_end             =  9.965400e-01 from=  6.890000e-07 to=  6.990000e-07
+vcp_end             =  8.616700e-01 from=  6.890000e-07 to=  6.990000e-07
+Total elapsed time (seconds) = 1159.720
+"""
+
+
 def test_lock_wave_known_answer():
     wave = plots.lock_wave(wave_text(lock_rows()))
-    assert plots.rise_time(wave["time"], wave["v(en)"], 0.9) == pytest.approx(30e-9, abs=1e-15)
-    assert plots.rise_time(wave["time"], wave["v(ready)"], 0.9) == pytest.approx(509e-9, abs=1e-15)
+    assert len(wave["time"]) == 601
+    assert wave["time"][30] == pytest.approx(30e-9)
+    assert wave["v(en)"][29:32] == pytest.approx([0.0, 0.9, 1.8])
+    assert wave["v(ready)"][509] == pytest.approx(0.9)
     assert wave["v(vcn)"][-1] == pytest.approx(1.0)
     assert wave["v(vcp)"][-1] == pytest.approx(0.8)
 
 
-def test_rise_time_takes_the_rising_edge():
-    time = [0.0, 1.0, 2.0, 3.0, 4.0]
-    assert plots.rise_time(time, [1.8, 0.0, 0.0, 1.8, 1.8], 0.9) == pytest.approx(2.5)
-    assert plots.rise_time(time, [0.0, 1.8, 1.8, 0.0, 0.0], 0.9) == pytest.approx(0.5)
-    assert plots.rise_time(time, [1.8, 1.8, 0.0, 0.0, 0.0], 0.9) is None
+def test_lock_figures_known_answer():
+    found = plots.figures(LOCK_LOG, ["en_at", "ready_at", "vcn_end"])
+    assert found == {"en_at": 3.0031e-08, "ready_at": 5.0899e-07, "vcn_end": 0.99654}
+
+
+@pytest.mark.parametrize("old, new", [
+    ("ready_at            =  5.089900e-07\n", ""),
+    ("ready_at            =  5.089900e-07", "ready_at            =  failed"),
+    ("en_at               =  3.003100e-08", "en_at               =  3.0031x-08"),
+])
+def test_lock_figures_missing_or_garbled(old, new):
+    with pytest.raises(plots.PlotError):
+        plots.figures(LOCK_LOG.replace(old, new), ["en_at", "ready_at"])
 
 
 @pytest.mark.parametrize("text", [
@@ -130,15 +149,15 @@ def test_lock_from_run_folder(tmp_path):
     folder = tmp_path / "spec" / "top_lock" / "typical"
     folder.mkdir(parents=True)
     (folder / "run.sp").write_text(DECK.replace("ss, 1.62 V, -40 C", "tt, 1.8 V, 27 C").replace("1.62", "1.8"))
+    (folder / "run.log").write_text(LOCK_LOG)
     with pytest.raises(plots.PlotError, match="lock_wave.txt is missing"):
         plots.read_lock(tmp_path)
     (folder / "lock_wave.txt").write_text(wave_text(lock_rows()))
-    conditions, vdd, _, enable = plots.read_lock(tmp_path)
-    assert (conditions, vdd) == ("tt, 1.8 V, 27 C", 1.8)
-    assert enable == pytest.approx(30e-9, abs=1e-15)
-    rows = [(t, vcn, vcp, 0.0, ready) for t, vcn, vcp, _, ready in lock_rows()]
-    (folder / "lock_wave.txt").write_text(wave_text(rows))
-    with pytest.raises(plots.PlotError, match="en never rises"):
+    conditions, wave, enable, ready = plots.read_lock(tmp_path)
+    assert conditions == "tt, 1.8 V, 27 C"
+    assert (enable, ready) == (3.0031e-08, 5.0899e-07)
+    (folder / "run.log").write_text(LOCK_LOG.replace("ready_at", "ready_time"))
+    with pytest.raises(plots.PlotError, match="no line 'ready_at = number'"):
         plots.read_lock(tmp_path)
 
 
