@@ -6,7 +6,7 @@ The datasheet's three plots are PNG files in `doc/`, drawn by `benches/plots.py`
 
 The plot gives the unit delay of the DLL chain (the 32-unit delay over 32) against vcn, with vcp set by the channel's bias generator at each point, at typical, slow_cold and fast_hot. The dashed line is the locked unit, 312.5 ps.
 
-The deck, `runs/unit_delay.sp`, is the trim chain of `benches/lock_point.inc` with `benches/bias_bench.inc`, as in `benches/model_trim.sp`: the drawn 34-slice chain, the TDC line's units and the stop unit as load on both control voltages, vcn from a source and vcp from `bias_gen`. The lock search of `lock_point.inc` runs first. The sweep then steps vcn from 0.6 V to vdd in 25 mV steps, with vdd itself as the last point. Each point sends one rising edge into the chain and takes the time from tap 0 to tap 32 at half the supply. A point where tap 32 is still low at the end of the 40 ns window (a unit over 1.25 ns) is printed as such and left out of the plot.
+The deck, `runs/unit_delay.sp`, is the trim chain of `benches/lock_point.inc` with `benches/bias_bench.inc`, as in `benches/model_trim.sp`: the drawn 34-slice chain, the TDC line's units and the stop unit as load on both control voltages, vcn from a source and vcp from `bias_gen`. The lock search of `lock_point.inc` runs first. The sweep then steps vcn from 0.6 V to vdd in 25 mV steps, with vdd itself as the last point. Each point sends one rising edge into the chain and takes the time from tap 0 to tap 32 at half the supply. A point where tap 32 is still low at the end of the 40 ns window (a unit over about 1.2 ns) is printed as such and left out of the plot.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -17,7 +17,7 @@ The deck, `runs/unit_delay.sp`, is the trim chain of `benches/lock_point.inc` wi
 
 At slow_cold vcp reaches its lower rail (5 mV) at vcn = 1.25 V, so above that only the pull-down still gets faster and the curve flattens near 200 ps. At fast_hot the 32 units at vdd come to 3.81 ns, the figure of the range bench's fastest-control row in the README.
 
-Run: `signoff sim runs/plots.toml unit_delay --corner typical,slow_cold,fast_hot -j 2 --out build/runs/plots/unit_delay` on commit 217b9f7, which is the command of `make plots`. The deck and its includes have not changed since. ngspice took 1460 s (typical), 1544 s (slow_cold) and 1441 s (fast_hot), and the three runs took 48 minutes of wall time on two cores. The points that are left out run the whole 40 ns window, so they take the longest.
+Run on commit 217b9f7 with the command that `make plots` runs, `signoff sim runs/plots.toml unit_delay --corner typical,slow_cold,fast_hot -j 2 --out build/runs/plots/unit_delay`. The deck and its includes have not changed since. ngspice took 1460 s (typical), 1544 s (slow_cold) and 1441 s (fast_hot), and the three runs took 48 minutes of wall time on two cores. The points that are left out run the whole 40 ns window, so they take the longest.
 
 The plot does not cover:
 
@@ -41,7 +41,7 @@ The plot gives vcn, vcp and ready from en rising to the end of the run at typica
 
 During the 16-period hold vcn stays at vdd. It then falls in steps, one a reference period, and settles without a visible undershoot in the 2 ns samples. The ready time and the final control voltages agree with the top bench's figures in the README.
 
-Run: `signoff sim runs/plots.toml top_lock --corner typical --out build/runs/plots/top_lock` on commit 4ed97dd, which is the command of `make plots`, 1160 s of ngspice time on one core. The time axis starts at en rising as the deck measured it.
+Run on commit 4ed97dd with the command that `make plots` runs, `signoff sim runs/plots.toml top_lock --corner typical --out build/runs/plots/top_lock`, in 1160 s of ngspice time on one core. The time axis starts at en rising as the deck measured it.
 
 The plot does not cover other corners, the loop with hits, the external load, power-up with en high or a restart. The lock time of the specification is judged by the top bench from the tap edges, not from this plot.
 
