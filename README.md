@@ -1,6 +1,6 @@
 # DLL-locked 16-bin TDC channel in SKY130
 
-This is one time-to-digital converter channel for the SPAD pixel array of a direct time-of-flight sensor, at transistor level in SKY130 at 1.8 V. A 32-unit current-starved delay chain is locked to a 100 MHz reference, so each unit is 312.5 ps at every corner, and a 16-unit TDC line of the same unit, on the same two control voltages, turns the time from a SPAD hit to the next reference edge into a 17-latch thermometer code. Devices are `nfet_01v8`, `pfet_01v8` and `cap_mim_m3_1` only. The TDC line and the slice that builds both lines are drawn, and every bench simulates both lines extracted.
+This is one time-to-digital converter channel for the SPAD pixel array of a direct time-of-flight sensor, at transistor level in SKY130 at 1.8 V. A 32-unit current-starved delay chain is locked to a 100 MHz reference, so each unit is 312.5 ps at every corner, and a 16-unit TDC line of the same unit, on the same two control voltages, turns the time from a SPAD hit to the next reference edge into a 17-latch thermometer code. Devices are `nfet_01v8`, `pfet_01v8` and `cap_mim_m3_1` only. The TDC line and the slice that builds both lines are drawn, and every bench simulates both lines extracted. A behavioural model in Python (`model/`) takes its parameters from transistor runs at each corner and gives the DNL and INL of a code-density test, and a SystemVerilog decoder with sixteen 11-bit histogram counters (`rtl/`) goes through the kit's stock OpenROAD flow. The datasheet is `doc/datasheet.md`.
 
 ```
  ref ─► loop_ctrl ─► dll_chain: dummy, 32 units, dummy (34 drawn slices)
@@ -10,78 +10,96 @@ This is one time-to-digital converter channel for the SPAD pixel array of a dire
         │ └──────────► charge_pump ─► vcn ◄─ loop_cap (2 pF, reset to vdd while run is low)
         │ run, ready                   │
         │                    bias_gen (switching-state replica + ota) ─► vcp
- hit ─► hit_ctrl ─► start ─► tdc_core: dummy, 16 units, dummy (drawn) ─► q0..q16
- ref ─► hit_ctrl (flop replica, stop unit, buffers) ─► stop ─┘
+ hit ─► hit_ctrl ─► start ─► tdc_core: dummy, 16 units, dummy (drawn) ─► q0..q16 ─► tdc_histogram
+ ref ─► hit_ctrl (flop replica, stop unit, buffers) ─► stop ─┘                       (16 x 11 bits)
 ```
 
 While `en` is low the loop capacitor holds vcn at vdd (the fastest delay) and the PFD is held in reset. When `en` rises, `loop_ctrl` counts 16 reference periods before it raises `run`, which lets the loop capacitor go and the reference into the chain. The first reference edge is masked by holding the PFD's reference-side flop in reset, so tap 32's edge k is compared with tap 0's edge k+1. Until the chain is within a unit of one period (tap 23 high and tap 33 low at a tap 0 edge), and for at most 16 periods, `boost` adds 20 uA to each side of the 10 uA pump. `ready` rises 48 periods after `en`, and the histogram logic counts only while it is high. A reference loss (dn held for about 40 ns, timed by a copy of ibias on a MIM capacitor) or a slip (an up-led first comparison, or tap 23 low at two tap 0 edges in a row once ready) restarts the count. `bias_gen` sets vcp so that each unit's pull-up current matches its pull-down current. Every rising reference edge is a stop, and q0 is `valid`.
 
 ## Results
 
-Every figure below comes from one run of `make test` (the CI command, `.ci/run` on a fresh clone) on commit b2f9119 on this machine (8 cores), with both lines (the slice and the core) extracted from the drawn layout and every other block simulated from its schematic. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 125 C, low). The range rows run both temperature ends at each corner, and the worse is shown.
+Every figure below comes from one run of `make test` (the CI command, `bash .ci/run` on a fresh clone with an empty HOME) on commit bbb2cbc on this machine (8 cores), with both lines (the slice and the core) extracted from the drawn layout and every other block simulated from its schematic. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high), fast_hot (ff, 1.98 V, 125 C, low) and slow_hot (ss, 1.62 V, 125 C, high). The range rows run both temperature ends at the first three corners, and the worse is shown. The model rows are from the model (M), the logic rows from RTL simulation and the flow, and every other row from transistors with the lines extracted.
 
-| Row | Limit | typical | slow_cold | fast_hot | Bench |
-|---|---|---|---|---|---|
-| Test hits with a wrong code (11 reads) | 0 | 0 | 0 | 0 | top |
-| Lock time from enable | 2 us | 0.38 us | 0.58 us | 0.34 us | top |
-| Locked chain delay | 0.5 to 1.5 periods | 1.001 | 1.004 | 1.004 | top |
-| Mean bin width | 296.9 to 328.1 ps | 309.9 ps | 310.6 ps | 310.8 ps | top |
-| Static phase error (last 50 ns of the power window) | 60 ps | 7.2 ps | 43.4 ps | 40.2 ps | top |
-| Ripple on vcn and vcp | 10 mV | 2.7 mV | 5.2 mV | 3.0 mV | top |
-| Power, 100 MHz and 10 Mhit/s | 0.7 mW | 0.669 mW | | | top |
-| 32 units at the fastest control | 10 ns | 5.10 ns | 7.70 ns | 3.81 ns | range |
-| 32 units at the pump floor | over 10 ns | over 14.97 ns | over 14.97 ns | over 14.97 ns | range |
-| TDC unit against DLL unit (project row) | 1.5 % | 0.79 % | 0.77 % | 0.83 % | range |
-| Bias loop phase margin, worst over vcn from lock to vdd, bare and with 2 pF | 55 deg | 86.0 deg | 87.7 deg | 86.4 deg | ota |
-| Bias start-up, either rail, bare and with 2 pF | 200 ns | 145.8 ns | 194.2 ns | 132.6 ns | startup |
-| Jitter at the end of the range (stretch, .noise estimate) | 10 ps | 12.9 ps | 65.2 ps | 16.8 ps | noise |
-| Worst unit against the line's mean, 10 samples (project row) | 4 % | 6.9 to 13.1 % | 6.8 to 14.4 % | 5.9 to 9.5 % | core |
-| Unit delay sigma, 10 samples (project row) | 4 % | 4.3 to 5.4 % | 4.3 to 5.4 % | 3.3 to 4.5 % | core |
-| Worst latch sampling point against the mean, 10 samples (project row) | 10 ps | 14.4 to 46.6 ps | 13.3 to 36.2 ps | 11.5 to 42.5 ps | core |
-| Latch sampling-point sigma, 10 samples (project row) | 10 ps | 8.9 to 20.6 ps | 7.4 to 16.2 ps | 8.2 to 18.2 ps | core |
-| Sampling-point shift with the held value (project row) | 10 ps | 2.8 to 4.8 ps | 10.2 to 16.2 ps | 4.3 ps | core |
-| Stop spread over the 17 latch clocks, extracted with resistance | 10 ps | 1.22 ps | 1.03 ps | 1.36 ps | stop_tree (tdc_core) |
-| Bias loop phase margin at sf and fs (project row) | 55 deg | sf 84.8 deg | fs 87.3 deg | | ota (bias_crossed) |
-| DNL, INL, model agreement, logic, flow | | not built | | | |
+| Row | Limit | typical | slow_cold | fast_hot | slow_hot | Bench |
+|---|---|---|---|---|---|---|
+| Test hits with a wrong code (11 reads) | 0 | 0 | 0 | 0 | **1** (bin 15 reads overflow) | top |
+| Lock time from enable | 2 us | 0.38 us | 0.58 us | 0.34 us | **not locked in the run** | top |
+| Locked chain delay | 0.5 to 1.5 periods | 1.001 | 1.004 | 1.004 | 0.960 | top |
+| Mean bin width | 296.9 to 328.1 ps | 309.9 ps | 310.6 ps | 310.8 ps | 301.7 ps | top |
+| Static phase error (last 50 ns of the power window) | 60 ps | 7.2 ps | 43.4 ps | 40.2 ps | **396.4 ps** | top |
+| Ripple on vcn and vcp | 10 mV | 2.7 mV | 5.2 mV | 3.0 mV | **22.6 mV** | top |
+| Power, 100 MHz and 10 Mhit/s | 0.7 mW | 0.669 mW | | | | top |
+| 32 units at the fastest control | 10 ns | 5.10 ns | 7.70 ns | 3.81 ns | | range |
+| 32 units at the pump floor | over 10 ns | over 14.97 ns | over 14.97 ns | over 14.97 ns | | range |
+| TDC unit against DLL unit (project row) | 1.5 % | 0.79 % | 0.77 % | 0.83 % | | range |
+| Bias loop phase margin, worst over vcn from lock to vdd, bare and with 2 pF | 55 deg | 86.0 deg | 87.7 deg | 86.4 deg | 92.7 deg | ota |
+| Bias start-up, either rail, bare and with 2 pF | 200 ns | 145.8 ns | 194.2 ns | 132.6 ns | **unsettled from vdd** | startup |
+| Jitter at the end of the range (stretch, .noise estimate) | 10 ps | 12.9 ps | 65.2 ps | 16.8 ps | 15.4 ps | noise |
+| Worst DNL, 10 samples, before correction (M) | 0.3 LSB | 0.242 LSB | 0.216 LSB | 0.230 LSB | | model |
+| Worst INL, 10 samples, before correction (M) | 0.5 LSB | 0.380 LSB | 0.378 LSB | 0.352 LSB | | model |
+| Model against transistors, mean bin at the trimmed vcn (M) | 2 % | 1.17 % | 0.99 % | 1.12 % | 0.90 % | model |
+| Worst unit against the line's mean, 10 samples (project row) | 4 % | **7.0 to 13.1 %** | **6.8 to 14.4 %** | **5.9 to 9.5 %** | | model |
+| Unit delay sigma, 10 samples (project row) | 4 % | **4.3 to 5.4 %** | **4.3 to 5.4 %** | **3.3 to 4.5 %** | | model |
+| Worst latch sampling point against the mean, 10 samples (project row) | 10 ps | **14.4 to 46.6 ps** | **13.3 to 36.2 ps** | **11.5 to 42.5 ps** | | model |
+| Latch sampling-point sigma, 10 samples (project row) | 10 ps | **8.8 to 20.6 ps** | **7.4 to 16.2 ps** | **8.2 to 18.2 ps** | | model |
+| Sampling-point shift with the held value (project row) | 10 ps | 2.8 to 4.8 ps | **10.2 to 16.2 ps** | 4.3 ps | | model |
+| Self-checking logic bench failures | 0 | 0 | | | | logic |
+| Unknown outputs after reset (Icarus) | 0 | 0 | | | | logic |
+| Worst setup and hold slack, sky130hd slow and fast, 5 % derate | 0 ns | 1.944 ns, 0.195 ns | | | | flow |
+| Routing and antenna violations | 0 | 0 | | | | flow |
+| Timing derate applied, early and late | 5 % | 5 % | | | | flow |
+| Stop spread over the 17 latch clocks, extracted with resistance | 10 ps | 1.22 ps | 1.03 ps | 1.36 ps | | stop_tree (tdc_core) |
+| Bias loop phase margin at sf and fs (project row) | 55 deg | sf 84.8 deg | fs 87.3 deg | | | ota (bias_crossed) |
 
-The drawn core passes DRC (KLayout and Magic) and LVS in `signoff/tdc_core.toml`, and both planted faults are caught: the broken OTA compensation by `ota_phase_margin` and the core's missing via by LVS. The core's mismatch rows miss at every corner, because the unit and the latch are near minimum area. Every test hit read its expected code at every corner: a read while en is low, the centres of bins 0, 5, 10 and 15, a hit at the stop edge (bin 0), an overflow hit, a period with no hit, a hit in the clear after a stop, two hits in one period (the first is measured) and the hit in the power window. The jitter row is a stretch row and gates nothing. The static phase error is the mean over the last 50 ns of the power window (0.60 to 0.65 us), where slow_cold has settled. Over the whole 100 ns window slow_cold still reads 73.6 ps (top on commit c4e3f8c), because its loop settles slowly after an overshoot (`slow_cold_settling` in `signoff/pending`). What is still open is listed in `signoff/pending`, which CI prints.
+Figures in bold miss their limit, and each stands in `signoff/pending` with its reason. The drawn core passes DRC (KLayout and Magic) and LVS in `signoff/tdc_core.toml`, and all four planted faults are caught: the broken OTA compensation by `ota_phase_margin`, the core's missing via by LVS, the core's eighth unit drawn with 1.0 um pMOS starve devices by `model_agreement` (5.3 % at typical), and the decoder slip by the logic bench.
+
+At the three first corners every test hit read its expected code: a read while en is low, the centres of bins 0, 5, 10 and 15, a hit at the stop edge (bin 0), an overflow hit, a period with no hit, a hit in the clear after a stop, two hits in one period (the first is measured) and the hit in the power window. The jitter row is a stretch row and gates nothing. The static phase error is the mean over the last 50 ns of the power window (0.60 to 0.65 us), where slow_cold has settled. Over the whole 100 ns window slow_cold still reads 73.6 ps (top on commit c4e3f8c), because its loop settles slowly after an overshoot (`slow_cold_settling` in `signoff/pending`).
+
+slow_hot is the lock's fourth corner and misses four rows of top and the start-up row. The loop is slow there: boost ends at its 16-period cap with the chain at 8.9 ns, the unit's delay moves only about 10 ns/V with vcn near 1.15 V, and the pump's up source has under 0.5 V of headroom, so the error falls by about 5 % a period and, run on to 1.4 us, settles towards +89 ps. The bias generator also takes over 200 ns to bring vcp down from vdd there (`doc/failures/startup-slow-hot-from-vdd.md`). The core's mismatch rows miss at every corner, because the unit and the latch are near minimum area. What is still open is listed in `signoff/pending`, which CI prints.
 
 The top bench also prints these figures, from the same run:
 
-| Figure | typical | slow_cold | fast_hot |
-|---|---|---|---|
-| Start offset, mean of four hits | -34.3 ps | 8.3 ps | -24.3 ps |
-| vcn when locked | 0.997 V | 1.068 V | 0.982 V |
-| vcp when locked | 0.862 V | 0.438 V | 1.350 V |
-| vcp above the OTA's output sink saturation (ota bench) | 787 mV | 380 mV | 1246 mV |
-| Supply current with en low (bias generator on, stops running) | 274 uA | 193 uA | 353 uA |
-| ready after en | 0.479 us | 0.480 us | 0.479 us |
+| Figure | typical | slow_cold | fast_hot | slow_hot |
+|---|---|---|---|---|
+| Start offset, mean of four hits | -34.3 ps | 8.3 ps | -24.3 ps | -12.3 ps |
+| vcn when locked | 0.997 V | 1.068 V | 0.982 V | 1.172 V |
+| vcp when locked | 0.862 V | 0.438 V | 1.350 V | 0.747 V |
+| vcp above the OTA's output sink saturation (ota bench) | 787 mV | 380 mV | 1246 mV | 664 mV |
+| Supply current with en low (bias generator on, stops running) | 274 uA | 193 uA | 353 uA | 209 uA |
+| ready after en | 0.479 us | 0.480 us | 0.479 us | 0.480 us |
+
+### Model
+
+The model bench (`benches/model_bench.py`, doc/model.md) runs transistor decks at each corner and sample and feeds their figures to the model. A plain run trims vcn on the extracted DLL chain until 32 units span 10 ns, runs the extracted core at that vcn, and compares the chain's unit there (312.4 to 312.6 ps) with the core's mean unit (308.8 to 309.8 ps). A sampled run finds the core's own lock control, and its 16 units, the 17 latches' sampling points and a .noise estimate of the unit's jitter become the model's line. The code-density test takes 20 million reference periods of Poisson hits at 10 Mhit/s with the first hit after each stop measured, about 57,000 counts a bin. Without mismatch the test gives 0.03 LSB of DNL and 0.11 LSB of INL at every corner, which is the pile-up of the first-hit rule. The DNL and INL rows hold every one of the 10 samples at each of the three first corners.
 
 ### CPU time
 
-CPU time of the same `make test` run on this machine's 8 cores, with nothing else running, as `make test` prints it: user and system time of each `signoff run` from GNU time, and for each bench the sum of ngspice's own run time over its runs. Every bench runs one thread. The whole run took 31.5 minutes of wall time.
+CPU time of the same `make test` run on this machine's 8 cores, with nothing else running, as `make test` prints it: user and system time of each `signoff run` from GNU time, and for each bench the sum of ngspice's own run time over its runs. Every simulation runs one thread, and the flow runs on two. The whole run took 39.3 minutes of wall time.
 
 | Configuration | CPU time | Wall time |
 |---|---|---|
-| bias_crossed | 5.8 min | 3.0 min |
-| dll_tdc | 137.9 min | 26.7 min |
-| tdc_core | 3.5 min | 1.4 min |
-| all | 147.3 min | |
+| bias_crossed | 8.6 min | 4.4 min |
+| dll_tdc | 199.3 min | 33.1 min |
+| tdc_core | 3.0 min | 1.2 min |
+| all | **211.0 min** | |
 
-| Bench | Runs | ngspice time, all runs | A run at typical | Budget a run |
+| Bench | Runs | ngspice time, all runs | A run | Budget a run |
 |---|---|---|---|---|
-| top | 3 | 73.4 min | 24.6 min | 25 min |
-| core (two decks a run) | 30 (10 samples a corner) | 26.3 min | 0.8 min (sample 1) | 1.25 min |
-| range | 6 (two temperatures a corner) | 9.8 min | 1.9 and 1.5 min | 3 min |
-| ota | 3 | 5.7 min | 1.6 min | 3 min |
-| startup | 3 | 10.2 min | 3.1 min | 3 min |
-| noise | 3 | 7.8 min | 1.9 min | 3 min |
-| ota with the planted compensation fault | 3 | 5.0 min | | |
-| ota at sf and fs (bias_crossed) | 2 | 5.8 min | | |
+| top | 4 | 95.0 min | 24.2 min at typical, 23.1 to 24.0 at the others | 25 min |
+| model (plain) | 4 | 6.0 min | 1.2 min at typical, 1.8 min at slow_hot | 1.5 min |
+| model (sampled) | 30 | 22.3 min | 0.5 to 0.9 min | 1.5 min |
+| range | 6 (two temperatures a corner) | 12.5 min | 1.8 to 2.6 min | 3 min |
+| ota | 4 | 10.2 min | 1.8 min at typical, 3.7 min at slow_hot | 3 min |
+| startup | 4 | 14.6 min | 3.4 to 3.9 min | 3 min |
+| noise | 4 | 6.2 min | 1.2 to 1.7 min | 3 min |
+| ota with the planted compensation fault | 4 | 8.3 min | | |
+| model with the planted unit fault (plain) | 4 | 6.1 min | | |
+| ota at sf and fs (bias_crossed) | 2 | 8.6 min | | |
+| logic, flow, decoder fault | 1, 1, 1 | no ngspice | the flow about 9 min of wall time on two threads | 1 and 10 min |
 
-The sum is inside the 180 minutes that CI allows on two cores and the 150 minute aim. Two changes made it: the core bench runs the latch row as a deck of its own, so the idle core no longer loads the latch search (`doc/mismatch.md`), and the benches that find the lock point give the solver starting guesses for their operating points (`doc/failures/bias-bench-operating-points.md`). top at typical took 24.6 minutes, inside its 25 minute budget with little margin: the same deck took 25.1 minutes in the sign-off run of commit 7cbfa12 and 23.4 minutes in that of d723e25, as the machine's speed varied from run to run.
+The sum, 211.0 minutes, is over the 180 minutes that CI may use on two cores (`ci_cpu_time` in `signoff/pending`). The fourth corner added a top run of 23.1 minutes and a run of every other bench and fault, about 39 minutes in all, and the flow about 14 minutes on its two threads (14.4 minutes in a signoff sim of the flow on commit b87a8bf, doc/logic.md; this run does not time it on its own). Most of the total is the four top runs, whose length is set by the slow acquisition at slow_hot and slow_cold, so a faster acquisition will bring it back under. The startup bench at every corner and the ota bench at slow_hot took longer than their 3 minute budget in this run, and the plain model run at slow_hot 1.8 minutes against 1.5. top at typical took 24.2 minutes, inside its 25 minute budget.
 
-The recorded runs that CI does not make (power-up, reference gaps, sf and fs, external load, PFD and pump mismatch, crossed corners) and their results, failures included, are in `doc/loop_runs.md` and `doc/crossed_corners.md`. In those runs the channel locks and reads every test hit right from power-up with en high, with the largest external load, at sf, fs and the four other crossings, and after one, two and three missing reference edges and a 250 ns gap at every locked corner (one missing edge is ridden through, the others restart the loop and it relocks at one period). With mismatch at slow_cold (`make run-mismatch` on commit 07ad77b) one of three samples reads the bin 15 hit as overflow, because its TDC line comes out 2.5 % short against the DLL chain. The core's mismatch runs are in `doc/mismatch.md`, and the bias generator's figures in `doc/bias_generator.md`.
+The recorded runs that CI does not make (power-up, reference gaps, sf and fs, external load, PFD and pump mismatch, crossed corners) and their results, failures included, are in `doc/loop_runs.md` and `doc/crossed_corners.md`. They were made at the three first corners, before slow_hot was added. In those runs the channel locks and reads every test hit right from power-up with en high, with the largest external load, at sf, fs and the four other crossings, and after one, two and three missing reference edges and a 250 ns gap at every locked corner (one missing edge is ridden through, the others restart the loop and it relocks at one period). With mismatch at slow_cold (`make run-mismatch` on commit 07ad77b) one of three samples reads the bin 15 hit as overflow, because its TDC line comes out 2.5 % short against the DLL chain. The core's mismatch runs are in `doc/mismatch.md`, the model in `doc/model.md`, the logic and its flow in `doc/logic.md`, the bias generator's figures in `doc/bias_generator.md`, and the datasheet's plots in `doc/plots.md`.
 
 ## Ports of dll_tdc
 
@@ -121,12 +139,14 @@ Run the tests, as CI does:
 
 `make test` regenerates the gm/ID tables from the PDK and compares them with the committed copy, checks that the generated decks match their generator, runs the unit tests of the measurement code, draws the core, runs `signoff run` whole on each configuration in `signoff/` (the channel, the drawn core and the bias loop at the crossed corners), prints `signoff/pending` and the CPU time taken. It fails on SIGNOFF FAIL or ERROR.
 
-Longer runs are make targets, recorded in `doc/loop_runs.md`, `doc/crossed_corners.md` and `doc/mismatch.md`: `run-powerup`, `run-gaps`, `run-load`, `run-sf-fs`, `run-crossed`, `run-mismatch`, `crossed-bias` and `crossed-blocks`. Each of the whole-channel runs takes 1.7 GB of memory, so `JOBS` should leave room for them. `make layout` writes the GDS of the slice and the core under `build/gds` and the picture in `doc/tdc_core.png`, and `make slice-row` compares a lone extracted slice with the middle one of a row of three.
+Longer runs are make targets, recorded in `doc/loop_runs.md`, `doc/crossed_corners.md` and `doc/mismatch.md`: `run-powerup`, `run-gaps`, `run-load`, `run-sf-fs`, `run-crossed`, `run-mismatch`, `crossed-bias` and `crossed-blocks`. Each of the whole-channel runs takes 1.7 GB of memory, so `JOBS` should leave room for them. `make layout` writes the GDS of the slice and the core under `build/gds` and the picture in `doc/tdc_core.png`, and `make slice-row` compares a lone extracted slice with the middle one of a row of three. `make plots` runs the unit-delay sweep and the lock transient and draws the datasheet's plots, and `make plot-linearity LOG=...` draws the DNL and INL of one model bench log (`doc/plots.md`).
 
 ## Tools
 
 - `signoff` judges the project against the specification's limits. The project needs it, and only its verdict SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything still failing is on `signoff/pending`.
 - ngspice, the SKY130 PDK under `$PDK_ROOT`, KLayout (for the core's picture), GNU make and GNU time, and Python 3 with NumPy, gdstk and pytest (installed by `.ci/run`).
+- Icarus Verilog (iverilog and vvp), Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`, with the kit's sky130hd platform, for the logic and its flow.
+- matplotlib, only for `make plots` and `make plot-linearity`, which install it with pip when it is missing.
 
 ## Repository
 
@@ -134,9 +154,12 @@ Longer runs are make targets, recorded in `doc/loop_runs.md`, `doc/crossed_corne
 |---|---|
 | `cells/` | one block a file, hand-written SPICE |
 | `layout/` | the gdstk script that draws the slice and the core, and its picture and check scripts |
-| `benches/` | ngspice decks, their shared includes, the generator of the whole-channel decks, the figure scripts and the core and stop-tree commands |
+| `benches/` | ngspice decks, their shared includes, the generator of the whole-channel decks, the figure and plot scripts, and the model, logic, flow and stop-tree commands |
+| `model/` | the behavioural model of the channel and its code-density test |
+| `rtl/` | the histogram logic in SystemVerilog |
+| `flow/` | the script, configuration and constraints that take the logic through the stock OpenROAD flow |
 | `runs/` | the configuration and generated decks of the recorded runs |
 | `signoff/` | the locked limits, the configurations and the pending list |
 | `sizing/` | the gm/ID table generator and its generated tables |
-| `doc/` | the design review, notes on the layout, the bias generator, mismatch and the recorded runs, and one note for each design failure |
+| `doc/` | the datasheet, the design review, notes on the layout, the bias generator, mismatch, the model, the logic, the plots and the recorded runs, and one note for each design failure |
 | `tests/` | unit tests of the measurement code, planted faults and test inputs |

@@ -47,16 +47,16 @@ The plot does not cover other corners, the loop with hits, the external load, po
 
 ## DNL and INL (`doc/linearity.png`)
 
-The plot gives the DNL (bars) and INL (line) of bins 0 to 15 from the channel model's code density at one corner and mismatch sample, read from the `bin K:` lines of a model bench log. At typical, sample 1, the worst |DNL| is 0.222 LSB (bin 11) and the worst |INL| 0.215 LSB (bin 9).
+The plot gives the DNL (bars) and INL (line) of bins 0 to 15 from the channel model's code density at one corner and mismatch sample, read from the `bin K:` lines of a model bench log. It is the sample with the worst |DNL| of the sign-off run's 30 (typical, sample 5): 0.242 LSB at bin 10, with a worst |INL| of 0.250 LSB. The worst |INL| of the 30 is 0.380 LSB, in typical sample 4.
 
-Run: `signoff sim signoff/dll_tdc.toml model --corner typical --samples 2 -j 1 --out build/runs/model_typical` in a clone of commit 55d8088 (main) after `make layout`, 190 s of wall time for the plain run and two samples. `signoff sim` exited with status 1 because the core's mismatch rows missed, as they do in the sign-off run. The plot was drawn with `make plot-linearity LOG=<clone>/build/runs/model_typical/spec/model/typical_sample_1/command.log`, and the legend takes the corner and sample from the log's folder and its `header.spice`.
+The log is that of the sign-off run of commit bbb2cbc (`bash .ci/run` on a fresh clone, `build/signoff/dll_tdc/spec/model/typical_sample_5/command.log`), and the plot was drawn from it with `make plot-linearity LOG=<clone>/build/signoff/dll_tdc/spec/model/typical_sample_5/command.log`. The legend takes the corner and sample from the log's folder and its `header.spice`.
 
-The plot does not cover other corners or samples (sample 2 at typical gave 0.176 LSB DNL and 0.258 LSB INL), and it is the model's code density, not a transistor-level histogram. `tests/cases/model_linearity.log` is a hand-written log in the same line format, used only by the tests.
+The plot does not cover the other 29 samples, whose figures are in the datasheet, and it is the model's code density, not a transistor-level histogram. `tests/cases/model_linearity.log` is a hand-written log in the same line format, used only by the tests.
 
 ## Remaking the plots
 
     make plots
-    signoff sim signoff/dll_tdc.toml model --corner typical --samples 2 -j 1 --out build/runs/model_typical
-    make plot-linearity LOG=build/runs/model_typical/spec/model/typical_sample_1/command.log
+    make test
+    make plot-linearity LOG=build/signoff/dll_tdc/spec/model/typical_sample_5/command.log
 
 `make plots` runs the lock on one core in the background while the sweep takes two, so it uses three cores for about 50 minutes. Both targets install matplotlib with pip if it is missing, because CI does not have it.
