@@ -11,6 +11,7 @@ Counting ones, rather than looking for the transition, means that a single bubbl
 | 17 | overflow, sets the `overflow` flag |
 
 A code counts only while both `valid` and `ready` were high in its period. `valid` is q0, so a stray latch in an empty line is not taken for a hit.
+The model's `decode` counts ones without looking at q0, so a period with q0 low and another latch high would be a bin there and no hit here. The model produces no such period, and the bench's vectors hold none.
 
 We give overflow a sticky flag, not a counter of its own. An overflow hit carries no range, and the read address reaches exactly the sixteen bins.
 
