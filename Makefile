@@ -10,7 +10,7 @@ RUNS := runs/loop.toml
 CORE := signoff/tdc_core.toml
 
 .PHONY: all tables check-tables decks check-decks unit-tests layout slice-row signoff pending test demo \
-	sim clean run-sf-fs run-crossed run-load run-powerup run-gaps run-mismatch crossed-bias crossed-blocks \
+	sim clean run-sf-fs run-crossed run-load run-powerup run-gaps run-mismatch run-ready crossed-bias crossed-blocks \
 	plots plot-linearity matplotlib
 
 all: test
@@ -101,6 +101,10 @@ run-gaps:
 
 run-mismatch:
 	signoff sim $(RUNS) top_mismatch --corner slow_cold --samples 3 -j $(JOBS) --out build/runs/top_mismatch
+
+# codes read while ready is high, with the largest external load, from enable and after a restart
+run-ready:
+	signoff sim $(RUNS) top_ready --corner $(CORNERS),slow_hot -j $(JOBS) --out build/runs/top_ready
 
 # bias generator at the crossed corners; results go into doc/crossed_corners.md
 CROSSED := sf,fs,ff_low_vdd,ss_high_vdd,ff_passives_high,ss_passives_low

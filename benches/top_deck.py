@@ -41,6 +41,11 @@ GAP_DECKS = {
 GAP_SETTLE = 70
 CROSSING_SLOTS = 12     # rises and falls of run and of ready measured in the gap run
 
+# ready run: hits at bin centres in every period, a 100 ns gap in ref, codes read before the logic's edge
+READY_BINS = (8, 15)
+READY_GAP = 10
+READ_AFTER = 4.8e-9
+
 
 def ref_edge(k):
     """Time at which rising edge k (0, 1, ...) of ref crosses half the supply."""
@@ -289,6 +294,67 @@ def gap_deck(gaps):
     return deck
 
 
+def ready_deck(vcn_load="1p", vcp_load="2p", k_gap=110, k_end=215):
+    """Lock with the largest external load, a 100 ns gap in ref, and a relock, with a hit in every
+    period. The code and ready are read in every period where the histogram logic takes them."""
+    t_enable = 30e-9
+    first = first_run_edge(t_enable)
+    missing = list(range(k_gap, k_gap + READY_GAP))
+    stops = [k for k in range(first, k_end) if k not in missing]
+    t_stop = ref_edge(k_end - 1) + 6e-9
+    bins = [READY_BINS[n % len(READY_BINS)] for n in range(len(stops))]
+    hits = [ref_edge(k) - (b + 0.5) * BIN for k, b in zip(stops, bins)]
+    deck = Deck(f"dll_tdc channel with {vcn_load[:-1]} pF on vcn and {vcp_load[:-1]} pF on vcp: codes read while ready "
+                "is high, from enable and after a 100 ns gap in ref",
+                "written by benches/top_deck.py; edit the generator, not this deck")
+    header(deck, ("tdc_slice", "dll_chain", "tdc_core", "hit_ctrl", "bias_gen", "dll_tdc"))
+    deck.add("vdd vdd 0 {vdd}", "vss vss 0 0", "Iib vdd ibias 10u", "", "* STIMULI",
+             "* 100 ohm sources with 60 ps edges stand in for the pad drivers")
+    deck.add(*pwl("vref", "refs", ref_points(t_stop, missing)))
+    deck.add("Rref refs ref 100")
+    deck.add(*pwl("ven", "ens", [(0.0, 0), (t_enable, 0), (t_enable + EDGE, 1)]))
+    deck.add("Ren ens en 1k")
+    deck.add("* hits at the centres of bins " + " and ".join(map(str, READY_BINS)) + " in turn, one a period")
+    deck.add(*pwl("vhit", "hits", pulse_points(hits)))
+    deck.add("Rhit hits hit 100")
+    channel(deck, vcn_load, vcp_load)
+
+    deck.add("", "* MEASURES",
+             f".meas tran sched_ten param='{t_enable:.6e}'",
+             f".meas tran sched_gap_start param='{ref_edge(k_gap):.6e}'",
+             f".meas tran sched_gap_end param='{ref_edge(k_gap + READY_GAP):.6e}'",
+             ".meas tran vdd_level find v(vdd) at=1n")
+    deck.add("", "* READS",
+             f"* code and ready {READ_AFTER * 1e9:g} ns after each stop, just before the logic's falling edge",
+             f".meas tran read_slots param='{len(stops)}'")
+    for n, (k, b) in enumerate(zip(stops, bins), start=1):
+        at = fmt(ref_edge(k) + READ_AFTER)
+        deck.add(f".meas tran rt{n} param='{ref_edge(k) + READ_AFTER:.6e}'",
+                 f".meas tran rx{n} param='{b + 1}'",
+                 f".meas tran rc{n} find v(codeword) at={at}",
+                 f".meas tran rr{n} find v(ready) at={at}")
+
+    deck.add("", "* RESTARTS",
+             "* rises and falls of run and ready; the last slot of each must stay empty",
+             f".meas tran crossing_slots param='{CROSSING_SLOTS}'")
+    for node, signal in (("run", "v(xdut.run)"), ("ready", "v(ready)")):
+        for k in range(1, CROSSING_SLOTS + 1):
+            deck.add(f".meas tran {node}_rise{k} when {signal}={{vdd/2}} rise={k}",
+                     f".meas tran {node}_fall{k} when {signal}={{vdd/2}} fall={k}")
+        deck.add(f".meas tran {node}_last find {signal} at={fmt(t_stop - 1e-9)}")
+
+    slots = len(stops) + 1
+    deck.add("", "* CHAIN DELAY",
+             "* tap 0 and tap 32 rising edges, paired by the figure script inside each run of the chain",
+             f".meas tran edge_slots param='{slots}'")
+    for k in range(1, slots + 1):
+        deck.add(f".meas tran ea{k} when v(xdut.tap0)={{vdd/2}} rise={k}",
+                 f".meas tran eb{k} when v(xdut.tap32)={{vdd/2}} rise={k}")
+    deck.add("", ".options klu", f".tran 50p {fmt(t_stop)}", "",
+             ".save v(vdd) v(ref) v(hit) v(vcn) v(vcp) v(codeword) v(ready) v(xdut.run) v(xdut.tap0) v(xdut.tap32)")
+    return deck
+
+
 def lock_deck(t_stop=0.7e-6, step=2e-9):
     """Enable and lock with no hits, writing vcn, vcp, en and ready to lock_wave.txt."""
     t_enable = 30e-9
@@ -332,6 +398,7 @@ DECKS = {
                                             title="dll_tdc channel from power-up with en high, vcn at 0 V and vcp at vdd"),
     **{path: (lambda gaps=gaps: gap_deck(gaps)) for path, gaps in GAP_DECKS.items()},
     "runs/top_lock.sp": lambda: lock_deck(),
+    "runs/top_ready.sp": lambda: ready_deck(),
 }
 
 
