@@ -4,7 +4,7 @@
 * complete the channel's load on both control voltages; their latches load only the taps.
 vtrim trim_src 0 pulse(0 {vdd} 1n 60p 60p 20n 40n)
 Rtrim trim_src trim_in 100
-xtrim trim_in trim_tap0 trim_tap32 trim_q23 trim_q33 vcn vcp vdd vss dll_chain
+xtrim trim_in trim_tap0 trim_tap32 trim_q0 trim_q2 trim_q23 trim_q33 vcn vcp vdd vss dll_chain
 xload0 vss load0 vcn vcp vdd vss delay_unit
 xload1 vdd load1 vcn vcp vdd vss delay_unit
 xload2 vss load2 vcn vcp vdd vss delay_unit

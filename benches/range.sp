@@ -24,7 +24,7 @@ xbias vcn vcp ibias vdd vss bias_gen
 vin ins 0 pwl(0 0 1n 0 1.06n {vdd})
 Rin ins in 100
 Rstart ins start 100
-xchain in tap0 tap32 q23 q33 vcn vcp vdd vss dll_chain
+xchain in tap0 tap32 q0 q2 q23 q33 vcn vcp vdd vss dll_chain
 xcore start vss vcn vcp q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 vdd vss tdc_core
 Cw_start start vss 2f
 

@@ -213,7 +213,8 @@ def top_deck(vcn_load="", vcp_load="", k_start=55, powerup=False, title=None):
     deck.add(f".meas tran ivdd_power avg i(vdd) {window}",
              f".meas tran ivdd_idle avg i(vdd) from=2n to={fmt(max(t_enable, 20e-9))}",
              ".meas tran vdd_level find v(vdd) at=1n",
-             f".meas tran ready_at when v(ready)={{vdd/2}} rise=1")
+             f".meas tran ready_at when v(ready)={{vdd/2}} rise=1",
+             f".meas tran ready_fall when v(ready)={{vdd/2}} fall=1")
     for offset, (name, _, _) in enumerate(TESTS):
         stop = ref_edge(k_test + offset)
         if name in OFFSET_HITS:

@@ -124,6 +124,26 @@ def loop_figures(values, edges):
     return result, None
 
 
+def ready_figures(values, edges):
+    """When ready rises, and the largest phase error of a comparison made while it is high."""
+    if "ready_at" not in values:
+        return {}, ["ready: does not rise in the run, so ready_us and ready_phase_ps are not given"]
+    rise = values["ready_at"]
+    fall = values.get("ready_fall", float("inf"))
+    if fall <= rise:
+        raise MeasureError("ready falls before it first rises")
+    taps0, taps32 = pfd_edges(edges)
+    errors = [abs(taps32[k] - taps0[k + 1]) for k in range(len(taps32))
+              if k + 1 < len(taps0) and rise <= taps0[k + 1] < fall]
+    result = {"ready_us": (rise - need(values, "sched_ten")) * 1e6}
+    report = [] if fall == float("inf") else [f"ready: falls at {fall * 1e6:.4f} us"]
+    if not errors:
+        report.append("ready: no comparison is made while ready is high, so ready_phase_ps is not given")
+    else:
+        result["ready_phase_ps"] = max(errors) * 1e12
+    return result, report
+
+
 def hit_figures(values):
     errors = 0
     report = []
@@ -163,7 +183,6 @@ def supply_figures(values):
         "ripple_mv": ripple * 1e3,
         "vcn_lock_v": need(values, "vcn_mean"),
         "vcp_lock_v": need(values, "vcp_mean"),
-        "ready_us": (need(values, "ready_at") - need(values, "sched_ten")) * 1e6,
     }
 
 
@@ -175,6 +194,9 @@ def figures(text):
         report.append(f"loop: {unlocked}")
     result.update(hits)
     result.update(supply_figures(values))
+    ready, lines = ready_figures(values, edges)
+    result.update(ready)
+    report += lines
     return result, report
 
 

@@ -1,10 +1,11 @@
-* 32-unit DLL chain between two dummy slices; latch clocks held low but on taps 21, 22, 23 and 33
-.subckt dll_chain in tap0 tap32 q23 q33 vcn vcp vdd vss
+* 32-unit DLL chain between two dummy slices; latch clocks held low but on taps 0, 2, 23 and 33
+.subckt dll_chain in tap0 tap32 q0 q2 q23 q33 vcn vcp vdd vss
 
 * SLICES
-xs0 in t0 vss q0 vcn vcp vdd vss tdc_slice
+* taps 0 and 2 are sampled at each tap 32 edge for the lock window
+xs0 in t0 tap32 q0 vcn vcp vdd vss tdc_slice
 xs1 t0 t1 vss q1 vcn vcp vdd vss tdc_slice
-xs2 t1 t2 vss q2 vcn vcp vdd vss tdc_slice
+xs2 t1 t2 tap32 q2 vcn vcp vdd vss tdc_slice
 xs3 t2 t3 vss q3 vcn vcp vdd vss tdc_slice
 xs4 t3 t4 vss q4 vcn vcp vdd vss tdc_slice
 xs5 t4 t5 vss q5 vcn vcp vdd vss tdc_slice
@@ -23,9 +24,8 @@ xs17 t16 t17 vss q17 vcn vcp vdd vss tdc_slice
 xs18 t17 t18 vss q18 vcn vcp vdd vss tdc_slice
 xs19 t18 t19 vss q19 vcn vcp vdd vss tdc_slice
 xs20 t19 t20 vss q20 vcn vcp vdd vss tdc_slice
-* clocked by tap 32 only to load both PFD inputs alike
-xs21 t20 t21 tap32 q21 vcn vcp vdd vss tdc_slice
-xs22 t21 t22 tap32 q22 vcn vcp vdd vss tdc_slice
+xs21 t20 t21 vss q21 vcn vcp vdd vss tdc_slice
+xs22 t21 t22 vss q22 vcn vcp vdd vss tdc_slice
 * taps 23 and 33 are sampled at each tap 0 edge for the slip check and the end of acquisition
 xs23 t22 t23 tap0 q23 vcn vcp vdd vss tdc_slice
 xs24 t23 t24 vss q24 vcn vcp vdd vss tdc_slice
@@ -40,7 +40,7 @@ xs32 t31 t32 vss q32 vcn vcp vdd vss tdc_slice
 xs33 t32 t33 tap0 q33 vcn vcp vdd vss tdc_slice
 
 * TAP BUFFERS
-* identical pairs on tap 0 and tap 32, so both PFD paths match
+* identical pairs on tap 0 and tap 32, each with two latch clocks, so both PFD paths match
 XPa1 ax t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNa1 ax t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPa2 tap0 ax vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94

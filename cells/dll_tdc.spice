@@ -2,8 +2,8 @@
 .subckt dll_tdc ref en hit ibias q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 valid ready vcn vcp vdd vss
 
 * LOOP
-xctrl ref en up dnb q23 q33 ibias refg rsta rstb run boost ready vdd vss loop_ctrl
-xchain refg tap0 tap32 q23 q33 vcn vcp vdd vss dll_chain
+xctrl ref en up dnb qw0 qw2 q23 q33 ibias refg rsta rstb run boost ready vdd vss loop_ctrl
+xchain refg tap0 tap32 qw0 qw2 q23 q33 vcn vcp vdd vss dll_chain
 xpfd tap0 tap32 rsta rstb up upb dn dnb vdd vss pfd
 xpump up upb dn dnb boost vcn ibias vdd vss charge_pump
 xcap vcn run vdd vss loop_cap

@@ -1,4 +1,4 @@
-.subckt loop_ctrl ref en up dnb q23 q33 ibias refg rsta rstb run boost ready vdd vss
+.subckt loop_ctrl ref en up dnb qw0 qw2 q23 q33 ibias refg rsta rstb run boost ready vdd vss
 
 * CLOCK
 * the counter and the mask flop move on the falling edge of ref
@@ -66,21 +66,23 @@ XNQ23 q23b q23 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xnear setnear runi near nearb vdd vss loop_ctrl_srlatch
 
 * SLIPS
-* An up-led first comparison means the chain started slower than one period. Once ready, tap 23
-* sampled by tap 0 must read high, or the chain is past about 1.39 periods. One low reading is
-* not enough: a single missing reference edge leaves the chain empty for a period, and tap 23
-* then reads low once although the delay is right. Two low readings in a row, registered on the
-* falling edge of ref, restart the loop, so no glitch of the two readings can reach clr.
+* An up-led first comparison means the chain started slower than one period. Once ready has risen,
+* tap 23 sampled by tap 0 must read high, or the chain is past about 1.39 periods. Before that a
+* fast chain reads tap 23 low too, after its pulse has passed, so the rule waits for the first
+* rise of ready and stays armed when ready falls again. One low reading is not enough: a single
+* missing reference edge leaves the chain empty for a period, and tap 23 then reads low once
+* although the delay is right. Two low readings in a row, registered on the falling edge of ref,
+* restart the loop, so no glitch of the two readings can reach clr.
 XPF1 sfx led_upb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPF2 slipf led_dn sfx vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNF1 slipf led_upb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNF2 slipf led_dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlast q23 clkp clkn q23p vdd vss loop_ctrl_dff
-* low = NOR(readyb, q23, q23p)
-XPD1 sdl1 readyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* low = NOR(armb, q23, q23p)
+XPD1 sdl1 armb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPD2 sdl2 q23 sdl1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPD3 low q23p sdl2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XND1 low readyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XND1 low armb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XND2 low q23 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XND3 low q23p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xslip low clkp clkn slipd vdd vss loop_ctrl_dff
@@ -103,45 +105,102 @@ XPK1 clr keep1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XPK2 clr keep2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNK1 clr keep1 nk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNK2 nk keep2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* clr drives six flops
+* clrb drives the run, acquisition, ready and arm latches
 XPK3 clrb clr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNK3 clrb clr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPK4 clrd clrb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XNK4 clrd clrb vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-Cwclr clrd vss 2f
+
+* LOCK WINDOW
+* At a tap 32 edge the next reference edge has passed tap 0 (qw0 high) and not yet tap 2 (qw2 low)
+* when the chain is within about a unit of one period. Tap 32's buffer and the latch's own
+* sampling point shift the window up, so its lower edge lies 100 to 180 ps below the lock point
+* and its upper one about 350 to 500 ps above. Taps 31 and 33 read at a tap 0 edge are shifted the
+* other way by the same cause, and their window began above the lock point at slow_cold. Each
+* reading is registered on the falling edge of ref, as the slip rule's are; missd is the last
+* reading out of the window and missdd the one before it.
+XPQW qw2b qw2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNQW qw2b qw2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* miss = NAND(qw0, qw2b)
+XPM1 miss qw0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPM2 miss qw2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNM1 miss qw0 nm1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNM2 nm1 qw2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmiss1 miss clkp clkn missd vdd vss loop_ctrl_dff
+xmiss2 missd clkp clkn missdd vdd vss loop_ctrl_dff
+
+* COUNTER CLEAR
+* cclr = clr, or a reading out of the window once acquisition has ended; it empties only the
+* counter, so run stays set and the count starts again from the next reading in the window
+XPX1 amb acq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPX2 amb missd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNX1 amb acq nx1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNX2 nx1 missd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPX3 cclr clrb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPX4 cclr amb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNX3 cclr clrb nx3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNX4 nx3 amb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* cclr drives six flops
+XPK5 cclrb cclr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNK5 cclrb cclr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPK4 cclrd cclrb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XNK4 cclrd cclrb vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+Cwclr cclrd vss 2f
 
 * HOLD COUNTER
-* Six ripple stages count falling edges of ref: run at 16, boost up to 32, ready and stop at 48.
-* en releases clr without a synchroniser, so an en edge near a falling ref edge can move the
-* hold by one period, which does not matter.
+* Six ripple stages count falling edges of ref: run at 16, boost up to 32, where acquisition ends.
+* From then on each reading out of the window empties the counter, and c4 next rising, after 16
+* readings in a row inside the window, sets ready; the count stops while ready is high. en
+* releases clr without a synchroniser, so an en edge near a falling ref edge can move the hold by
+* one period, which does not matter.
 XPG1 cgx ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPG2 cgx readyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNG1 cgx ref ngx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNG2 ngx readyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPG3 count cgx vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNG3 count cgx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc0 count clrd clrb c0 c0b vdd vss loop_ctrl_toggle
-xc1 c0 clrd clrb c1 c1b vdd vss loop_ctrl_toggle
-xc2 c1 clrd clrb c2 c2b vdd vss loop_ctrl_toggle
-xc3 c2 clrd clrb c3 c3b vdd vss loop_ctrl_toggle
-xc4 c3 clrd clrb c4 c4b vdd vss loop_ctrl_toggle
-xc5 c4 clrd clrb c5 c5b vdd vss loop_ctrl_toggle
+xc0 count cclrd cclrb c0 c0b vdd vss loop_ctrl_toggle
+xc1 c0 cclrd cclrb c1 c1b vdd vss loop_ctrl_toggle
+xc2 c1 cclrd cclrb c2 c2b vdd vss loop_ctrl_toggle
+xc3 c2 cclrd cclrb c3 c3b vdd vss loop_ctrl_toggle
+xc4 c3 cclrd cclrb c4 c4b vdd vss loop_ctrl_toggle
+xc5 c4 cclrd cclrb c5 c5b vdd vss loop_ctrl_toggle
 
-* DECODE
-* ready = c5 c4
-XPY1 readyb c5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPY2 readyb c4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNY1 readyb c5 ny1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ACQUISITION END
+* acq is set when c5 first rises, at 32 periods, and only clr clears it
+xacq c5 clrb acq acqb vdd vss loop_ctrl_srlatch
+
+* READY
+* set by c4 once acquisition has ended; cleared by clr or by two readings in a row out of the
+* window, so one reading moved by jitter does not drop it
+XPY1 setrb acq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPY2 setrb c4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNY1 setrb acq ny1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNY2 ny1 c4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPY3 setr setrb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNY3 setr setrb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* rstr = clrb and not (missd and missdd)
+XPZ1 twomb missd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPZ2 twomb missdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNZ1 twomb missd nz1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNZ2 nz1 missdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPZ3 rstrb twomb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPZ4 rstrb clrb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNZ3 rstrb twomb nz3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNZ4 nz3 clrb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPZ5 rstr rstrb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNZ5 rstr rstrb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xready setr rstr readyl readyb vdd vss loop_ctrl_srlatch
+* arm is set at the first rise of ready and only clr clears it
+xarm readyl clrb arm armb vdd vss loop_ctrl_srlatch
 XPY4 ready readyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNY4 ready readyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* boost = c4, not c5, not near lock and no up-led comparison yet
+
+* boost = c4, not past acquisition, not near lock and no up-led comparison yet
 XPW1 boostb c4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPW2 boostb c5b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPW2 boostb acqb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPW3 boostb led_upb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPW5 boostb nearb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNW1 boostb c4 nw1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNW2 nw1 c5b nw2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNW2 nw1 acqb nw2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNW3 nw2 led_upb nw3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNW5 nw3 nearb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPW4 boost boostb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

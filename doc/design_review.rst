@@ -198,8 +198,8 @@ changes that followed it.
      - The hold covered neither power-up nor vcp.
      - serious
      - A power-on reset clears the counter; an up-led first comparison after
-       release, or tap 23 reading low at two tap 0 edges in a row once ready
-       is high, restarts the hold.
+       release, or tap 23 reading low at two tap 0 edges in a row once the
+       chain has reached the near window, restarts the hold.
      - ``make run-powerup``
    * - R20
      - A shield drawn in the core but not in the slice loaded only the core's
@@ -246,9 +246,15 @@ changes that followed it.
      - At power-up the code holds random states until the stop path is
        biased.
      - minor
-     - A ``ready`` output rises 32 periods after run; the logic counts only
+     - A ``ready`` output, which rises as R22 sets; the logic counts only
        while it is high.
      - top prints ready_us
+   * - R22
+     - With the largest load, ready (a count of 48) rose with the chain 0.8
+       to 1.2 ns short; bin 15 read overflow.
+     - serious
+     - ready needs 16 readings in a row inside a one-unit window.
+     - ``make run-ready``; ready_locked on top
    * - R24
      - DNL is met, but the latches spend most of its margin: from the core's
        fixed-seed samples, bin k is unit k+1 plus the difference of the

@@ -77,6 +77,7 @@ Bcode codeword 0 V = 1*u(v(q0)-{vdd/2}) + 2*u(v(q1)-{vdd/2}) + 4*u(v(q2)-{vdd/2}
 .meas tran ivdd_idle avg i(vdd) from=2n to=20.00000n
 .meas tran vdd_level find v(vdd) at=1n
 .meas tran ready_at when v(ready)={vdd/2} rise=1
+.meas tran ready_fall when v(ready)={vdd/2} fall=1
 .meas tran th_b0 when v(hit)={vdd/2} rise=1 td=901.37375n
 .meas tran tr_b0 when v(ref)={vdd/2} rise=1 td=901.53000n
 .meas tran ts_b0 when v(xdut.stop)={vdd/2} rise=1 td=902.03000n

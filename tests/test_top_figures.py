@@ -282,3 +282,41 @@ def test_old_power_up_runs_stop_measuring_before_the_window_ends(corner):
     assert edges[-1][1] < values["sched_tphase_end"]
     with pytest.raises(tf.MeasureError, match="fewer than four PFD comparisons"):
         tf.figures(log)
+
+
+def test_phase_error_while_ready_is_high():
+    # ready rises at 570 ns: settle is then 5 ps long, and a chain 300 ps short until 1.03 us reads 300
+    result, _ = tf.figures(make_log(settle))
+    assert result["ready_phase_ps"] == pytest.approx(5.0, abs=0.01)
+    result, _ = tf.figures(make_log(lambda k, t: PERIOD - (300e-12 if t < T_TEST + 30e-9 else 0.0)))
+    assert result["ready_phase_ps"] == pytest.approx(300.0, abs=0.01)
+
+
+def test_ready_phase_picks_the_largest_magnitude_in_either_order():
+    for signs in ((1, -1), (-1, 1)):
+        def bumps(k, t, signs=signs):
+            if 0.7e-6 < t < 0.75e-6:
+                return PERIOD + signs[0] * 20e-12
+            if 0.8e-6 < t < 0.85e-6:
+                return PERIOD + signs[1] * 45e-12
+            return PERIOD
+        result, _ = tf.figures(make_log(bumps))
+        assert result["ready_phase_ps"] == pytest.approx(45.0, abs=1e-3)
+
+
+def test_ready_phase_stops_where_ready_falls():
+    def late_bump(k, t):
+        return PERIOD + (90e-12 if t > 0.9e-6 else 0.0)
+    result, report = tf.figures(make_log(late_bump) + "ready_fall = 0.85e-6\n")
+    assert result["ready_phase_ps"] == pytest.approx(0.0, abs=1e-3)
+    assert "ready: falls at 0.8500 us" in report
+    result, _ = tf.figures(make_log(late_bump))
+    assert result["ready_phase_ps"] == pytest.approx(90.0, abs=1e-3)
+
+
+def test_ready_that_never_rises_gives_no_ready_figures():
+    log = "\n".join(line for line in make_log(settle).splitlines() if not line.startswith("ready_at"))
+    result, report = tf.figures(log)
+    assert "ready_us" not in result and "ready_phase_ps" not in result
+    assert any(line.startswith("ready: does not rise") for line in report)
+    assert result["code_errors"] == 0

@@ -4,9 +4,9 @@ This is one time-to-digital converter channel for the SPAD pixel array of a dire
 
 ```
  ref ─► loop_ctrl ─► dll_chain: dummy, 32 units, dummy (34 drawn slices)
-        │ │ │ mask      tap 0 │        taps 23, 33 │        │ tap 32
+        │ │ │ mask      tap 0 │    taps 23, 31, 33 │        │ tap 32
         │ │ └───────────► pfd ◄──────────────────────────────┘
-        │ │ boost           │ up, dn         (near lock, slip)
+        │ │ boost           │ up, dn         (near lock, lock window, slip)
         │ └──────────► charge_pump ─► vcn ◄─ loop_cap (2 pF, reset to vdd while run is low)
         │ run, ready                   │
         │                    bias_gen (switching-state replica + ota) ─► vcp
@@ -14,7 +14,7 @@ This is one time-to-digital converter channel for the SPAD pixel array of a dire
  ref ─► hit_ctrl (flop replica, stop unit, buffers) ─► stop ─┘                       (16 x 11 bits)
 ```
 
-While `en` is low the loop capacitor holds vcn at vdd (the fastest delay) and the PFD is held in reset. When `en` rises, `loop_ctrl` counts 16 reference periods before it raises `run`, which lets the loop capacitor go and the reference into the chain. The first reference edge is masked by holding the PFD's reference-side flop in reset, so tap 32's edge k is compared with tap 0's edge k+1. Until the chain is within a unit of one period (tap 23 high and tap 33 low at a tap 0 edge), and for at most 16 periods, `boost` adds 20 uA to each side of the 10 uA pump. `ready` rises 48 periods after `en`, and the histogram logic counts only while it is high. A reference loss (dn held for about 40 ns, timed by a copy of ibias on a MIM capacitor) or a slip (an up-led first comparison, or tap 23 low at two tap 0 edges in a row once ready) restarts the count. `bias_gen` sets vcp so that each unit's pull-up current matches its pull-down current. Every rising reference edge is a stop, and q0 is `valid`.
+While `en` is low the loop capacitor holds vcn at vdd (the fastest delay) and the PFD is held in reset. When `en` rises, `loop_ctrl` counts 16 reference periods before it raises `run`, which lets the loop capacitor go and the reference into the chain. The first reference edge is masked by holding the PFD's reference-side flop in reset, so tap 32's edge k is compared with tap 0's edge k+1. Until the chain is within a unit of one period (tap 23 high and tap 33 low at a tap 0 edge), and for at most 16 periods, `boost` adds 20 uA to each side of the 10 uA pump. Acquisition ends 32 periods after `en`. From then on each tap 0 edge reads the chain against a lock window of a unit either side of one period (tap 31 high and tap 33 low), and `ready` rises after 16 readings in a row inside the window. It falls at the second reading in a row outside the window, and the histogram logic counts only while it is high. A reference loss (dn held for about 40 ns, timed by a copy of ibias on a MIM capacitor) or a slip (an up-led first comparison, or tap 23 low at two tap 0 edges in a row once the chain has reached the near window) restarts the count and clears `ready`. `bias_gen` sets vcp so that each unit's pull-up current matches its pull-down current. Every rising reference edge is a stop, and q0 is `valid`.
 
 ## Results
 
@@ -112,7 +112,7 @@ The recorded runs that CI does not make (power-up, reference gaps, sf and fs, ex
 | ibias | input | 10 uA sunk by the channel |
 | q0 to q16 | output | thermometer code; latch k samples tap k at each stop and holds it for the period |
 | valid | output | a hit was measured at the last stop (q0, buffered) |
-| ready | output | high 48 periods after en (or after a restart); codes count only while it is high |
+| ready | output | high once the chain has stayed within a unit of one period for 16 periods in a row after acquisition; low at the second period in a row outside that window and at a restart; codes count only while it is high |
 | vcn, vcp | output | starve biases for the TDC lines of other channels |
 
 | Condition | Min | Typical | Max | Unit |

@@ -6,7 +6,7 @@ The channel measures the time from a SPAD hit to the next edge of a 100 MHz refe
 
 ```
  ref ─► loop_ctrl ─► dll_chain: dummy, 32 units, dummy (34 drawn slices)
-        │ │ │ mask      tap 0 │        taps 23, 33 │        │ tap 32
+        │ │ │ mask      tap 0 │    taps 23, 31, 33 │        │ tap 32
         │ │ └───────────► pfd ◄──────────────────────────────┘
         │ │ boost           │ up, dn
         │ └──────────► charge_pump ─► vcn ◄─ loop_cap (2 pF, reset to vdd while run is low)
@@ -24,13 +24,13 @@ The channel measures the time from a SPAD hit to the next edge of a 100 MHz refe
 | tdc_core | 18 slices with the balanced stop tree; drawn and extracted |
 | pfd, charge_pump, loop_cap | tri-state PFD, 10 uA current-steering pump with boost, 2 pF MIM loop capacitor with its reset switch |
 | bias_gen | sets vcp so that each unit's pull-up current matches its pull-down current |
-| loop_ctrl | counted hold after en, first-edge mask, boost, ready, restart on reference loss or slip |
+| loop_ctrl | counted hold after en, first-edge mask, boost, lock window and ready, restart on reference loss or slip |
 | hit_ctrl | hit capture and clear, and the stop path matched to the start path |
 | tdc_histogram | SystemVerilog decoder and counters, clocked by the reference |
 
 ## Operation
 
-While `en` is low, the loop capacitor holds vcn at vdd (the fastest delay) and the PFD is held in reset. The stops keep running, so the latches read an empty line and `valid` stays low. When `en` rises, `loop_ctrl` waits 16 reference periods and then passes the reference into the chain. The first edge is masked, so tap 32's edge k is compared with tap 0's edge k+1, and the chain slows from its fastest delay to one period. The pump runs with 20 uA of extra current each way until the chain is within a unit of one period, for at most 16 periods. `ready` rises 48 periods after `en`, and the histogram counts only while it is high.
+While `en` is low, the loop capacitor holds vcn at vdd (the fastest delay) and the PFD is held in reset. The stops keep running, so the latches read an empty line and `valid` stays low. When `en` rises, `loop_ctrl` waits 16 reference periods and then passes the reference into the chain. The first edge is masked, so tap 32's edge k is compared with tap 0's edge k+1, and the chain slows from its fastest delay to one period. The pump runs with 20 uA of extra current each way until the chain is within a unit of one period, for at most 16 periods. Acquisition ends 32 periods after `en`. `ready` then rises once the chain has been read inside a window of a unit either side of one period (tap 31 high and tap 33 low at a tap 0 edge) at 16 tap 0 edges in a row, and falls at the second reading in a row outside it. The histogram counts only while `ready` is high.
 
 Every rising reference edge is a stop. With n latches high after a stop, the code is:
 
@@ -53,7 +53,7 @@ Only the first hit after each stop is measured. The histogram logic counts the o
 | ibias | input | 10 uA sunk by the channel |
 | q0 to q16 | output | thermometer code; latch k samples tap k at each stop and holds it for the period |
 | valid | output | a hit was measured at the last stop (q0, buffered) |
-| ready | output | high 48 periods after en (or after a restart); codes count only while it is high |
+| ready | output | high once the chain has stayed within a unit of one period for 16 periods in a row after acquisition; low at the second period in a row outside that window and at a restart; codes count only while it is high |
 | vcn, vcp | output | starve biases for the TDC lines of other channels |
 
 The histogram logic (`rtl/tdc_histogram.sv`) has its own port table in doc/logic.md.
