@@ -1,10 +1,9 @@
 """Figures of the reference-gap run: the chain delay and phase error after each gap's relock."""
 import math
-import os
 import re
 import sys
 
-from top_figures import MEASURE, PROGRESS, MeasureError, need
+from top_figures import MEASURE, PROGRESS, MeasureError, need, print_figures
 
 EVENT = re.compile(r"^sched_(gap\w+)_start$")
 SETTLED = 5          # comparisons averaged at the end of each relock
@@ -192,18 +191,7 @@ def relock_figures(values):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        with open(os.path.join(folder, "run.log")) as log:
-            result, report = relock_figures(read_measures(log.read()))
-    except (OSError, MeasureError) as error:
-        print(f"gap_figures: {error}", file=sys.stderr)
-        return 1
-    for line in report:
-        print(line)
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("gap_figures", lambda text: relock_figures(read_measures(text)))
 
 
 if __name__ == "__main__":

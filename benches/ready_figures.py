@@ -1,10 +1,9 @@
 """Figures of the ready run: codes read while ready is high, and the loop's phase error then."""
-import os
 import re
 import sys
 
 from gap_figures import chain_runs, crossings, numbered, read_measures, reference_period
-from top_figures import MeasureError, code_bits, need
+from top_figures import MeasureError, code_bits, need, print_figures
 
 LOCK_PS = 60.0
 READ = re.compile(r"^rt(\d+)$")
@@ -109,18 +108,7 @@ def ready_figures(values):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        with open(os.path.join(folder, "run.log")) as log:
-            result, report = ready_figures(read_measures(log.read()))
-    except (OSError, MeasureError) as error:
-        print(f"ready_figures: {error}", file=sys.stderr)
-        return 1
-    for line in report:
-        print(line)
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("ready_figures", lambda text: ready_figures(read_measures(text)))
 
 
 if __name__ == "__main__":

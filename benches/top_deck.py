@@ -244,6 +244,25 @@ def top_deck(vcn_load="", vcp_load="", k_start=55, powerup=False, title=None):
     return deck
 
 
+def restart_measures(deck, t_stop, note):
+    """Rises and falls of run and ready, in numbered slots, and their levels at the end."""
+    deck.add("", "* RESTARTS", note, f".meas tran crossing_slots param='{CROSSING_SLOTS}'")
+    for node, signal in (("run", "v(xdut.run)"), ("ready", "v(ready)")):
+        for k in range(1, CROSSING_SLOTS + 1):
+            deck.add(f".meas tran {node}_rise{k} when {signal}={{vdd/2}} rise={k}",
+                     f".meas tran {node}_fall{k} when {signal}={{vdd/2}} fall={k}")
+        deck.add(f".meas tran {node}_last find {signal} at={fmt(t_stop - 1e-9)}")
+
+
+def chain_edge_measures(deck, slots):
+    deck.add("", "* CHAIN DELAY",
+             "* tap 0 and tap 32 rising edges, paired by the figure script inside each run of the chain",
+             f".meas tran edge_slots param='{slots}'")
+    for k in range(1, slots + 1):
+        deck.add(f".meas tran ea{k} when v(xdut.tap0)={{vdd/2}} rise={k}",
+                 f".meas tran eb{k} when v(xdut.tap32)={{vdd/2}} rise={k}")
+
+
 def gap_deck(gaps):
     """Lock, then each gap of the list in turn, each followed by a relock."""
     t_enable = 30e-9
@@ -273,23 +292,9 @@ def gap_deck(gaps):
                  f".meas tran sched_{name}_end param='{end:.6e}'")
     deck.add(".meas tran vdd_level find v(vdd) at=1n")
 
-    deck.add("", "* RESTARTS",
-             "* rises and falls of run bound the runs of the chain; the last slot of each must stay empty",
-             f".meas tran crossing_slots param='{CROSSING_SLOTS}'")
-    for node, signal in (("run", "v(xdut.run)"), ("ready", "v(ready)")):
-        for k in range(1, CROSSING_SLOTS + 1):
-            deck.add(f".meas tran {node}_rise{k} when {signal}={{vdd/2}} rise={k}",
-                     f".meas tran {node}_fall{k} when {signal}={{vdd/2}} fall={k}")
-        deck.add(f".meas tran {node}_last find {signal} at={fmt(t_stop - 1e-9)}")
-
+    restart_measures(deck, t_stop, "* rises and falls of run bound the runs of the chain; the last slot of each must stay empty")
     # one slot more than the reference can fill, so the last one stays empty
-    slots = sum(1 for k in range(first, k_end) if k not in missing) + 1
-    deck.add("", "* CHAIN DELAY",
-             "* tap 0 and tap 32 rising edges, paired by the figure script inside each run of the chain",
-             f".meas tran edge_slots param='{slots}'")
-    for k in range(1, slots + 1):
-        deck.add(f".meas tran ea{k} when v(xdut.tap0)={{vdd/2}} rise={k}",
-                 f".meas tran eb{k} when v(xdut.tap32)={{vdd/2}} rise={k}")
+    chain_edge_measures(deck, sum(1 for k in range(first, k_end) if k not in missing) + 1)
     deck.add("", ".options klu", f".tran 50p {fmt(t_stop)}", "",
              ".save v(vdd) v(ref) v(vcn) v(vcp) v(ready) v(xdut.run) v(xdut.tap0) v(xdut.tap32)")
     return deck
@@ -335,22 +340,8 @@ def ready_deck(vcn_load="1p", vcp_load="2p", k_gap=110, k_end=215):
                  f".meas tran rc{n} find v(codeword) at={at}",
                  f".meas tran rr{n} find v(ready) at={at}")
 
-    deck.add("", "* RESTARTS",
-             "* rises and falls of run and ready; the last slot of each must stay empty",
-             f".meas tran crossing_slots param='{CROSSING_SLOTS}'")
-    for node, signal in (("run", "v(xdut.run)"), ("ready", "v(ready)")):
-        for k in range(1, CROSSING_SLOTS + 1):
-            deck.add(f".meas tran {node}_rise{k} when {signal}={{vdd/2}} rise={k}",
-                     f".meas tran {node}_fall{k} when {signal}={{vdd/2}} fall={k}")
-        deck.add(f".meas tran {node}_last find {signal} at={fmt(t_stop - 1e-9)}")
-
-    slots = len(stops) + 1
-    deck.add("", "* CHAIN DELAY",
-             "* tap 0 and tap 32 rising edges, paired by the figure script inside each run of the chain",
-             f".meas tran edge_slots param='{slots}'")
-    for k in range(1, slots + 1):
-        deck.add(f".meas tran ea{k} when v(xdut.tap0)={{vdd/2}} rise={k}",
-                 f".meas tran eb{k} when v(xdut.tap32)={{vdd/2}} rise={k}")
+    restart_measures(deck, t_stop, "* rises and falls of run and ready; the last slot of each must stay empty")
+    chain_edge_measures(deck, len(stops) + 1)
     deck.add("", ".options klu", f".tran 50p {fmt(t_stop)}", "",
              ".save v(vdd) v(ref) v(hit) v(vcn) v(vcp) v(codeword) v(ready) v(xdut.run) v(xdut.tap0) v(xdut.tap32)")
     return deck

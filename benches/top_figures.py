@@ -200,20 +200,24 @@ def figures(text):
     return result, report
 
 
-def main():
+def print_figures(name, figures_of):
+    """Reads run.log in $SIGNOFF_DIR, prints the report lines and the figures; 1 if it can't."""
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = os.path.join(folder, "run.log")
     try:
-        with open(path) as log:
-            result, report = figures(log.read())
+        with open(os.path.join(folder, "run.log")) as log:
+            result, report = figures_of(log.read())
     except (OSError, MeasureError) as error:
-        print(f"top_figures: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
     for line in report:
         print(line)
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    for figure, value in result.items():
+        print(f"{figure} = {value:.6g}")
     return 0
+
+
+def main():
+    return print_figures("top_figures", figures)
 
 
 if __name__ == "__main__":

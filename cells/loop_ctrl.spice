@@ -112,7 +112,7 @@ XNK3 clrb clr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * LOCK WINDOW
 * At a tap 32 edge the next reference edge has passed tap 0 (qw0 high) and not yet tap 2 (qw2 low)
 * when the chain is within about a unit of one period. Tap 32's buffer and the latch's own
-* sampling point shift the window up, so its lower edge lies 100 to 180 ps below the lock point
+* sampling point shift the window up, so its lower edge lies 100 to 190 ps below the lock point
 * and its upper one about 350 to 500 ps above. Taps 31 and 33 read at a tap 0 edge are shifted the
 * other way by the same cause, and their window began above the lock point at slow_cold. Each
 * reading is registered on the falling edge of ref, as the slip rule's are; missd is the last

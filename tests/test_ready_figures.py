@@ -144,3 +144,13 @@ def test_deck_reads_every_stop_and_skips_the_gap():
     assert len(reads) == 215 - first - td.READY_GAP
     assert f".meas tran rx1 param='{td.READY_BINS[0] + 1}'" in text
     assert f".meas tran rx2 param='{td.READY_BINS[1] + 1}'" in text
+
+
+def test_exit_status(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text(log(LATE))
+    assert rf.main() == 0
+    assert "ready_code_errors = 0" in capsys.readouterr().out
+    (tmp_path / "run.log").write_text(log(([], [])))
+    assert rf.main() == 1
+    assert "ready_figures: no code was read while ready was high" in capsys.readouterr().err

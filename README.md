@@ -99,7 +99,7 @@ CPU time of the same `make test` run on this machine's 8 cores, with nothing els
 
 The sum, 211.0 minutes, is over the 180 minutes that CI may use on two cores (`ci_cpu_time` in `signoff/pending`). A second fresh-clone run on commit 9c89054, whose only change was the pending list's text, took 199.0 minutes and ended with the same verdicts. The fourth corner added a top run of 23.1 minutes and a run of every other bench and fault, about 39 minutes in all, and the flow about 14 minutes on its two threads (14.4 minutes in a signoff sim of the flow on commit b87a8bf, doc/logic.md; this run does not time it on its own). Most of the total is the four top runs, whose length is set by the slow acquisition at slow_hot and slow_cold, so a faster acquisition will bring it back under. The startup bench at every corner and the ota bench at slow_hot took longer than their 3 minute budget in this run, and the plain model run at slow_hot 1.8 minutes against 1.5. top at typical took 24.2 minutes, inside its 25 minute budget.
 
-The recorded runs that CI does not make (power-up, reference gaps, sf and fs, external load, PFD and pump mismatch, crossed corners) and their results, failures included, are in `doc/loop_runs.md` and `doc/crossed_corners.md`. They were made at the three first corners, before slow_hot was added. In those runs the channel locks and reads every test hit right from power-up with en high, with the largest external load, at sf, fs and the four other crossings, and after one, two and three missing reference edges and a 250 ns gap at every locked corner (one missing edge is ridden through, the others restart the loop and it relocks at one period). With mismatch at slow_cold (`make run-mismatch` on commit 07ad77b) one of three samples reads the bin 15 hit as overflow, because its TDC line comes out 2.5 % short against the DLL chain. The core's mismatch runs are in `doc/mismatch.md`, the model in `doc/model.md`, the logic and its flow in `doc/logic.md`, the bias generator's figures in `doc/bias_generator.md`, and the datasheet's plots in `doc/plots.md`.
+The recorded runs that CI does not make (power-up, reference gaps, sf and fs, external load, codes read while `ready` is high with the external load, PFD and pump mismatch, crossed corners) and their results, failures included, are in `doc/loop_runs.md` and `doc/crossed_corners.md`. They were made at the three first corners, and the run of codes read while `ready` is high also at slow_hot. In those runs the channel locks and reads every test hit right from power-up with en high, with the largest external load (where `ready` rises 0.09 to 0.14 us after the loop is within 60 ps and no code read while it is high is wrong, at the three first corners), at sf, fs and the four other crossings, and after one, two and three missing reference edges and a 250 ns gap at every locked corner (one missing edge is ridden through, the others restart the loop and it relocks at one period). With mismatch at slow_cold (`make run-mismatch` on commit 07ad77b) one of three samples reads the bin 15 hit as overflow, because its TDC line comes out 2.5 % short against the DLL chain. The core's mismatch runs are in `doc/mismatch.md`, the model in `doc/model.md`, the logic and its flow in `doc/logic.md`, the bias generator's figures in `doc/bias_generator.md`, and the datasheet's plots in `doc/plots.md`.
 
 ## Ports of dll_tdc
 
@@ -139,7 +139,7 @@ Run the tests, as CI does:
 
 `make test` regenerates the gm/ID tables from the PDK and compares them with the committed copy, checks that the generated decks match their generator, runs the unit tests of the measurement code, draws the core, runs `signoff run` whole on each configuration in `signoff/` (the channel, the drawn core and the bias loop at the crossed corners), prints `signoff/pending` and the CPU time taken. It fails on SIGNOFF FAIL or ERROR.
 
-Longer runs are make targets, recorded in `doc/loop_runs.md`, `doc/crossed_corners.md` and `doc/mismatch.md`: `run-powerup`, `run-gaps`, `run-load`, `run-sf-fs`, `run-crossed`, `run-mismatch`, `crossed-bias` and `crossed-blocks`. Each of the whole-channel runs takes 1.7 GB of memory, so `JOBS` should leave room for them. `make layout` writes the GDS of the slice and the core under `build/gds` and the picture in `doc/tdc_core.png`, and `make slice-row` compares a lone extracted slice with the middle one of a row of three. `make plots` runs the unit-delay sweep and the lock transient and draws the datasheet's plots, and `make plot-linearity LOG=...` draws the DNL and INL of one model bench log (`doc/plots.md`).
+Longer runs are make targets, recorded in `doc/loop_runs.md`, `doc/crossed_corners.md` and `doc/mismatch.md`: `run-powerup`, `run-gaps`, `run-load`, `run-ready`, `run-sf-fs`, `run-crossed`, `run-mismatch`, `crossed-bias` and `crossed-blocks`. Each of the whole-channel runs takes 1.7 GB of memory, so `JOBS` should leave room for them. `make layout` writes the GDS of the slice and the core under `build/gds` and the picture in `doc/tdc_core.png`, and `make slice-row` compares a lone extracted slice with the middle one of a row of three. `make plots` runs the unit-delay sweep and the lock transient and draws the datasheet's plots, and `make plot-linearity LOG=...` draws the DNL and INL of one model bench log (`doc/plots.md`).
 
 ## Tools
 

@@ -30,7 +30,7 @@ The channel measures the time from a SPAD hit to the next edge of a 100 MHz refe
 
 ## Operation
 
-While `en` is low, the loop capacitor holds vcn at vdd (the fastest delay) and the PFD is held in reset. The stops keep running, so the latches read an empty line and `valid` stays low. When `en` rises, `loop_ctrl` waits 16 reference periods and then passes the reference into the chain. The first edge is masked, so tap 32's edge k is compared with tap 0's edge k+1, and the chain slows from its fastest delay to one period. The pump runs with 20 uA of extra current each way until the chain is within a unit of one period, for at most 16 periods. Acquisition ends 32 periods after `en`. `ready` then rises once the chain has been read inside a window of a unit either side of one period (tap 31 high and tap 33 low at a tap 0 edge) at 16 tap 0 edges in a row, and falls at the second reading in a row outside it. The histogram counts only while `ready` is high.
+While `en` is low, the loop capacitor holds vcn at vdd (the fastest delay) and the PFD is held in reset. The stops keep running, so the latches read an empty line and `valid` stays low. When `en` rises, `loop_ctrl` waits 16 reference periods and then passes the reference into the chain. The first edge is masked, so tap 32's edge k is compared with tap 0's edge k+1, and the chain slows from its fastest delay to one period. The pump runs with 20 uA of extra current each way until the chain is within a unit of one period, for at most 16 periods. Acquisition ends 32 periods after `en`. `ready` then rises once the chain has been read inside a window of a unit either side of one period (tap 31 high and tap 33 low at a tap 0 edge) at 16 tap 0 edges in a row, and falls at the second reading in a row outside it. The histogram counts only while `ready` is high. A single missing reference edge therefore still lets the two stops after it count, while the chain is stretched by up to a fifth of a period (doc/loop_runs.md).
 
 Every rising reference edge is a stop. With n latches high after a stop, the code is:
 
@@ -174,7 +174,7 @@ The unit delay of the extracted DLL chain against vcn, with vcp from the bias ge
 
 ![Lock transient](lock.png)
 
-vcn, vcp and ready at typical from en rising, with no hits (`make plots` on commit 4ed97dd).
+vcn, vcp and ready at typical from en rising, with no hits (`make plots` on the circuits of commit bff1706).
 
 ![DNL and INL](linearity.png)
 
