@@ -18,17 +18,18 @@ While `en` is low the loop capacitor holds vcn at vdd (the fastest delay) and th
 
 ## Results
 
-Every figure below comes from one run of `make test` (the CI command, `bash .ci/run` on a fresh clone with an empty HOME) on commit bbb2cbc on this machine (8 cores), with both lines (the slice and the core) extracted from the drawn layout and every other block simulated from its schematic. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high), fast_hot (ff, 1.98 V, 125 C, low) and slow_hot (ss, 1.62 V, 125 C, high). The range rows run both temperature ends at the first three corners, and the worse is shown. The model rows are from the model (M), the logic rows from RTL simulation and the flow, and every other row from transistors with the lines extracted.
+Every figure below comes from one run of `make test` (the CI command, `bash .ci/run` on a fresh clone with an empty HOME) on commit 4d76aad on this machine (8 cores), with both lines (the slice and the core) extracted from the drawn layout and every other block simulated from its schematic. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high), fast_hot (ff, 1.98 V, 125 C, low) and slow_hot (ss, 1.62 V, 125 C, high). The range rows run both temperature ends at the first three corners, and the worse is shown. The model rows are from the model (M), the logic rows from RTL simulation and the flow, and every other row from transistors with the lines extracted.
 
 | Row | Limit | typical | slow_cold | fast_hot | slow_hot | Bench |
 |---|---|---|---|---|---|---|
 | Test hits with a wrong code (11 reads) | 0 | 0 | 0 | 0 | **1** (bin 15 reads overflow) | top |
 | Lock time from enable | 2 us | 0.38 us | 0.58 us | 0.34 us | **not locked in the run** | top |
 | Locked chain delay | 0.5 to 1.5 periods | 1.001 | 1.004 | 1.004 | 0.960 | top |
-| Mean bin width | 296.9 to 328.1 ps | 309.9 ps | 310.6 ps | 310.8 ps | 301.7 ps | top |
-| Static phase error (last 50 ns of the power window) | 60 ps | 7.2 ps | 43.4 ps | 40.2 ps | **396.4 ps** | top |
-| Ripple on vcn and vcp | 10 mV | 2.7 mV | 5.2 mV | 3.0 mV | **22.6 mV** | top |
-| Power, 100 MHz and 10 Mhit/s | 0.7 mW | 0.669 mW | | | | top |
+| Mean bin width | 296.9 to 328.1 ps | 309.9 ps | 310.6 ps | 310.8 ps | 301.8 ps | top |
+| Static phase error (last 50 ns of the power window) | 60 ps | 8.2 ps | 45.2 ps | 40.4 ps | **398.6 ps** | top |
+| Ripple on vcn and vcp | 10 mV | 2.8 mV | 5.1 mV | 3.1 mV | **22.6 mV** | top |
+| Largest phase error while ready is high (project row) | 60 ps | 16 ps | 27 ps | 45 ps | **ready does not rise in the run** | top |
+| Power, 100 MHz and 10 Mhit/s | 0.7 mW | 0.671 mW | | | | top |
 | 32 units at the fastest control | 10 ns | 5.10 ns | 7.70 ns | 3.81 ns | | range |
 | 32 units at the pump floor | over 10 ns | over 14.97 ns | over 14.97 ns | over 14.97 ns | | range |
 | TDC unit against DLL unit (project row) | 1.5 % | 0.79 % | 0.77 % | 0.83 % | | range |
@@ -55,18 +56,18 @@ Figures in bold miss their limit, and each stands in `signoff/pending` with its 
 
 At the three first corners every test hit read its expected code: a read while en is low, the centres of bins 0, 5, 10 and 15, a hit at the stop edge (bin 0), an overflow hit, a period with no hit, a hit in the clear after a stop, two hits in one period (the first is measured) and the hit in the power window. The jitter row is a stretch row and gates nothing. The static phase error is the mean over the last 50 ns of the power window (0.60 to 0.65 us), where slow_cold has settled. Over the whole 100 ns window slow_cold still reads 73.6 ps (top on commit c4e3f8c), because its loop settles slowly after an overshoot (`slow_cold_settling` in `signoff/pending`).
 
-slow_hot is the lock's fourth corner and misses four rows of top and the start-up row. The loop is slow there: boost ends at its 16-period cap with the chain at 8.9 ns, the unit's delay moves only about 10 ns/V with vcn near 1.15 V, and the pump's up source has under 0.5 V of headroom, so the error falls by about 5 % a period and, run on to 1.4 us, settles towards +89 ps. The bias generator also takes over 200 ns to bring vcp down from vdd there (`doc/failures/startup-slow-hot-from-vdd.md`). The core's mismatch rows miss at every corner, because the unit and the latch are near minimum area. What is still open is listed in `signoff/pending`, which CI prints.
+slow_hot is the lock's fourth corner and misses five rows of top and the start-up row; `ready` does not rise there in the run, which is right for a loop that has not locked. The loop is slow there: boost ends at its 16-period cap with the chain at 8.9 ns, the unit's delay moves only about 10 ns/V with vcn near 1.15 V, and the pump's up source has under 0.5 V of headroom, so the error falls by about 5 % a period and, run on to 1.4 us, settles towards +89 ps. The bias generator also takes over 200 ns to bring vcp down from vdd there (`doc/failures/startup-slow-hot-from-vdd.md`). The core's mismatch rows miss at every corner, because the unit and the latch are near minimum area. What is still open is listed in `signoff/pending`, which CI prints.
 
 The top bench also prints these figures, from the same run:
 
 | Figure | typical | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|
-| Start offset, mean of four hits | -34.3 ps | 8.3 ps | -24.3 ps | -12.3 ps |
+| Start offset, mean of four hits | -34.3 ps | 8.8 ps | -24.3 ps | -12.5 ps |
 | vcn when locked | 0.997 V | 1.068 V | 0.982 V | 1.172 V |
 | vcp when locked | 0.862 V | 0.438 V | 1.350 V | 0.747 V |
 | vcp above the OTA's output sink saturation (ota bench) | 787 mV | 380 mV | 1246 mV | 664 mV |
-| Supply current with en low (bias generator on, stops running) | 274 uA | 193 uA | 353 uA | 209 uA |
-| ready after en | 0.479 us | 0.480 us | 0.479 us | 0.480 us |
+| Supply current with en low (bias generator on, stops running) | 276 uA | 196 uA | 354 uA | 211 uA |
+| ready after en | 0.509 us | 0.630 us | 0.499 us | does not rise |
 
 ### Model
 
@@ -74,30 +75,30 @@ The model bench (`benches/model_bench.py`, doc/model.md) runs transistor decks a
 
 ### CPU time
 
-CPU time of the same `make test` run on this machine's 8 cores, with nothing else running, as `make test` prints it: user and system time of each `signoff run` from GNU time, and for each bench the sum of ngspice's own run time over its runs. Every simulation runs one thread, and the flow runs on two. The whole run took 39.3 minutes of wall time.
+CPU time of the same `make test` run on this machine's 8 cores, with nothing else running, as `make test` prints it: user and system time of each `signoff run` from GNU time, and for each bench the sum of ngspice's own run time over its runs. Every simulation runs one thread, and the flow runs on two. The whole run took 25.9 minutes of wall time.
 
 | Configuration | CPU time | Wall time |
 |---|---|---|
-| bias_crossed | 8.6 min | 4.4 min |
-| dll_tdc | 199.3 min | 33.1 min |
-| tdc_core | 3.0 min | 1.2 min |
-| all | **211.0 min** | |
+| bias_crossed | 4.9 min | 2.5 min |
+| dll_tdc | 134.0 min | 22.1 min |
+| tdc_core | 2.5 min | 0.9 min |
+| all | 141.4 min | |
 
 | Bench | Runs | ngspice time, all runs | A run | Budget a run |
 |---|---|---|---|---|
-| top | 4 | 95.0 min | 24.2 min at typical, 23.1 to 24.0 at the others | 25 min |
-| model (plain) | 4 | 6.0 min | 1.2 min at typical, 1.8 min at slow_hot | 1.5 min |
-| model (sampled) | 30 | 22.3 min | 0.5 to 0.9 min | 1.5 min |
-| range | 6 (two temperatures a corner) | 12.5 min | 1.8 to 2.6 min | 3 min |
-| ota | 4 | 10.2 min | 1.8 min at typical, 3.7 min at slow_hot | 3 min |
-| startup | 4 | 14.6 min | 3.4 to 3.9 min | 3 min |
-| noise | 4 | 6.2 min | 1.2 to 1.7 min | 3 min |
-| ota with the planted compensation fault | 4 | 8.3 min | | |
-| model with the planted unit fault (plain) | 4 | 6.1 min | | |
-| ota at sf and fs (bias_crossed) | 2 | 8.6 min | | |
-| logic, flow, decoder fault | 1, 1, 1 | no ngspice | the flow about 9 min of wall time on two threads | 1 and 10 min |
+| top | 4 | 69.0 min | 17.4 min at typical, 16.3 to 17.4 at the others | 25 min |
+| model (plain) | 4 | 4.2 min | 0.95 min at typical, 1.15 min at slow_cold | 1.5 min |
+| model (sampled) | 30 | 13.1 min | 0.33 to 0.60 min | 1.5 min |
+| range | 6 (two temperatures a corner) | 7.5 min | 1.0 to 1.4 min | 3 min |
+| ota | 4 | 5.5 min | 0.9 min at typical, 1.9 min at slow_hot | 3 min |
+| startup | 4 | 8.9 min | 1.8 to 2.3 min | 3 min |
+| noise | 4 | 3.4 min | 0.5 to 1.0 min | 3 min |
+| ota with the planted compensation fault | 4 | 6.5 min | | |
+| model with the planted unit fault (plain) | 4 | 4.4 min | | |
+| ota at sf and fs (bias_crossed) | 2 | 4.8 min | | |
+| logic, flow, decoder fault | 1, 1, 1 | no ngspice | | 1 and 10 min |
 
-The sum, 211.0 minutes, is over the 180 minutes that CI may use on two cores (`ci_cpu_time` in `signoff/pending`). A second fresh-clone run on commit 9c89054, whose only change was the pending list's text, took 199.0 minutes and ended with the same verdicts. The fourth corner added a top run of 23.1 minutes and a run of every other bench and fault, about 39 minutes in all, and the flow about 14 minutes on its two threads (14.4 minutes in a signoff sim of the flow on commit b87a8bf, doc/logic.md; this run does not time it on its own). Most of the total is the four top runs, whose length is set by the slow acquisition at slow_hot and slow_cold, so a faster acquisition will bring it back under. The startup bench at every corner and the ota bench at slow_hot took longer than their 3 minute budget in this run, and the plain model run at slow_hot 1.8 minutes against 1.5. top at typical took 24.2 minutes, inside its 25 minute budget.
+The sum, 141.4 minutes, is inside the 180 minutes that CI may use on two cores and the 150 it aims at, and every bench ran inside its budget. The machine's speed varies from run to run, though: the sign-off runs of commits bbb2cbc and 9c89054 on this machine took 211.0 and 199.0 minutes, with top at typical at 24.2 minutes against 17.4 here and the other benches about 1.4 to 1.7 times as long, so on such a day CI goes over 180 minutes (`ci_cpu_time` in `signoff/pending`). Most of the total is the four top runs, whose length is set by the slow acquisition at slow_hot and slow_cold, so a faster acquisition will shorten it on any machine.
 
 The recorded runs that CI does not make (power-up, reference gaps, sf and fs, external load, codes read while `ready` is high with the external load, PFD and pump mismatch, crossed corners) and their results, failures included, are in `doc/loop_runs.md` and `doc/crossed_corners.md`. They were made at the three first corners, and the run of codes read while `ready` is high also at slow_hot. In those runs the channel locks and reads every test hit right from power-up with en high, with the largest external load (where `ready` rises 0.09 to 0.14 us after the loop is within 60 ps and no code read while it is high is wrong, at the three first corners), at sf, fs and the four other crossings, and after one, two and three missing reference edges and a 250 ns gap at every locked corner (one missing edge is ridden through, the others restart the loop and it relocks at one period). With mismatch at slow_cold (`make run-mismatch` on commit 07ad77b) one of three samples reads the bin 15 hit as overflow, because its TDC line comes out 2.5 % short against the DLL chain. The core's mismatch runs are in `doc/mismatch.md`, the model in `doc/model.md`, the logic and its flow in `doc/logic.md`, the bias generator's figures in `doc/bias_generator.md`, and the datasheet's plots in `doc/plots.md`.
 

@@ -75,17 +75,18 @@ The bias generator runs whenever ibias flows, and `en` does not gate it. The 200
 
 ## Results
 
-Every figure comes from the sign-off run of commit bbb2cbc (`make test`, as `bash .ci/run` runs it on a fresh clone), unless it names another run. The source column says what was simulated: **ext** is transistors with both lines (the slice and the core) extracted from the drawn layout and every other block from its schematic, **M** is the behavioural model on figures from such runs, and **RTL** is the logic's own simulation and flow. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, passives high), fast_hot (ff, 1.98 V, 125 C, passives low) and slow_hot (ss, 1.62 V, 125 C, passives high). Figures in bold miss their limit.
+Every figure comes from the sign-off run of commit 4d76aad (`make test`, as `bash .ci/run` runs it on a fresh clone), unless it names another run. The source column says what was simulated: **ext** is transistors with both lines (the slice and the core) extracted from the drawn layout and every other block from its schematic, **M** is the behavioural model on figures from such runs, and **RTL** is the logic's own simulation and flow. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, passives high), fast_hot (ff, 1.98 V, 125 C, passives low) and slow_hot (ss, 1.62 V, 125 C, passives high). Figures in bold miss their limit.
 
 | Figure | Limit | typical | slow_cold | fast_hot | slow_hot | Source | Bench |
 |---|---|---|---|---|---|---|---|
 | Test hits read with a wrong code (11 reads) | 0 | 0 | 0 | 0 | **1** | ext | top |
 | Lock time from en | 2 us | 0.38 us | 0.58 us | 0.34 us | **not locked by the end of the run** | ext | top |
 | Locked 32-unit delay | 0.5 to 1.5 periods | 1.001 | 1.004 | 1.004 | 0.960 | ext | top |
-| Mean bin width | 296.9 to 328.1 ps | 309.9 ps | 310.6 ps | 310.8 ps | 301.7 ps | ext | top |
-| Static phase error | 60 ps | 7.2 ps | 43.4 ps | 40.2 ps | **396.4 ps** | ext | top |
-| Ripple on vcn and vcp | 10 mV | 2.7 mV | 5.2 mV | 3.0 mV | **22.6 mV** | ext | top |
-| Power at 100 MHz, 10 Mhit/s | 0.7 mW | 0.669 mW | 0.536 mW | 1.013 mW | 0.572 mW | ext | top |
+| Mean bin width | 296.9 to 328.1 ps | 309.9 ps | 310.6 ps | 310.8 ps | 301.8 ps | ext | top |
+| Static phase error | 60 ps | 8.2 ps | 45.2 ps | 40.4 ps | **398.6 ps** | ext | top |
+| Ripple on vcn and vcp | 10 mV | 2.8 mV | 5.1 mV | 3.1 mV | **22.6 mV** | ext | top |
+| Largest phase error while ready is high | 60 ps | 16 ps | 27 ps | 45 ps | **ready does not rise** | ext | top |
+| Power at 100 MHz, 10 Mhit/s | 0.7 mW | 0.671 mW | 0.545 mW | 1.014 mW | 0.656 mW | ext | top |
 | 32 units at the fastest control, worse of -40 and 125 C | 10 ns | 5.10 ns | 7.70 ns | 3.81 ns | | ext | range |
 | 32 units at the pump floor | over 10 ns | over 14.97 ns | over 14.97 ns | over 14.97 ns | | ext | range |
 | TDC unit against DLL unit | 1.5 % | 0.79 % | 0.77 % | 0.83 % | | ext | range |
@@ -120,8 +121,8 @@ The DNL and INL above are met with these spreads, but the latches spend most of 
 | vcn when locked | 0.997 V | 1.068 V | 0.982 V | 1.172 V | ext, top |
 | vcp when locked | 0.862 V | 0.438 V | 1.350 V | 0.747 V | ext, top |
 | vcp above the OTA's output sink saturation | 787 mV | 380 mV | 1246 mV | 664 mV | ext, ota |
-| Start offset, mean of four hits | -34.3 ps | 8.3 ps | -24.3 ps | -12.3 ps | ext, top |
-| ready after en | 0.479 us | 0.480 us | 0.479 us | 0.480 us | ext, top |
+| Start offset, mean of four hits | -34.3 ps | 8.8 ps | -24.3 ps | -12.5 ps | ext, top |
+| ready after en | 0.509 us | 0.630 us | 0.499 us | does not rise | ext, top |
 
 ## Power
 
@@ -129,11 +130,11 @@ At typical, with a 100 MHz reference and 10 Mhit/s (ext, top and ota benches of 
 
 | Part | Power | How it is found |
 |---|---|---|
-| Whole channel, locked, 10 Mhit/s | 669 uW | top, supply current over the 100 ns power window |
-| Channel with en low | 493 uW | top, supply current with en low (274 uA): bias generator on, stops running, chain idle |
+| Whole channel, locked, 10 Mhit/s | 671 uW | top, supply current over the 100 ns power window |
+| Channel with en low | 497 uW | top, supply current with en low (276 uA): bias generator on, stops running, chain idle |
 | Bias generator (replica, reference, OTA) | 171 uW | ota bench, its own supplies |
-| Stops, hit_ctrl, latches and idle logic with en low | 322 uW | en low less the bias generator |
-| Running loop and chain, hits | 176 uW | locked less en low |
+| Stops, hit_ctrl, latches and idle logic with en low | 326 uW | en low less the bias generator |
+| Running loop and chain, hits | 174 uW | locked less en low |
 
 Only the first three rows are measured. The last two are differences, and they assume that the bias generator draws the same current in the top bench and in the ota bench.
 
@@ -147,7 +148,7 @@ The model (`model/`, doc/model.md) takes unit delays, latch sampling points, the
 | Model's mean bin at that vcn (the chain's unit) | 312.4 ps | 312.5 ps | 312.5 ps | 312.6 ps |
 | Core's mean bin there (transistors) | 308.8 ps | 309.5 ps | 309.0 ps | 309.8 ps |
 | Agreement (limit 2 %) | 1.17 % | 0.99 % | 1.12 % | 0.90 % |
-| Bin width in the whole channel (top) | 309.9 ps | 310.6 ps | 310.8 ps | 301.7 ps |
+| Bin width in the whole channel (top) | 309.9 ps | 310.6 ps | 310.8 ps | 301.8 ps |
 | DNL and INL without mismatch (M) | 0.032, 0.107 LSB | 0.029, 0.109 LSB | 0.031, 0.108 LSB | 0.027, 0.110 LSB |
 
 The core runs about 1 % faster than the chain at the same control, as the range bench also shows (0.7 to 0.8 %). In the whole channel the loop sets the chain to 10 ns, so the bin is about 1 % under 312.5 ps. Without mismatch the code density is the first-hit pile-up alone: counts rise by about 0.3 % a bin towards bin 15, and the INL sags by about 0.1 LSB in the middle.
@@ -174,7 +175,7 @@ The unit delay of the extracted DLL chain against vcn, with vcp from the bias ge
 
 ![Lock transient](lock.png)
 
-vcn, vcp and ready at typical from en rising, with no hits (`make plots` on the circuits of commit bff1706).
+vcn, vcp and ready at typical from en rising, with no hits (`make plots` on commit 71faa39).
 
 ![DNL and INL](linearity.png)
 
@@ -187,7 +188,7 @@ The drawn core: 18 slices at a 7.2 um pitch, with the stop tree under the row an
 ## What the runs do not cover
 
 - Mismatch in the whole channel at every corner. One recorded run at slow_cold with three seeds (doc/loop_runs.md) reads the bin 15 hit as overflow in one sample, because its TDC line came out 2.5 % short against the DLL chain.
-- The recorded runs (power-up, reference gaps, external load, crossed corners) at slow_hot, which was added after them.
+- The recorded runs (power-up, reference gaps, external load, crossed corners) at slow_hot, which was added after them. Only the run of codes read while `ready` is high goes there, and its loop does not lock.
 - Jitter in transient runs, because ngspice's devices are silent there. The jitter figures are estimates from .noise.
 - The zero-code offset of the channel as a whole. The start offset above comes from top's four bin-centre hits, and the latches' mean sampling point adds to it.
 - The logic at gate level with the channel's analog outputs. The logic bench drives the RTL from the model's codes.

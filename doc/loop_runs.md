@@ -24,7 +24,7 @@ Each run of this size takes 1.7 GB of memory in ngspice (resident size read with
 | vcn, vcp locked | 0.927 V, 0.781 V | 1.077 V, 0.933 V |
 | peak chain delay during acquisition | 12.99 ns at 0.35 us | 10.04 ns |
 
-Run: `make run-sf-fs` on the circuits of commit bff1706 (`signoff sim runs/loop.toml top --corner sf,fs`), 1,618 s of CPU for both corners (shared with other runs). The same target on commit c4e3f8c, before the lock window, gave the same loop within a few ps (lock at 0.40 and 0.37 us, 17.8 and 40.4 ps over the last 50 ns).
+Run: `make run-sf-fs` on commit 71faa39 (`signoff sim runs/loop.toml top --corner sf,fs`), 1,718 s of CPU for both corners (shared with other runs). The same target on commit c4e3f8c, before the lock window, gave the same loop within a few ps (lock at 0.40 and 0.37 us, 17.8 and 40.4 ps over the last 50 ns).
 
 Both corners lock and read every test hit right. At sf vcp sits on its lower rail (about 8 mV) until vcn has fallen to about 1.3 V, and then the OTA slews it up at about 11.5 V/us, slower than vcn moves under boost (waveforms of the top deck at sf on commit 11809b9, which has the same bias generator, cut at 450 ns). The chain therefore runs fast for longer than it should, vcn overshoots, and when vcp catches up the delay rises from 8.4 ns to 10.9 ns and peaks at 12.99 ns (1.30 periods) before the loop pulls it back by 0.42 us. That is under the 1.39 periods at which tap 23 would read low and under the 1.5 periods at which the PFD would pair the wrong edges, and the loop is settled long before the phase window, but the step in the delay that R17 describes is still there. It comes from the OTA's slew rate, which is under the plan's 15 V/us at sf, and stays on the pending list.
 
@@ -37,20 +37,20 @@ The earlier run of the same target on commit 761ac34 (2,521 s of CPU) failed at 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | first edge into the chain | 0.28 us | 0.40 us | 0.23 us |
-| chain delay at that edge | 4.42 ns | 6.43 ns | 3.98 ns |
-| lock time from power-up | 0.50 us | 0.81 us | 0.41 us |
+| chain delay at that edge | 4.42 ns | 6.45 ns | 3.98 ns |
+| lock time from power-up | 0.49 us | 0.81 us | 0.41 us |
 | ready after power-up | 0.63 us | 0.87 us | 0.57 us |
 | largest phase error while ready is high | 20 ps | 29 ps | 50 ps |
-| static phase error (0.85 to 0.90 us) | 8.4 ps | 27.6 ps | 40.4 ps |
+| static phase error (0.85 to 0.90 us) | 8.6 ps | 27.6 ps | 40.4 ps |
 | chain delay | 1.001 periods | 1.003 periods | 1.004 periods |
-| mean bin | 309.8 ps | 310.5 ps | 310.8 ps |
-| ripple | 2.7 mV | 3.3 mV | 3.1 mV |
+| mean bin | 309.9 ps | 310.5 ps | 310.8 ps |
+| ripple | 2.8 mV | 3.3 mV | 3.1 mV |
 | wrong codes among the 10 test hits | 0 | 0 | 0 |
 | vcn, vcp locked | 0.997 V, 0.862 V | 1.068 V, 0.438 V | 0.982 V, 1.350 V |
 
-Run: `make run-powerup` on the circuits of commit bff1706 (`signoff sim runs/loop.toml top_powerup --corner typical,slow_cold,fast_hot`), 3,056 s of CPU for the three corners (shared with other runs). At every corner the chain's first delay after release equals the one in the run from enable (4.40, 6.43 and 3.98 ns in top), so the hold had brought vcn to vdd and vcp down from vdd before run rose, and the acquisition that followed was the same as from enable. Each corner locks 0.18 to 0.41 us after its first edge, and the power-on reset releases the counter latest at slow_cold. `ready` rises after the lock at every corner, 0.06 to 0.16 us after it, and the largest phase error while it is high is the static error of the corner and its settling tail. There is no read with en low in this run, because en is never low.
+Run: `make run-powerup` on commit 71faa39 (`signoff sim runs/loop.toml top_powerup --corner typical,slow_cold,fast_hot`), 3,463 s of CPU for the three corners (shared with other runs). At every corner the chain's first delay after release is within 20 ps of the one in the run from enable (4.40, 6.43 and 3.98 ns in top), so the hold had brought vcn to vdd and vcp down from vdd before run rose, and the acquisition that followed was the same as from enable. Each corner locks 0.18 to 0.41 us after its first edge, and the power-on reset releases the counter latest at slow_cold. `ready` rises after the lock at every corner, 0.06 to 0.16 us after it, and the largest phase error while it is high is the static error of the corner and its settling tail. There is no read with en low in this run, because en is never low.
 
-The same target on commit 07ad77b, before the lock window, gave the same first edges and lock times, with `ready` at the count of 48 (0.60, 0.72 and 0.55 us), before the lock at slow_cold. Earlier runs failed or were refused: on commit 0822af0 (first-cut bias generator) slow_cold locked at 0.86 us, and on commit 761ac34 typical and fast_hot locked and read every hit right, but the deck's edge measures ended before the window, so the figure script refused them (doc/failures/power-up-deck-edge-count.md).
+The same target on commit 07ad77b, before the lock window, gave the same first edges and lock times within 0.01 us, with `ready` at the count of 48 (0.60, 0.72 and 0.55 us), before the lock at slow_cold. Earlier runs failed or were refused: on commit 0822af0 (first-cut bias generator) slow_cold locked at 0.86 us, and on commit 761ac34 typical and fast_hot locked and read every hit right, but the deck's edge measures ended before the window, so the figure script refused them (doc/failures/power-up-deck-edge-count.md).
 
 ## Maximum external load
 
@@ -84,7 +84,7 @@ The first run of this target, on commit 11809b9 before the run latch, still had 
 | codes read wrong while ready is high | 0 | 0 | 0 | no figure |
 | largest phase error while ready is high | 20 ps | 20 ps | 32 ps | no figure |
 
-Run: `make run-ready` on the circuits of commit bff1706 (`signoff sim runs/loop.toml top_ready --corner typical,slow_cold,fast_hot,slow_hot`), 9,641 s of CPU for the four corners (shared with other runs). At the three first corners the chain approaches one period from below, enters the lock window 100 to 190 ps short, and `ready` rises 16 periods later, 0.09 to 0.14 us after the loop is within 60 ps. At slow_hot the loop is 200 ps short when the reference stops and 300 ps short at the end of the run, so `ready` never rises and the rows have no figure there; that is the slow_hot loop listed in `signoff/pending`.
+Run: `make run-ready` on commit 71faa39 (`signoff sim runs/loop.toml top_ready --corner typical,slow_cold,fast_hot,slow_hot`), 12,655 s of CPU for the four corners (shared with other runs). At the three first corners the chain approaches one period from below, enters the lock window 100 to 190 ps short, and `ready` rises 16 periods later, 0.09 to 0.14 us after the loop is within 60 ps. At slow_hot the loop is 200 ps short when the reference stops and 300 ps short at the end of the run, so `ready` never rises and the rows have no figure there; that is the slow_hot loop listed in `signoff/pending`.
 
 The same deck on commit 83abd96, with `ready` at the count of 48 (typical and slow_cold, 4,387 s of CPU), read 22 and 33 of 106 codes wrong while `ready` was high, with phase errors of up to 801 and 1255 ps then (doc/failures/ready-before-lock.md).
 
@@ -94,7 +94,7 @@ The same deck on commit 83abd96, with `ready` at the count of 48 (typical and sl
 
 | Event | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| lock from enable | chain delay, phase | 1.001 periods, 12.8 ps | 1.002 periods, 23.4 ps | 1.004 periods, 44 ps |
+| lock from enable | chain delay, phase | 1.001 periods, 10.8 ps | 1.002 periods, 23.4 ps | 1.004 periods, 44 ps |
 | | ready after en | 0.51 us | 0.63 us | 0.50 us |
 | one missing edge | restart | no | no | no |
 | | peak chain delay | 1.18 periods | 1.13 periods | 1.20 periods |
@@ -105,14 +105,14 @@ The same deck on commit 83abd96, with `ready` at the count of 48 (typical and sl
 | | ready back, from the first missing edge | 0.56 us | 0.32 us | 0.55 us |
 | | relocked | 1.001 periods, 10 ps | 1.002 periods, 16 ps | 1.005 periods, 50 ps |
 | three missing edges | restart | yes (slip) | yes (slip) | yes (slip) |
-| | peak chain delay | 1.87 periods | 1.67 periods | 1.88 periods |
+| | peak chain delay | 1.86 periods | 1.67 periods | 1.88 periods |
 | | ready back, from the first missing edge | 0.57 us | 0.69 us | 0.56 us |
 | | relocked | 1.001 periods, 10 ps | 1.003 periods, 26 ps | 1.005 periods, 50 ps |
 | 250 ns gap | restart | yes (loss) | yes (loss) | yes (loss) |
 | | ready back, from the reference's return | 0.51 us | 0.63 us | 0.50 us |
 | | relocked | 1.001 periods, 10 ps | 1.002 periods, 22 ps | 1.005 periods, 50 ps |
 
-Run: `make run-gaps` on the circuits of commit bff1706 (`signoff sim runs/loop.toml top_gap_edges top_gap_long --corner typical,slow_cold,fast_hot`), 15,261 s of CPU for the six runs (shared with other runs).
+Run: `make run-gaps` on commit 71faa39 (`signoff sim runs/loop.toml top_gap_edges top_gap_long --corner typical,slow_cold,fast_hot`), 18,701 s of CPU for the six runs (shared with other runs).
 
 One missing edge leaves dn on for a period, and the loop gain at lock (0.12 to 0.26 a period) stretches the chain to 1.13 to 1.20 periods. The slip rule then sees tap 23 low only once, for the empty period, and the loop rides through without a restart, as R21 asks. Two missing edges stretch it to 1.37 to 1.53 periods. At typical and fast_hot tap 23 then reads low twice in a row and the loop restarts, which is the slip rule doing its work: past 1.5 periods the PFD would pair the wrong edges and settle at two periods. Three missing edges go past 1.5 periods at every corner and restart the loop the same way. The 250 ns gap holds dn for longer than the loss timer, which restarts the loop 42 to 65 ns after the first missing edge. Every event ended locked at one period, and no run locked at two periods. Edge times after 1 us are printed to 10 ps, so the phase figures late in the run have that resolution.
 

@@ -41,7 +41,7 @@ The plot gives vcn, vcp and ready from en rising to the end of the run at typica
 
 During the 16-period hold vcn stays at vdd. It then falls in steps, one a reference period, and settles without a visible undershoot in the 2 ns samples. The ready time and the final control voltages agree with the top bench's figures in the README.
 
-Run on the circuits of commit bff1706 with the command that `make plots` runs, `signoff sim runs/plots.toml top_lock --corner typical --out build/runs/plots/top_lock`, in 825 s of ngspice time on one core, and drawn by `benches/plots.py lock`. The time axis starts at en rising as the deck measured it.
+Run on commit 71faa39 with the command that `make plots` runs, `signoff sim runs/plots.toml top_lock --corner typical --out build/runs/plots/top_lock`, in 792 s of ngspice time on one core, and drawn by `benches/plots.py lock`. The time axis starts at en rising as the deck measured it.
 
 The plot does not cover other corners, the loop with hits, the external load, power-up with en high or a restart. The lock time of the specification is judged by the top bench from the tap edges, not from this plot.
 

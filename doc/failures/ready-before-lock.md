@@ -18,3 +18,5 @@ The wrong codes were bin 8 read one or two bins high and bin 15 read as overflow
 Fix: `ready` now comes from a lock window. Acquisition still ends at the count of 32. From then on each tap 32 edge samples taps 0 and 2, each reading out of the window empties the counter, and `ready` is set when c4 rises again, after 16 readings in a row inside the window. It falls at the second reading in a row outside. The slip rule, which `ready` used to arm, is now armed from the first rise of `ready` and stays armed until a restart, so a missing edge that drops `ready` does not also disarm the check that must catch the slip that may follow.
 
 The first cut of the window read taps 31 and 33 at each tap 0 edge, and a run of the same deck with it (typical and slow_cold, on a working tree that was not committed) failed. Tap 0's buffer and the latch's own sampling point delay the reading by about a unit (250 ps at typical and 330 ps at slow_cold, from the phase errors at which the readings entered the window), so that window spanned about -60 to +580 ps at typical and began above the lock point at slow_cold. There the loop settled at +10 to +20 ps, the readings sat on the window's edge, `ready` rose only at 1.02 us and did not come back after the gap by the end of the run. Taps 0 and 2 sampled by tap 32 are shifted the other way, so the window's lower edge lies 100 to 190 ps below the lock point, and they take the two latch clocks that tap 32 already drove for balance (taps 21 and 22), so both PFD inputs keep their load. With this window the same deck reads no wrong code while `ready` is high at typical, slow_cold and fast_hot (doc/loop_runs.md).
+
+The first netlist of the counter clear gave its NAND of acq and missd a stack node with the name that the near-lock set's pull-up stack already used. While a reading was out of the window the NAND's lower nfet held that node at about 0.25 V, so near could not set until the chain was inside the lock window, and loop_ctrl drew about 50 uA more. The sign-off run of commit 4d76aad showed it only as power at slow_hot, 0.656 mW against 0.572 mW with the count of 48 (`signoff sim signoff/dll_tdc.toml top --corner slow_hot` on commit 83abd96), where every reading is out of the window. A deck of loop_ctrl alone at ss, 1.62 V, 125 C (not committed), with its window inputs held out of the window, drew 66.7 uA, and 17.3 uA once the node had a name of its own (commit 71faa39). Every run in doc/loop_runs.md and the README was made again on the corrected netlist.
