@@ -4,6 +4,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 import core
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,6 +22,7 @@ TABLE_POINT = re.compile(rf"(?m)^(?:lock search|table): vcn {NUMBER} V, (16|32) 
 PLAIN_SEED = 1
 RATE_HZ = 10e6
 PERIODS = 20_000_000
+DRAWN_LIMIT_LSB = 0.3       # the DNL limit, for the count of drawn lines over it in the log
 
 
 def table_points(log, units):
@@ -83,16 +86,18 @@ def evaluate(figures, table, units, sampling, seed, agreement):
                         start_offset_ps=figures["start_offset_ps"], stage_jitter_ps=figures["jitter_stage_ps"])
     lock_vcn, locked = channel.lock(table, line, seed)
     record = density.code_density(locked, seed, rate_hz=RATE_HZ, periods=PERIODS)
+    drawn = density.drawn_dnl(line, seed)
     found = {
         "model_lock_vcn_v": lock_vcn,
         "model_lock_bin_ps": float(sum(locked.unit_ps) / len(locked.unit_ps)),
         "dnl_lsb": record.dnl_lsb,
         "inl_lsb": record.inl_lsb,
+        "dnl_drawn_lsb": float(drawn.max()),
     }
     if agreement:
         found["model_bin_ps"] = float(table.unit_ps(figures["vcn_lock_v"]))
         found["agreement_pct"] = density.agreement_pct(table, figures["vcn_lock_v"], figures["bin_ps"])
-    return found, record
+    return found, record, drawn
 
 
 def main():
@@ -101,7 +106,7 @@ def main():
     seed = int(sample) if sample else None
     try:
         figures, points, table, units, sampling, logs = measure(header, netlist, folder, seed is not None, seed)
-        model_figures, record = evaluate(figures, table, units, sampling, PLAIN_SEED if seed is None else seed,
+        model_figures, record, drawn = evaluate(figures, table, units, sampling, PLAIN_SEED if seed is None else seed,
                                          agreement=seed is None)
     except (core.BenchError, ValueError) as error:
         sys.exit(f"model: {error}")
@@ -115,6 +120,9 @@ def main():
     for k, (dnl, inl) in enumerate(zip(record.dnl, record.inl)):
         print(f"bin {k}: dnl {dnl:+.4f} lsb, inl {inl:+.4f} lsb, count {int(record.counts[k + 1])}")
     print(f"hits below bin 0 {int(record.counts[0])}, overflow {int(record.counts[17])}")
+    print(f"lines drawn with this sample's spreads: {len(drawn)}, worst whole-bin |dnl| median "
+          f"{np.median(drawn):.4f} lsb, 99th percentile {np.percentile(drawn, 99):.4f} lsb, "
+          f"over {DRAWN_LIMIT_LSB} lsb {int(np.sum(drawn > DRAWN_LIMIT_LSB))}")
     for name, value in {**figures, **model_figures}.items():
         print(f"{name} = {value:.6g}")
 

@@ -1,4 +1,4 @@
 from .channel import (DLL_UNITS, LATCHES, NONE, OVERFLOW, PERIOD_PS, TDC_UNITS, DelayTable, Line, Record,
                       at_control, bin_edges, bin_widths, decode, lock, periods, taps_ps, threshold_noise)
-from .density import (Density, TruncatedRecord, agreement_pct, code_density, dnl_inl, histogram, hit_counts,
-                      worst)
+from .density import (DRAWN_LINES, Density, TruncatedRecord, agreement_pct, code_density, dnl_inl, drawn_dnl,
+                      histogram, hit_counts, whole_bin_dnl, worst)

@@ -92,3 +92,38 @@ def agreement_pct(table, vcn, line_bin_ps):
     if not (np.isfinite(line_bin_ps) and line_bin_ps > 0):
         raise ValueError(f"the transistor line's bin must be positive, got {line_bin_ps}")
     return 100.0 * abs(table.unit_ps(vcn) - line_bin_ps) / line_bin_ps
+
+
+# LINES DRAWN WITH A SAMPLE'S SPREADS
+# A pixel array holds many channels, and each must hold the DNL limit. One transistor sample gives
+# one line; its 16 units and 17 latches also give the spreads from which other lines are drawn.
+
+DRAWN_LINES = 1000
+
+
+def whole_bin_dnl(unit_ps, sampling_ps):
+    """DNL of each whole bin, without noise: bin k runs from threshold k to k+1, over the mean bin.
+
+    unit_ps is (..., 16) and sampling_ps (..., 17), the sampling point of each latch.
+    """
+    unit = np.asarray(unit_ps, dtype=float)
+    sampling = np.asarray(sampling_ps, dtype=float)
+    widths = unit - np.diff(sampling, axis=-1)
+    return widths / widths.mean(axis=-1, keepdims=True) - 1.0
+
+
+def drawn_dnl(line, seed, count=DRAWN_LINES):
+    """Worst whole-bin |DNL| of each of count lines drawn with the line's own spreads.
+
+    Each unit delay is normal about the line's mean unit with the sample sigma (n-1) of its 16
+    units, and each sampling point normal with the sample sigma of its 17 latches (each the mean of
+    its two held values). The stop skew and jitter are left out.
+    """
+    if int(count) != count or count < 1:
+        raise ValueError("count must be a whole number, at least 1")
+    rng = np.random.default_rng(seed)
+    unit = line.unit_ps
+    sampling = line.sampling_ps.mean(axis=1)
+    units = rng.normal(unit.mean(), unit.std(ddof=1), (int(count), TDC_UNITS))
+    points = rng.normal(0.0, sampling.std(ddof=1), (int(count), TDC_UNITS + 1))
+    return np.max(np.abs(whole_bin_dnl(units, points)), axis=1)

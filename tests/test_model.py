@@ -592,3 +592,49 @@ def test_bin_widths_follow_units_and_sampling_points():
     expected[8] -= 5.0
     expected[9] += 5.0
     np.testing.assert_allclose(widths, expected, atol=1e-9)
+
+
+# LINES DRAWN WITH A SAMPLE'S SPREADS
+
+def test_whole_bin_dnl_of_known_bins():
+    units = np.full(16, BIN)
+    units[3] = BIN + 32.0
+    sampling = np.zeros(17)
+    sampling[10] = 20.0             # latch 10 samples later: its threshold comes earlier
+    widths = units - np.diff(sampling)
+    expected = widths / widths.mean() - 1
+    dnl = model.whole_bin_dnl(units, sampling)
+    np.testing.assert_allclose(dnl, expected, rtol=1e-12)
+    assert dnl[9] < 0 < dnl[10] and dnl[3] > 0
+    assert dnl.sum() == pytest.approx(0.0, abs=1e-12)
+
+
+def test_drawn_lines_without_spread_have_no_dnl():
+    drawn = model.drawn_dnl(line(), seed=3, count=50)
+    assert drawn.shape == (50,)
+    np.testing.assert_allclose(drawn, 0.0, atol=1e-12)
+
+
+def test_drawn_lines_follow_the_sample_spreads():
+    """A bin's width spreads by sqrt(sigma_u^2 + 2 sigma_s^2) over the mean bin."""
+    rng = np.random.default_rng(5)
+    units = BIN + rng.normal(0.0, 15.0, 16)
+    points = rng.normal(0.0, 12.0, 17)
+    sample = line(units, np.column_stack((points - 1.0, points + 1.0)))
+    sigma_u = units.std(ddof=1)
+    sigma_s = points.std(ddof=1)
+    predicted = math.sqrt(sigma_u ** 2 + 2 * sigma_s ** 2) / units.mean()
+
+    count = 4000
+    drawn = model.drawn_dnl(sample, seed=8, count=count)
+    again = model.drawn_dnl(sample, seed=8, count=count)
+    np.testing.assert_array_equal(drawn, again)
+    # the worst of 16 bins of a normal spread: its median is near 2.0 sigma of one bin, less the
+    # small share that the mean of the 16 takes out
+    assert np.median(drawn) / predicted == pytest.approx(2.0 * math.sqrt(15 / 16), rel=0.06)
+
+
+@pytest.mark.parametrize("count", [0, -1, 2.5])
+def test_drawn_lines_refuse_a_bad_count(count):
+    with pytest.raises(ValueError):
+        model.drawn_dnl(line(), seed=1, count=count)

@@ -26,6 +26,10 @@ Hits arrive as a Poisson process at 10 Mhit/s over every period, and only the fi
 
 The record holds 18 counts: hits that read no latch (below bin 0), the 16 bins, and overflow. DNL_k is count_k over the mean of the 16 counts, less one, and INL_k is the running sum of DNL up to and including k. A record is refused as truncated when it does not hold 18 counts, holds a negative or fractional count, or has no hit below bin 0 or none in overflow, because the hits then did not reach past both ends of the window and an end code may be cut short. A code that no hit reached is a missing code (DNL of -1), not a truncation. A start offset that puts latch 0's threshold before the stop cuts bin 0 short in the channel itself, because a hit after a stop belongs to the next period, and such a record is refused too. In the sign-off run of bbb2cbc the core's part of the start offset is 47 to 162 ps and the latches' mean sampling point at most 42 ps, and none of the 34 records was refused.
 
+## Lines drawn with a sample's spreads
+
+One mismatch sample is one line, and the pixel array holds many channels. Ten samples a corner seldom draw the line whose large unit meets an opposed pair of latches on one bin, so each sample also draws 1000 lines from its own spreads (`drawn_dnl` in `density.py`): every unit delay is normal about the sample's mean unit with the sample sigma (n-1) of its 16 units, and every sampling point normal with the sample sigma of its 17 latches, each latch taken at the mean of its two held values. Bin k of a drawn line runs from threshold k to threshold k+1, and its DNL is its width over the mean of the 16, less one, with no hits and no noise. `dnl_drawn_lsb` is the worst |DNL| over the 1000 lines and their 16 bins; the log gives the median and 99th percentile of each line's worst and the count of lines over 0.3 LSB. The draws take the unit and latch spreads as independent and normal, and leave out the stop skew and the jitter, which the code-density test holds.
+
 ## Agreement with the transistors
 
 A plain run trims vcn on the transistor DLL chain (34 extracted slices with the channel's load on vcn and vcp, `benches/lock_point.inc`) until 32 units span 10 ns within 5 ps. The search's points, and one more 25 mV faster where the first point was already the lock point, are the model's delay table. The core is then run at that vcn, and `agreement_pct` compares the table's unit there with the core's mean unit (design review R3). The table and the line come from different transistor runs, so a table off by a factor of two, or a core unit drawn at the wrong size, fails the 2 % row.
@@ -37,6 +41,7 @@ A sampled run finds the core's own lock control instead (16 units spanning 5 ns,
 | Figure | Meaning |
 |---|---|
 | `dnl_lsb`, `inl_lsb` | worst \|DNL\| and \|INL\| of the code-density test at the model's lock point |
+| `dnl_drawn_lsb` | worst whole-bin \|DNL\| of 1000 lines drawn with the sample's unit and latch spreads (the row `dnl_drawn`) |
 | `agreement_pct` | model's mean bin at the trimmed vcn against the core's mean bin there (plain runs) |
 | `model_bin_ps` | the table's unit at the trimmed vcn (plain runs) |
 | `model_lock_vcn_v`, `model_lock_bin_ps` | the model's own lock point and its mean bin |
