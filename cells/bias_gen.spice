@@ -9,7 +9,7 @@ Xota x vref vcp comp ibias vdd vss ota
 .subckt bias_sense vcn vcp x vref comp ibias vdd vss
 
 * REPLICA
-* One stage of delay_unit with both switches held on, at full size. A half-size copy was tried
+* The second stage of delay_unit with both switches held on, at full size. A half-size copy was tried
 * on the earlier unit: the minimum width leaves its NMOS switch full size and its NMOS starve
 * narrow, and vcp moved by -40 mV at typical and -260 mV at sf.
 XRPS rp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -30,7 +30,7 @@ XCQP2 capture capture_b capture_x5 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=
 XCQN1 capture clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCQN2 capture capture_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * pads capture up to the load that the delay unit puts on replica
-XDFP vdd capture vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDFP vdd capture vdd vdd sky130_fd_pr__pfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
 Cw_capture capture vss 1f
 
 * REPLICA FLOP
@@ -59,8 +59,8 @@ XRQP1 replica_x5 clear_ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.36
 XRQP2 replica replica_b replica_x5 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XRQN1 replica clear_ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRQN2 replica replica_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* pads replica up to the load of A1 and XDFP on capture (2.1 um of gate against the unit's 1.42)
-XDFN vss replica vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
+* pads replica up to the load of A1 and XDFP on capture (2.22 um of gate against the unit's 1.8)
+XDFN vss replica vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Cw_replica replica vss 1f
 
 * START BUFFERS
@@ -90,7 +90,7 @@ Cw_start_stubs start vss 23.6f
 xdelay replica delayed vss delayed_q vcn vcp vdd vss tdc_slice
 
 * tap 0 load
-* Tap 0 goes on to the next unit's input (1.42 um of gate); delayed goes to B1 (1.68 um), which
+* Tap 0 goes on to the next unit's input (1.8 um of gate); delayed goes to B1 (1.68 um), which
 * switches early on the unit's slow edge as the next unit does not.
 
 * clock tree buffers

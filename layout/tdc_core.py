@@ -200,7 +200,7 @@ def draw_slice(cell):
         ("c", END, 1.0), ("g", .15, 1.0), ("s", .6, (1.0, 4.0)), ("g", .15, 4.0), ("c", .62, 4.0),
         ("g", .15, 4.0), ("s", .6, (4.0, 1.0)), ("g", .15, 1.0), ("c", END, 1.0)])
     n_gates, n_contacts = row(cell, x, HIGH_N_BOTTOM, 1, [
-        ("c", END, .42), ("g", .15, .42), ("s", .6, (.42, .8)), ("g", .3, .8), ("c", .32, .8),
+        ("c", END, .8), ("g", .15, .8), ("s", .6, .8), ("g", .3, .8), ("c", .32, .8),
         ("g", .3, .8), ("s", .6, (.8, .42)), ("g", .15, .42), ("c", END, .42)])
     gate_in, gate_mid = p_gates[0], p_gates[3]
     for gate in (gate_in, gate_mid):
@@ -235,7 +235,7 @@ def draw_slice(cell):
     p_gates, p_contacts = row(cell, x, HIGH_P_TOP, -1, [
         ("c", END, 1.0), ("g", .15, 1.0), ("c", 1.0, (1.0, .84)), ("g", .15, .84), ("c", END, .84)])
     n_gates, n_contacts = row(cell, x, HIGH_N_BOTTOM, 1, [
-        ("c", END, .42), ("g", .15, .42), ("c", 1.0, .42), ("g", .15, .42), ("c", END, .42)])
+        ("c", END, .42), ("g", .15, .42), ("c", 1.0, (.42, .8)), ("g", .15, .8), ("c", END, .8)])
     gate_e, gate_d = p_gates
     for gate in p_gates:
         shared_gate(cell, gate, HIGH_P_TOP, HIGH_N_BOTTOM)
