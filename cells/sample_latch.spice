@@ -1,13 +1,16 @@
 .subckt sample_latch d clk q vdd vss
 * INPUT BUFFER
-* d sees only this inverter (about 2.1 fF), whatever clk and q do. Its NMOS threshold against the
-* tap's slow edge sets the sampling point: at 0.42 um, without that device's threshold spread the
-* latch's sigma at typical fell from 14 to 5 ps (doc/failures/unit-and-latch-mismatch.md). At
-* 0.8 um it carries about half that spread.
-XPI e d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNI e d vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-* complement for the sense amplifier
-XPF f e vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* d sees only this inverter (about 2.0 fF), whatever clk and q do. Its NMOS threshold against the
+* tap's slow edge sets the sampling point: at 0.42 by 0.15 um, without that device's threshold
+* spread the latch's sigma at typical fell from 14 to 5 ps (doc/failures/unit-and-latch-mismatch.md).
+* At 0.55 by 0.25 um it carries about 40 % of that spread. Its long L keeps it weak and the PMOS
+* is 0.64 um, so the DLL chain's 34 idle latches, whose input inverters switch on every slow tap
+* edge, draw less crowbar current than with 0.84 and 0.42 um devices at L 0.15.
+XPI e d vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XNI e d vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.25 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+* complement for the sense amplifier. A smaller PMOS here loads e less, and e's faster edge
+* spreads the sampling point less
+XPF f e vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XNF f e vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SENSE AMPLIFIER

@@ -256,13 +256,8 @@ changes that followed it.
      - ready needs 16 readings in a row inside a one-unit window.
      - ``make run-ready``; ready_locked on top
    * - R24
-     - DNL is met, but the latches spend most of its margin: from the core's
-       fixed-seed samples, bin k is unit k+1 plus the difference of the
-       sampling points of latches k and k+1, and with the latch offsets set
-       to zero the worst DNL falls from about 0.25 to 0.06 to 0.14 LSB.
-     - budget
-     - Enlarge the devices that set the sampling point and do not load the
-       tap, the sense amplifier's input pair first, found by drawing
-       mismatch on one device group at a time. Not made yet.
-     - the model bench's dnl and inl rows, 10 samples at each locked corner,
-       and the project's latch rows on the same samples
+     - One transistor sample of six read 0.40 LSB whole-bin DNL; lines drawn
+       from the samples' spreads went over 0.3 in 18 of 30.
+     - serious
+     - Unit first-stage switch and latch input NMOS widened to 0.8 um.
+     - dnl_drawn and dnl, model bench

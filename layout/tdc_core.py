@@ -233,9 +233,10 @@ def draw_slice(cell):
     # LATCH INPUT INVERTERS
     x = INVERTER_X
     p_gates, p_contacts = row(cell, x, HIGH_P_TOP, -1, [
-        ("c", END, 1.0), ("g", .15, 1.0), ("c", 1.0, (1.0, .84)), ("g", .15, .84), ("c", END, .84)])
+        ("c", END, .64), ("g", .15, .64), ("c", 1.0, .64), ("g", .15, .64), ("c", END, .64)])
+    # the d inverter's NMOS is 0.25 long, centred on its 0.15 PMOS gate
     n_gates, n_contacts = row(cell, x, HIGH_N_BOTTOM, 1, [
-        ("c", END, .42), ("g", .15, .42), ("c", 1.0, (.42, .8)), ("g", .15, .8), ("c", END, .8)])
+        ("c", END, .42), ("g", .15, .42), ("c", .95, (.42, .55)), ("g", .25, .55), ("c", END, .55)])
     gate_e, gate_d = p_gates
     for gate in p_gates:
         shared_gate(cell, gate, HIGH_P_TOP, HIGH_N_BOTTOM)
@@ -251,6 +252,8 @@ def draw_slice(cell):
 
     # e and f down to the sense amplifier, f jogging above e
     f_top, e_top = (f_contact[0], HIGH_P_TOP - 0.5), (e_contact[0], HIGH_P_TOP - 0.42)
+    for contact, (_, yc) in ((f_contact, f_top), (e_contact, e_top)):
+        strap(cell, contact, yc)
     f_bottom, e_bottom = (AMP_X + 0.85, Y_INPUT_GATES), (AMP_X + 2.2, Y_INPUT_GATES)
     for top, bottom, jog in ((f_top, f_bottom, Y_VCP + 0.13), (e_top, e_bottom, Y_VDD + 0.22)):
         li_to_met2(cell, *top)

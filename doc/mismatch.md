@@ -43,105 +43,41 @@ The rows in `signoff/dll_tdc.toml` hold the plan's budgets at 10 samples at each
 
 ### Without mismatch
 
-One run at each locked corner, both lines extracted (`signoff sim signoff/dll_tdc.toml core --corner X --samples 0 -j 1`). Every run used the committed deck.
+The model bench's plain run at each locked corner, part of the sign-off run (`signoff sim signoff/dll_tdc.toml model --corner X --samples 0` runs it alone): the core at the DLL chain's trim control, both lines extracted.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| `vcn_core_v` (V) | 0.9942 | 1.0670 | 0.9810 |
-| `vcp_core_v` (V) | 0.8644 | 0.4401 | 1.3529 |
-| `bin_ps` | 312.53 | 312.40 | 312.76 |
-| `unit_sigma_pct` | 0.18 | 0.11 | 0.23 |
-| `unit_worst_pct` | 0.41 | 0.31 | 0.46 |
-| `tap_rise_ps` | 258.6 | 157.6 | 327.2 |
-| `clock_rise_ps` | 144.7 | 205.7 | 119.6 |
-| sampling point holding 0 / 1 (ps) | 8.9 / 8.1 | 31.4 / 41.6 | 3.1 / 7.4 |
-| `history_ps` | 0.8 | 10.2 | 4.3 |
+| `vcn_core_v` (V) | 1.0028 | 1.0678 | 0.9962 |
+| `vcp_core_v` (V) | 0.8570 | 0.4377 | 1.3384 |
+| `bin_ps` | 309.15 | 309.59 | 309.21 |
+| `unit_sigma_pct` | 0.13 | 0.08 | 0.19 |
+| `unit_worst_pct` | 0.20 | 0.13 | 0.33 |
+| `tap_rise_ps` | 279.3 | 180.1 | 342.8 |
+| `clock_rise_ps` | 144.8 | 205.9 | 119.6 |
+| sampling point holding 0 / 1 (ps) | 20.9 / 20.1 | 49.4 / 57.6 | 5.1 / 7.4 |
+| `history_ps` | 0.8 | 8.2 | 2.3 |
 | `stop_skew_ps` | 0 | 0 | 0 |
 
-Without mismatch the units still spread by 0.1 to 0.2 % sigma. The extracted line bows: at typical unit 1 takes 311.3 ps and units 7 and 10 take 313.3 ps, and the cause was not traced. Every latch of the row is alike, so the latch spread reads 0 and only the mean and the history shift are figures here.
+Without mismatch the units still spread by 0.08 to 0.19 % sigma, and the extracted line bows: at fast_hot unit 1 takes 308.3 ps and unit 7 310.2 ps; the cause was not traced. The core's mean unit is 0.9 to 1.1 % under the chain's at the same control (the `model_agreement` row). Every latch of the row is alike, so the latch spread reads 0 and only the mean and the history shift are figures here.
 
-The search settings move the points by more than their resolution at slow_cold. The same corner bisected to 0.75 ps at 20 ps steps with seven-point edges gave 30.4 and 38.6 ps, and a search that read the latches 1.1 ns after the clock with steps of up to 100 ps gave 29.4 and 47.6 ps. At slow_cold the latch is slow to resolve: even at 2.3 ns, 34 of the search's 204 reads were between 20 and 80 % of vdd, and an undecided latch reads as the value it held, which inflates the history shift. At typical the three settings agreed within 1.5 ps (7.9 and 7.1 ps, 8.4 and 8.6 ps, 6.9 and 6.1 ps).
+At slow_cold the latch is slow to resolve, and an undecided latch reads as the value it held, which inflates the history shift. On the latch with the 0.42 um input NMOS, the search settings moved the slow_cold points by more than their resolution (30.4 and 38.6 ps bisected to 0.75 ps at 20 ps steps, 29.4 and 47.6 ps read 1.1 ns after the clock at steps of up to 100 ps, against 31.4 and 41.6 ps with the committed settings), and even at 2.3 ns 34 of the search's 204 reads were between 20 and 80 % of vdd; at typical the three settings agreed within 1.5 ps. Those runs were not repeated on the present latch.
 
 ### Mismatch samples
 
-Ten fixed-seed samples at each locked corner, both lines extracted, from the single-deck bench that had the latch row and the core in one circuit (the row then drew other mismatch than it does now):
-
-    signoff sim signoff/dll_tdc.toml core --corner typical --samples 10 -j 2 --out build/runs/core_typ10
-    signoff sim signoff/dll_tdc.toml core --corner slow_cold --samples 10 -j 1 --out build/runs/core_sc10
-    signoff sim signoff/dll_tdc.toml core --corner fast_hot --samples 10 -j 1 --out build/runs/core_fh10
-
-Every sample ran to the end. The tables list every sample as printed, with the number of lock points and latch runs it took. The history shift is the difference of two midpoints on 2 ps grids, so it moves in steps of 2 ps around the difference of the corner's two starting points (0.8, 8.2 and 2.3 ps).
-
-Typical:
-
-| Sample | vcn (V) | vcp (V) | bin (ps) | unit sigma (%) | unit worst (%) | latch mean (ps) | latch sigma (ps) | latch worst (ps) | history (ps) | stop skew (ps) | lock points | latch runs |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 1.0154 | 0.8688 | 312.04 | 3.45 | 8.26 | 3.91 | 10.41 | 21.59 | 2.80 | 0 | 2 | 6 |
-| 2 | 0.9987 | 0.8661 | 312.62 | 4.19 | 9.40 | 8.91 | 11.06 | 22.41 | 3.20 | 0 | 2 | 6 |
-| 3 | 1.0086 | 0.8658 | 312.49 | 5.02 | 11.92 | 7.74 | 11.97 | 23.24 | 3.20 | 0 | 2 | 6 |
-| 4 | 0.9819 | 0.8561 | 312.03 | 5.84 | 12.44 | 8.91 | 16.46 | 29.59 | 3.20 | 0 | 2 | 6 |
-| 5 | 1.0144 | 0.8680 | 312.41 | 4.29 | 8.30 | 11.15 | 13.47 | 33.65 | 2.80 | 0 | 3 | 6 |
-| 6 | 1.0152 | 0.8705 | 312.42 | 4.34 | 6.95 | 7.97 | 11.13 | 19.47 | 3.20 | 0 | 3 | 6 |
-| 7 | 1.0004 | 0.8699 | 312.45 | 4.00 | 6.50 | 7.79 | 17.27 | 30.71 | 2.80 | 0 | 2 | 6 |
-| 8 | 1.0055 | 0.8689 | 312.52 | 4.06 | 6.65 | 3.44 | 11.33 | 23.06 | 2.80 | 0 | 2 | 6 |
-| 9 | 0.9942 | 0.8652 | 312.36 | 5.73 | 15.54 | 11.79 | 15.16 | 40.71 | 4.80 | 0 | 1 | 6 |
-| 10 | 0.9547 | 0.8418 | 312.56 | 5.52 | 16.10 | 12.32 | 13.25 | 27.82 | 2.80 | 0 | 3 | 6 |
-
-slow_cold:
-
-| Sample | vcn (V) | vcp (V) | bin (ps) | unit sigma (%) | unit worst (%) | latch mean (ps) | latch sigma (ps) | latch worst (ps) | history (ps) | stop skew (ps) | lock points | latch runs |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 1.0923 | 0.4466 | 312.77 | 3.32 | 7.40 | 30.62 | 8.51 | 14.88 | 12.20 | 0 | 3 | 6 |
-| 2 | 1.0735 | 0.4414 | 312.46 | 3.93 | 8.81 | 34.91 | 10.97 | 21.41 | 14.20 | 0 | 3 | 6 |
-| 3 | 1.0835 | 0.4414 | 312.52 | 5.41 | 14.02 | 34.62 | 10.28 | 23.12 | 14.20 | 0 | 3 | 6 |
-| 4 | 1.0484 | 0.4250 | 312.49 | 5.84 | 13.17 | 40.44 | 13.20 | 26.06 | 14.20 | 0 | 3 | 6 |
-| 5 | 1.0853 | 0.4433 | 312.47 | 3.89 | 6.84 | 38.15 | 11.17 | 26.65 | 12.20 | 0 | 3 | 6 |
-| 6 | 1.0882 | 0.4472 | 312.53 | 4.30 | 7.97 | 34.09 | 10.26 | 17.59 | 18.20 | 0 | 3 | 6 |
-| 7 | 1.0741 | 0.4479 | 312.44 | 4.05 | 6.73 | 35.32 | 14.75 | 24.18 | 10.20 | 0 | 3 | 6 |
-| 8 | 1.0771 | 0.4448 | 312.45 | 4.07 | 6.94 | 30.56 | 11.24 | 23.06 | 14.20 | 0 | 3 | 6 |
-| 9 | 1.0670 | 0.4403 | 312.73 | 5.96 | 15.98 | 37.74 | 14.21 | 37.76 | 12.20 | 0 | 1 | 6 |
-| 10 | 1.0295 | 0.4090 | 312.56 | 5.72 | 16.88 | 40.91 | 12.26 | 25.41 | 14.20 | 0 | 2 | 6 |
-
-fast_hot:
-
-| Sample | vcn (V) | vcp (V) | bin (ps) | unit sigma (%) | unit worst (%) | latch mean (ps) | latch sigma (ps) | latch worst (ps) | history (ps) | stop skew (ps) | lock points | latch runs |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 1.0028 | 1.3588 | 311.99 | 2.87 | 7.54 | 2.60 | 9.93 | 22.65 | 4.30 | 0 | 2 | 6 |
-| 2 | 0.9829 | 1.3547 | 312.46 | 3.99 | 9.14 | 7.07 | 9.51 | 21.82 | 4.30 | 0 | 2 | 6 |
-| 3 | 0.9947 | 1.3555 | 312.35 | 3.96 | 8.47 | 5.07 | 11.09 | 19.82 | 4.30 | 0 | 2 | 6 |
-| 4 | 0.9658 | 1.3441 | 312.37 | 4.89 | 10.41 | 7.13 | 14.23 | 25.12 | 4.30 | 0 | 2 | 6 |
-| 5 | 1.0014 | 1.3575 | 312.41 | 4.15 | 8.14 | 8.25 | 12.35 | 31.00 | 4.30 | 0 | 3 | 6 |
-| 6 | 1.0012 | 1.3597 | 311.99 | 4.00 | 7.03 | 6.19 | 10.32 | 16.94 | 4.30 | 0 | 2 | 6 |
-| 7 | 0.9858 | 1.3569 | 312.41 | 3.41 | 6.58 | 5.66 | 15.38 | 28.59 | 4.30 | 0 | 2 | 6 |
-| 8 | 0.9911 | 1.3578 | 312.38 | 3.18 | 6.19 | 2.43 | 9.55 | 17.82 | 4.30 | 0 | 2 | 6 |
-| 9 | 0.9810 | 1.3543 | 311.84 | 4.76 | 12.90 | 8.90 | 13.68 | 37.35 | 4.30 | 0 | 1 | 6 |
-| 10 | 0.9394 | 1.3316 | 312.55 | 4.65 | 13.23 | 8.72 | 12.18 | 26.47 | 4.30 | 0 | 3 | 6 |
+Ten fixed-seed samples at each locked corner, both lines extracted, from `signoff sim signoff/dll_tdc.toml model --corner typical,slow_cold,fast_hot --samples 10` on the present circuits (the sign-off run makes the same samples). Ranges over the ten samples:
 
 | Row (limit) | typical | slow_cold | fast_hot | Verdict |
 |---|---|---|---|---|
-| Worst unit (4 %) | 6.50 to 16.10 | 6.73 to 16.88 | 6.19 to 13.23 | missed in every sample |
-| Unit sigma (4 %) | 3.45 to 5.84 | 3.32 to 5.96 | 2.87 to 4.89 | missed in 8, 7 and 5 samples |
-| Worst latch (10 ps) | 19.5 to 40.7 | 14.9 to 37.8 | 16.9 to 37.4 | missed in every sample |
-| Latch sigma (10 ps) | 10.4 to 17.3 | 8.5 to 14.8 | 9.5 to 15.4 | missed in 10, 9 and 7 samples |
-| History shift (10 ps) | 2.8 to 4.8 | 10.2 to 18.2 | 4.3 | missed in every slow_cold sample |
+| Worst unit (4 %) | 5.42 to 8.67 | 5.14 to 8.06 | 5.10 to 7.98 | missed in every sample |
+| Unit sigma (4 %) | 2.91 to 4.94 | 2.71 to 4.55 | 2.86 to 4.65 | missed in 4, 2 and 1 samples |
+| Worst latch (10 ps) | 9.1 to 20.6 | 10.5 to 23.9 | 7.6 to 21.1 | missed in 28 of 30 samples |
+| Latch sigma (10 ps) | 5.3 to 7.8 | 5.5 to 9.5 | 4.9 to 7.3 | met |
+| History shift (10 ps) | 2.8 to 5.2 | 10.2 to 16.2 | 2.3 to 4.3 | missed in every slow_cold sample |
 | Stop skew (10 ps) | 0 | 0 | 0 | met, by construction |
+| Drawn lines' worst DNL (0.3 LSB, `dnl_drawn`) | 0.163 to 0.250 | 0.169 to 0.246 | 0.149 to 0.235 | met |
+| DNL of the sample (0.3 LSB, `dnl`) | 0.068 to 0.152 | 0.074 to 0.146 | 0.075 to 0.136 | met |
 
-The unit spread is far above the plan's 4 % worst unit: the sigma of the 16 unit delays is 3 to 6 % at every corner, and the worst unit lands 2 to 3 sigma out. The latch sampling points spread by 10 to 17 ps sigma against a 10 ps budget for the worst latch. Both come from device mismatch in the drawn unit and the schematic latch at their present sizes; the bench does not change them. signoff labels these rows "on the schematic" because `sample_latch` and the OTA are library cells with no layout; the core itself is the extracted netlist in every run.
-
-
-### In the sign-off run
-
-The CI command (`make test` on a fresh clone of commit b2f9119) runs the same rows with ten samples at each locked corner, with the line and the latch row as two decks. Its unit figures agree within 0.02 % with those of the single-deck bench on commit 04e757b, whose samples had the same seeds. The latch row now draws from its own seed, so its figures are new samples. The ranges over the ten samples:
-
-| Figure | typical | slow_cold | fast_hot |
-|---|---|---|---|
-| worst unit (%) | 6.95 to 13.12 | 6.79 to 14.40 | 5.87 to 9.51 |
-| unit sigma (%) | 4.27 to 5.36 | 4.26 to 5.43 | 3.27 to 4.54 |
-| worst latch (ps) | 14.35 to 46.65 | 13.29 to 36.24 | 11.53 to 42.53 |
-| latch sigma (ps) | 8.85 to 20.56 | 7.44 to 16.19 | 8.21 to 18.15 |
-| history (ps) | 2.80 to 4.80 | 10.20 to 16.20 | 4.30 |
-
-The 30 samples took 26.3 minutes of ngspice time, 53 s a sample on average (23.2 minutes in the sign-off run of commit 7cbfa12, with the same decks but for the generator's guesses, now shared with startup and noise).
+The unit's spread and the latch's came mostly from the devices whose thresholds are read against a slow edge. Before the unit's first-stage NMOS switch was widened from 0.42 to 0.8 um and the latch's input NMOS redrawn from 0.42 by 0.15 um to 0.55 by 0.25 um, the unit sigma was 3.3 to 5.4 % and the latch sigma 7.4 to 20.6 ps over the same seeds, and `dnl_drawn` went over 0.3 LSB in 18 of the 30 samples (doc/failures/unit-and-latch-mismatch.md). The sigma of one sample's 16 units is known only to about 18 %, and the extracted core's devices take their draws in the order of the extracted netlist, which moved with each redrawn slice: with the latch's input NMOS at 0.8 by 0.15 um the same seeds gave 2.3 to 3.7 % unit sigma, while 16 schematic units with either latch gave 3.5 % rms over six seeds (scratch decks, doc/failures/unit-and-latch-mismatch.md). The worst unit and the worst latch still miss: as the worst of 16 units and 17 latches, the plan's 4 % and 10 ps need sigmas near 1.7 % and 4.5 ps, below what the starves, the PMOS switches and the rest of the latch give at their sizes. signoff labels these rows "on the schematic" because `sample_latch` and the OTA are library cells with no layout; the core itself is the extracted netlist in every run.
 
 ## CPU time
 
@@ -168,4 +104,4 @@ A mismatch sample takes one to three lock points (about 7 s each) where a run wi
 - The core with wire resistance. The channel's configuration extracts it with capacitance only, so the stop skew here reads 0.
 - The tap kick. The row's sources are stiff, so a deciding latch cannot move its own input as it does in the line.
 - Mismatch at the crossed corners, and temperatures other than each corner's own. The core without mismatch at the crossed corners is in doc/crossed_corners.md.
-- The behavioural model, which is to take these figures from the same measurement.
+- The core's own latches. The sampling points come from a row of schematic latches with draws of their own, not from the 17 latches inside the extracted core, and no run bisects the code transitions of the extracted core with its own latches and units together.
