@@ -18,89 +18,89 @@ While `en` is low the loop capacitor holds vcn at vdd (the fastest delay) and th
 
 ## Results
 
-Every figure below comes from one run of `make test` (the CI command, `bash .ci/run` on a fresh clone with an empty HOME) on commit 4d76aad on this machine (8 cores), with both lines (the slice and the core) extracted from the drawn layout and every other block simulated from its schematic. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high), fast_hot (ff, 1.98 V, 125 C, low) and slow_hot (ss, 1.62 V, 125 C, high). The range rows run both temperature ends at the first three corners, and the worse is shown. The model rows are from the model (M), the logic rows from RTL simulation and the flow, and every other row from transistors with the lines extracted.
+Every figure below comes from one run of `make test` (the CI command, `bash .ci/run` on a fresh clone with an empty HOME) on commit 63f900f on this machine (8 cores), with both lines (the slice and the core) extracted from the drawn layout and every other block simulated from its schematic. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high), fast_hot (ff, 1.98 V, 125 C, low) and slow_hot (ss, 1.62 V, 125 C, high). The range rows run both temperature ends at the first three corners, and the worse is shown. The model rows are from the model (M), the logic rows from RTL simulation and the flow, and every other row from transistors with the lines extracted.
 
 | Row | Limit | typical | slow_cold | fast_hot | slow_hot | Bench |
 |---|---|---|---|---|---|---|
-| Test hits with a wrong code (11 reads) | 0 | 0 | 0 | 0 | **1** (bin 15 reads overflow) | top |
-| Lock time from enable | 2 us | 0.38 us | 0.58 us | 0.34 us | **not locked in the run** | top |
-| Locked chain delay | 0.5 to 1.5 periods | 1.001 | 1.004 | 1.004 | 0.960 | top |
-| Mean bin width | 296.9 to 328.1 ps | 309.9 ps | 310.6 ps | 310.8 ps | 301.8 ps | top |
-| Static phase error (last 50 ns of the power window) | 60 ps | 8.2 ps | 45.2 ps | 40.4 ps | **398.6 ps** | top |
-| Ripple on vcn and vcp | 10 mV | 2.8 mV | 5.1 mV | 3.1 mV | **22.6 mV** | top |
-| Largest phase error while ready is high (project row) | 60 ps | 16 ps | 27 ps | 45 ps | **ready does not rise in the run** | top |
-| Power, 100 MHz and 10 Mhit/s | 0.7 mW | 0.671 mW | | | | top |
-| 32 units at the fastest control | 10 ns | 5.10 ns | 7.70 ns | 3.81 ns | | range |
+| Test hits with a wrong code (11 reads) | 0 | 0 | 0 | 0 | 0 | top |
+| Lock time from enable | 2 us | 0.35 us | 0.56 us | 0.34 us | **not locked in the run** | top |
+| Locked chain delay | 0.5 to 1.5 periods | 1.000 | 1.003 | 1.003 | 0.977 | top |
+| Mean bin width | 296.9 to 328.1 ps | 310.1 ps | 310.8 ps | 310.8 ps | 306.6 ps | top |
+| Static phase error (last 50 ns of the power window) | 60 ps | 5.4 ps | 33.6 ps | 26.0 ps | **230.6 ps** | top |
+| Ripple on vcn and vcp | 10 mV | 3.4 mV | 5.1 mV | 3.6 mV | **15.3 mV** | top |
+| Largest phase error while ready is high (project row) | 60 ps | 14 ps | 16 ps | 35 ps | **ready does not rise in the run** | top |
+| Power, 100 MHz and 10 Mhit/s | 0.7 mW | 0.683 mW | | | | top |
+| 32 units at the fastest control | 10 ns | 4.83 ns | 7.03 ns | 3.69 ns | | range |
 | 32 units at the pump floor | over 10 ns | over 14.97 ns | over 14.97 ns | over 14.97 ns | | range |
-| TDC unit against DLL unit (project row) | 1.5 % | 0.79 % | 0.77 % | 0.83 % | | range |
-| Bias loop phase margin, worst over vcn from lock to vdd, bare and with 2 pF | 55 deg | 86.0 deg | 87.7 deg | 86.4 deg | 92.7 deg | ota |
-| Bias start-up, either rail, bare and with 2 pF | 200 ns | 145.8 ns | 194.2 ns | 132.6 ns | **unsettled from vdd** | startup |
-| Jitter at the end of the range (stretch, .noise estimate) | 10 ps | 12.9 ps | 65.2 ps | 16.8 ps | 15.4 ps | noise |
-| Worst DNL, 10 samples, before correction (M) | 0.3 LSB | 0.242 LSB | 0.216 LSB | 0.230 LSB | | model |
-| Worst INL, 10 samples, before correction (M) | 0.5 LSB | 0.380 LSB | 0.378 LSB | 0.352 LSB | | model |
-| Model against transistors, mean bin at the trimmed vcn (M) | 2 % | 1.17 % | 0.99 % | 1.12 % | 0.90 % | model |
-| Worst unit against the line's mean, 10 samples (project row) | 4 % | **7.0 to 13.1 %** | **6.8 to 14.4 %** | **5.9 to 9.5 %** | | model |
-| Unit delay sigma, 10 samples (project row) | 4 % | **4.3 to 5.4 %** | **4.3 to 5.4 %** | **3.3 to 4.5 %** | | model |
-| Worst latch sampling point against the mean, 10 samples (project row) | 10 ps | **14.4 to 46.6 ps** | **13.3 to 36.2 ps** | **11.5 to 42.5 ps** | | model |
-| Latch sampling-point sigma, 10 samples (project row) | 10 ps | **8.8 to 20.6 ps** | **7.4 to 16.2 ps** | **8.2 to 18.2 ps** | | model |
-| Sampling-point shift with the held value (project row) | 10 ps | 2.8 to 4.8 ps | **10.2 to 16.2 ps** | 4.3 ps | | model |
+| TDC unit against DLL unit (project row) | 1.5 % | 0.73 % | 0.66 % | 0.74 % | | range |
+| Bias loop phase margin, worst over vcn from lock to vdd, bare and with 2 pF | 55 deg | 85.9 deg | 87.7 deg | 86.3 deg | 92.7 deg | ota |
+| Bias start-up, either rail, bare and with 2 pF | 200 ns | 146.3 ns | 194.1 ns | 130.6 ns | **unsettled from vdd** | startup |
+| Jitter at the end of the range (stretch, .noise estimate) | 10 ps | 11.5 ps | 43.8 ps | 16.0 ps | 12.2 ps | noise |
+| Worst DNL, 10 samples, before correction (M) | 0.3 LSB | 0.152 LSB | 0.146 LSB | 0.136 LSB | | model |
+| Worst INL, 10 samples, before correction (M) | 0.5 LSB | 0.270 LSB | 0.277 LSB | 0.255 LSB | | model |
+| Worst whole-bin DNL of 1000 lines drawn with each sample's spreads, 10 samples (M, project row) | 0.3 LSB | 0.250 LSB | 0.246 LSB | 0.235 LSB | | model |
+| Model against transistors, mean bin at the trimmed vcn (M) | 2 % | 1.08 % | 0.94 % | 1.07 % | 0.86 % | model |
+| Worst unit against the line's mean, 10 samples (project row) | 4 % | **5.4 to 8.7 %** | **5.1 to 8.1 %** | **5.1 to 8.0 %** | | model |
+| Unit delay sigma, 10 samples (project row) | 4 % | **2.9 to 4.9 %** | **2.7 to 4.6 %** | **2.9 to 4.7 %** | | model |
+| Worst latch sampling point against the mean, 10 samples (project row) | 10 ps | **9.1 to 20.6 ps** | **10.5 to 23.9 ps** | **7.6 to 21.1 ps** | | model |
+| Latch sampling-point sigma, 10 samples (project row) | 10 ps | 5.3 to 7.8 ps | 5.5 to 9.5 ps | 4.9 to 7.3 ps | | model |
+| Sampling-point shift with the held value (project row) | 10 ps | 2.8 to 5.2 ps | **10.2 to 16.2 ps** | 2.3 to 4.3 ps | | model |
 | Self-checking logic bench failures | 0 | 0 | | | | logic |
 | Unknown outputs after reset (Icarus) | 0 | 0 | | | | logic |
 | Worst setup and hold slack, sky130hd slow and fast, 5 % derate | 0 ns | 1.944 ns, 0.195 ns | | | | flow |
 | Routing and antenna violations | 0 | 0 | | | | flow |
 | Timing derate applied, early and late | 5 % | 5 % | | | | flow |
 | Stop spread over the 17 latch clocks, extracted with resistance | 10 ps | 1.22 ps | 1.03 ps | 1.36 ps | | stop_tree (tdc_core) |
-| Bias loop phase margin at sf and fs (project row) | 55 deg | sf 84.8 deg | fs 87.3 deg | | | ota (bias_crossed) |
+| Bias loop phase margin at sf and fs (project row) | 55 deg | sf 84.7 deg | fs 87.4 deg | | | ota (bias_crossed) |
 
-Figures in bold miss their limit, and each stands in `signoff/pending` with its reason. The drawn core passes DRC (KLayout and Magic) and LVS in `signoff/tdc_core.toml`, and all four planted faults are caught: the broken OTA compensation by `ota_phase_margin`, the core's missing via by LVS, the core's eighth unit drawn with 1.0 um pMOS starve devices by `model_agreement` (5.3 % at typical), and the decoder slip by the logic bench.
+Figures in bold miss their limit, and each stands in `signoff/pending` with its reason. The drawn core passes DRC (KLayout and Magic) and LVS in `signoff/tdc_core.toml`, and all four planted faults are caught: the broken OTA compensation by `ota_phase_margin`, the core's missing via by LVS, the core's eighth unit drawn with 1.0 um pMOS starve devices by `model_agreement` (5.4 % at typical), and the decoder slip by the logic bench.
 
-At the three first corners every test hit read its expected code: a read while en is low, the centres of bins 0, 5, 10 and 15, a hit at the stop edge (bin 0), an overflow hit, a period with no hit, a hit in the clear after a stop, two hits in one period (the first is measured) and the hit in the power window. The jitter row is a stretch row and gates nothing. The static phase error is the mean over the last 50 ns of the power window (0.60 to 0.65 us), where slow_cold has settled. Over the whole 100 ns window slow_cold still reads 73.6 ps (top on commit c4e3f8c), because its loop settles slowly after an overshoot (`slow_cold_settling` in `signoff/pending`).
+At every corner every test hit read its expected code: a read while en is low, the centres of bins 0, 5, 10 and 15, a hit at the stop edge (bin 0), an overflow hit, a period with no hit, a hit in the clear after a stop, two hits in one period (the first is measured) and the hit in the power window. The jitter row is a stretch row and gates nothing. The static phase error is the mean over the last 50 ns of the power window (0.60 to 0.65 us), where slow_cold has settled. Over the whole 100 ns window slow_cold still reads 73.6 ps (top on commit c4e3f8c), because its loop settles slowly after an overshoot (`slow_cold_settling` in `signoff/pending`).
 
-slow_hot is the lock's fourth corner and misses five rows of top and the start-up row; `ready` does not rise there in the run, which is right for a loop that has not locked. The loop is slow there: boost ends at its 16-period cap with the chain at 8.9 ns, the unit's delay moves only about 10 ns/V with vcn near 1.15 V, and the pump's up source has under 0.5 V of headroom, so the error falls by about 5 % a period and, run on to 1.4 us, settles towards +89 ps. The bias generator also takes over 200 ns to bring vcp down from vdd there (`doc/failures/startup-slow-hot-from-vdd.md`). The core's mismatch rows miss at every corner, because the unit and the latch are near minimum area. What is still open is listed in `signoff/pending`, which CI prints.
+slow_hot is the lock's fourth corner. There every test hit reads right, but the chain is still 2.3 % short in the phase window, so top misses its lock time, phase error, ripple and ready rows there, and the start-up row misses too; `ready` does not rise in the run, which is right for a loop that has not locked. The loop is slow there: by the waveforms of the design review's R26 run, on earlier circuits, boost ends at its 16-period cap with the chain at 8.9 ns, the unit's delay moves only about 10 ns/V with vcn near 1.15 V, and the pump's up source has under 0.5 V of headroom, so the error falls by about 5 % a period and, run on to 1.4 us, settles towards +89 ps. The bias generator also takes over 200 ns to bring vcp down from vdd there (`doc/failures/startup-slow-hot-from-vdd.md`). Of the core's mismatch rows the latch sigma is met, while the worst unit, the unit sigma in 7 of the 30 samples, the worst latch and the latch's shift with the held value at slow_cold miss (doc/mismatch.md). What is still open is listed in `signoff/pending`, which CI prints.
 
 The top bench also prints these figures, from the same run:
 
 | Figure | typical | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|
-| Start offset, mean of four hits | -34.3 ps | 8.8 ps | -24.3 ps | -12.5 ps |
-| vcn when locked | 0.997 V | 1.068 V | 0.982 V | 1.172 V |
-| vcp when locked | 0.862 V | 0.438 V | 1.350 V | 0.747 V |
-| vcp above the OTA's output sink saturation (ota bench) | 787 mV | 380 mV | 1246 mV | 664 mV |
-| Supply current with en low (bias generator on, stops running) | 276 uA | 196 uA | 354 uA | 211 uA |
-| ready after en | 0.509 us | 0.630 us | 0.499 us | does not rise |
+| Start offset, mean of four hits | -28.3 ps | 10.5 ps | -16.3 ps | -15.3 ps |
+| vcn when locked | 1.003 V | 1.068 V | 0.996 V | 1.118 V |
+| vcp when locked | 0.856 V | 0.439 V | 1.338 V | 0.765 V |
+| vcp above the OTA's output sink saturation (ota bench) | 781 mV | 381 mV | 1235 mV | 675 mV |
+| Supply current with en low (bias generator on, stops running) | 276 uA | 197 uA | 347 uA | 218 uA |
+| ready after en | 0.499 us | 0.640 us | 0.499 us | does not rise |
 
 ### Model
 
-The model bench (`benches/model_bench.py`, doc/model.md) runs transistor decks at each corner and sample and feeds their figures to the model. A plain run trims vcn on the extracted DLL chain until 32 units span 10 ns, runs the extracted core at that vcn, and compares the chain's unit there (312.4 to 312.6 ps) with the core's mean unit (308.8 to 309.8 ps). A sampled run finds the core's own lock control, and its 16 units, the 17 latches' sampling points and a .noise estimate of the unit's jitter become the model's line. The code-density test takes 20 million reference periods of Poisson hits at 10 Mhit/s with the first hit after each stop measured, about 57,000 counts a bin. Without mismatch the test gives 0.03 LSB of DNL and 0.11 LSB of INL at every corner, which is the pile-up of the first-hit rule. The DNL and INL rows hold every one of the 10 samples at each of the three first corners.
+The model bench (`benches/model_bench.py`, doc/model.md) runs transistor decks at each corner and sample and feeds their figures to the model. A plain run trims vcn on the extracted DLL chain until 32 units span 10 ns, runs the extracted core at that vcn, and compares the chain's unit there (312.45 to 312.50 ps) with the core's mean unit (309.2 to 309.8 ps). A sampled run finds the core's own lock control, and its 16 units, the 17 latches' sampling points and a .noise estimate of the unit's jitter become the model's line. The code-density test takes 20 million reference periods of Poisson hits at 10 Mhit/s with the first hit after each stop measured, about 57,000 counts a bin. Without mismatch the test gives 0.03 LSB of DNL and 0.11 LSB of INL at every corner, which is the pile-up of the first-hit rule. The DNL and INL rows hold every one of the 10 samples at each of the three first corners. Each sample also draws 1000 lines from its own unit and latch spreads, and the worst whole bin among them is held to the DNL limit as well (`dnl_drawn`), because one sample is one line of a pixel array that holds many.
 
 ### CPU time
 
-CPU time of the same `make test` run on this machine's 8 cores, with nothing else running, as `make test` prints it: user and system time of each `signoff run` from GNU time, and for each bench the sum of ngspice's own run time over its runs. Every simulation runs one thread, and the flow runs on two. The whole run took 25.9 minutes of wall time.
+CPU time of the same `make test` run on this machine's 8 cores, with nothing else running, as `make test` prints it: user and system time of each `signoff run` from GNU time, and for each bench the sum of ngspice's own run time over its runs. Every simulation runs one thread, and the flow runs on two. The three sign-off runs took 35.5 minutes of wall time.
 
 | Configuration | CPU time | Wall time |
 |---|---|---|
-| bias_crossed | 4.9 min | 2.5 min |
-| dll_tdc | 134.0 min | 22.1 min |
-| tdc_core | 2.5 min | 0.9 min |
-| all | 141.4 min | |
+| bias_crossed | 5.1 min | 2.6 min |
+| dll_tdc | 188.0 min | 31.3 min |
+| tdc_core | 4.0 min | 1.6 min |
+| all | 197.1 min | |
 
 | Bench | Runs | ngspice time, all runs | A run | Budget a run |
 |---|---|---|---|---|
-| top | 4 | 69.0 min | 17.4 min at typical, 16.3 to 17.4 at the others | 25 min |
-| model (plain) | 4 | 4.2 min | 0.95 min at typical, 1.15 min at slow_cold | 1.5 min |
-| model (sampled) | 30 | 13.1 min | 0.33 to 0.60 min | 1.5 min |
-| range | 6 (two temperatures a corner) | 7.5 min | 1.0 to 1.4 min | 3 min |
-| ota | 4 | 5.5 min | 0.9 min at typical, 1.9 min at slow_hot | 3 min |
-| startup | 4 | 8.9 min | 1.8 to 2.3 min | 3 min |
-| noise | 4 | 3.4 min | 0.5 to 1.0 min | 3 min |
-| ota with the planted compensation fault | 4 | 6.5 min | | |
-| model with the planted unit fault (plain) | 4 | 4.4 min | | |
-| ota at sf and fs (bias_crossed) | 2 | 4.8 min | | |
+| top | 4 | 83.7 min | 19.5 to 21.5 min | 25 min |
+| model (plain and sampled) | 34 | 29.8 min | | 1.5 min |
+| range | 6 (two temperatures a corner) | 13.6 min | 1.9 to 3.1 min (3.1 at typical, -40 C) | 3 min |
+| ota | 4 | 9.9 min | 1.7 to 4.3 min (4.3 at slow_hot) | 3 min |
+| startup | 4 | 14.7 min | 2.9 to 5.1 min (5.1 at slow_hot, 3.9 at typical) | 3 min |
+| noise | 4 | 7.2 min | 1.5 to 2.4 min | 3 min |
+| ota with the planted compensation fault | 4 | 8.6 min | | |
+| model with the planted unit fault (plain) | 4 | 6.4 min | | |
+| ota at sf and fs (bias_crossed) | 2 | 5.1 min | | |
 | logic, flow, decoder fault | 1, 1, 1 | no ngspice | | 1 and 10 min |
 
-The sum, 141.4 minutes, is inside the 180 minutes that CI may use on two cores and the 150 it aims at, and every bench ran inside its budget. The machine's speed varies from run to run, though: the sign-off runs of commits bbb2cbc and 9c89054 on this machine took 211.0 and 199.0 minutes, with top at typical at 24.2 minutes against 17.4 here and the other benches about 1.4 to 1.7 times as long, so on such a day CI goes over 180 minutes (`ci_cpu_time` in `signoff/pending`). Most of the total is the four top runs, whose length is set by the slow acquisition at slow_hot and slow_cold, so a faster acquisition will shorten it on any machine.
+The sum, 197.1 minutes, is over the 180 minutes that CI may use on two cores (`ci_cpu_time` in `signoff/pending`). The machine's speed varies from run to run: the sign-off run of commit 4d76aad on this machine took 141.4 minutes, and in this run the ota, startup and range benches, whose circuits only gained the redrawn slice, took 1.65 to 1.8 times as long as there, and one range run, the ota run and two startup runs went over their budgets a run. Most of the total is the four top runs, whose length is set by the slow acquisition at slow_hot and slow_cold, so a faster acquisition will shorten it on any machine.
 
-The recorded runs that CI does not make (power-up, reference gaps, sf and fs, external load, codes read while `ready` is high with the external load, PFD and pump mismatch, crossed corners) and their results, failures included, are in `doc/loop_runs.md` and `doc/crossed_corners.md`. They were made at the three first corners, and the run of codes read while `ready` is high also at slow_hot. In those runs the channel locks and reads every test hit right from power-up with en high, with the largest external load (where `ready` rises 0.09 to 0.14 us after the loop is within 60 ps and no code read while it is high is wrong, at the three first corners), at sf, fs and the four other crossings, and after one, two and three missing reference edges and a 250 ns gap at every locked corner (one missing edge is ridden through, the others restart the loop and it relocks at one period). With mismatch at slow_cold (`make run-mismatch` on commit 07ad77b) one of three samples reads the bin 15 hit as overflow, because its TDC line comes out 2.5 % short against the DLL chain. The core's mismatch runs are in `doc/mismatch.md`, the model in `doc/model.md`, the logic and its flow in `doc/logic.md`, the bias generator's figures in `doc/bias_generator.md`, and the datasheet's plots in `doc/plots.md`.
+The recorded runs that CI does not make (power-up, reference gaps, sf and fs, external load, codes read while `ready` is high with the external load, PFD and pump mismatch, crossed corners) and their results, failures included, are in `doc/loop_runs.md` and `doc/crossed_corners.md`. They were made at the three first corners, and the run of codes read while `ready` is high also at slow_hot, on the circuits of commit 71faa39 or earlier, before the unit's first-stage switch and the latch's input inverter were redrawn for mismatch; they have not been made again since (`recorded_runs_redrawn` in `signoff/pending`). In those runs the channel locks and reads every test hit right from power-up with en high, with the largest external load (where `ready` rises 0.09 to 0.14 us after the loop is within 60 ps and no code read while it is high is wrong, at the three first corners), at sf, fs and the four other crossings, and after one, two and three missing reference edges and a 250 ns gap at every locked corner (one missing edge is ridden through, the others restart the loop and it relocks at one period). With mismatch at slow_cold (`make run-mismatch` on commit 07ad77b) one of three samples reads the bin 15 hit as overflow, because its TDC line comes out 2.5 % short against the DLL chain. The core's mismatch runs are in `doc/mismatch.md`, the model in `doc/model.md`, the logic and its flow in `doc/logic.md`, the bias generator's figures in `doc/bias_generator.md`, and the datasheet's plots in `doc/plots.md`.
 
 ## Ports of dll_tdc
 

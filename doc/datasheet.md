@@ -75,54 +75,55 @@ The bias generator runs whenever ibias flows, and `en` does not gate it. The 200
 
 ## Results
 
-Every figure comes from the sign-off run of commit 4d76aad (`make test`, as `bash .ci/run` runs it on a fresh clone), unless it names another run. The source column says what was simulated: **ext** is transistors with both lines (the slice and the core) extracted from the drawn layout and every other block from its schematic, **M** is the behavioural model on figures from such runs, and **RTL** is the logic's own simulation and flow. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, passives high), fast_hot (ff, 1.98 V, 125 C, passives low) and slow_hot (ss, 1.62 V, 125 C, passives high). Figures in bold miss their limit.
+Every figure comes from the sign-off run of commit 63f900f (`make test`, as `bash .ci/run` runs it on a fresh clone), unless it names another run. The source column says what was simulated: **ext** is transistors with both lines (the slice and the core) extracted from the drawn layout and every other block from its schematic, **M** is the behavioural model on figures from such runs, and **RTL** is the logic's own simulation and flow. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, passives high), fast_hot (ff, 1.98 V, 125 C, passives low) and slow_hot (ss, 1.62 V, 125 C, passives high). Figures in bold miss their limit.
 
 | Figure | Limit | typical | slow_cold | fast_hot | slow_hot | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| Test hits read with a wrong code (11 reads) | 0 | 0 | 0 | 0 | **1** | ext | top |
-| Lock time from en | 2 us | 0.38 us | 0.58 us | 0.34 us | **not locked by the end of the run** | ext | top |
-| Locked 32-unit delay | 0.5 to 1.5 periods | 1.001 | 1.004 | 1.004 | 0.960 | ext | top |
-| Mean bin width | 296.9 to 328.1 ps | 309.9 ps | 310.6 ps | 310.8 ps | 301.8 ps | ext | top |
-| Static phase error | 60 ps | 8.2 ps | 45.2 ps | 40.4 ps | **398.6 ps** | ext | top |
-| Ripple on vcn and vcp | 10 mV | 2.8 mV | 5.1 mV | 3.1 mV | **22.6 mV** | ext | top |
-| Largest phase error while ready is high | 60 ps | 16 ps | 27 ps | 45 ps | **ready does not rise** | ext | top |
-| Power at 100 MHz, 10 Mhit/s | 0.7 mW | 0.671 mW | 0.545 mW | 1.014 mW | 0.656 mW | ext | top |
-| 32 units at the fastest control, worse of -40 and 125 C | 10 ns | 5.10 ns | 7.70 ns | 3.81 ns | | ext | range |
+| Test hits read with a wrong code (11 reads) | 0 | 0 | 0 | 0 | 0 | ext | top |
+| Lock time from en | 2 us | 0.35 us | 0.56 us | 0.34 us | **not locked by the end of the run** | ext | top |
+| Locked 32-unit delay | 0.5 to 1.5 periods | 1.000 | 1.003 | 1.003 | 0.977 | ext | top |
+| Mean bin width | 296.9 to 328.1 ps | 310.1 ps | 310.8 ps | 310.8 ps | 306.6 ps | ext | top |
+| Static phase error | 60 ps | 5.4 ps | 33.6 ps | 26.0 ps | **230.6 ps** | ext | top |
+| Ripple on vcn and vcp | 10 mV | 3.4 mV | 5.1 mV | 3.6 mV | **15.3 mV** | ext | top |
+| Largest phase error while ready is high | 60 ps | 14 ps | 16 ps | 35 ps | **ready does not rise** | ext | top |
+| Power at 100 MHz, 10 Mhit/s | 0.7 mW | 0.683 mW | 0.551 mW | 1.008 mW | 0.581 mW | ext | top |
+| 32 units at the fastest control, worse of -40 and 125 C | 10 ns | 4.83 ns | 7.03 ns | 3.69 ns | | ext | range |
 | 32 units at the pump floor | over 10 ns | over 14.97 ns | over 14.97 ns | over 14.97 ns | | ext | range |
-| TDC unit against DLL unit | 1.5 % | 0.79 % | 0.77 % | 0.83 % | | ext | range |
-| Bias loop phase margin, bare and with 2 pF | 55 deg | 86.0 deg | 87.7 deg | 86.4 deg | 92.7 deg | ext | ota |
-| Bias start-up, vcp from either rail | 200 ns | 145.8 ns | 194.2 ns | 132.6 ns | **over 200 ns from vdd** | ext | startup |
-| Jitter at the end of the range (stretch, .noise estimate) | 10 ps | 12.9 ps | 65.2 ps | 16.8 ps | 15.4 ps | ext | noise |
-| Worst \|DNL\|, 10 samples, before correction | 0.3 LSB | 0.242 LSB | 0.216 LSB | 0.230 LSB | | M | model |
-| Worst \|INL\|, 10 samples, before correction | 0.5 LSB | 0.380 LSB | 0.378 LSB | 0.352 LSB | | M | model |
-| Model against transistors on the mean bin | 2 % | 1.17 % | 0.99 % | 1.12 % | 0.90 % | M, ext | model |
+| TDC unit against DLL unit | 1.5 % | 0.73 % | 0.66 % | 0.74 % | | ext | range |
+| Bias loop phase margin, bare and with 2 pF | 55 deg | 85.9 deg | 87.7 deg | 86.3 deg | 92.7 deg | ext | ota |
+| Bias start-up, vcp from either rail | 200 ns | 146.3 ns | 194.1 ns | 130.6 ns | **over 200 ns from vdd** | ext | startup |
+| Jitter at the end of the range (stretch, .noise estimate) | 10 ps | 11.5 ps | 43.8 ps | 16.0 ps | 12.2 ps | ext | noise |
+| Worst \|DNL\|, 10 samples, before correction | 0.3 LSB | 0.152 LSB | 0.146 LSB | 0.136 LSB | | M | model |
+| Worst \|INL\|, 10 samples, before correction | 0.5 LSB | 0.270 LSB | 0.277 LSB | 0.255 LSB | | M | model |
+| Model against transistors on the mean bin | 2 % | 1.08 % | 0.94 % | 1.07 % | 0.86 % | M, ext | model |
 | Stop spread over the 17 latch clocks | 10 ps | 1.22 ps | 1.03 ps | 1.36 ps | | ext, with resistance | stop_tree |
 
-The power row holds at typical only, where the specification gives it. slow_hot is inside the specification's ranges, and there the loop is still slewing in its phase window: boost ends at its 16-period cap with the chain at 8.9 ns, the unit's delay moves only about 10 ns/V with vcn near 1.15 V, and the pump's up source has under 0.5 V of headroom. The bias generator also brings vcp down from vdd in about 230 ns there (doc/failures/startup-slow-hot-from-vdd.md). These misses are open, and the README and `signoff/pending` list them with their causes.
+The power row holds at typical only, where the specification gives it. slow_hot is inside the specification's ranges, and there the chain is still 2.3 % short in the phase window, though every test hit reads right. By the waveforms of the design review's R26 run, on earlier circuits, boost ends at its 16-period cap with the chain at 8.9 ns, the unit's delay moves only about 10 ns/V with vcn near 1.15 V, and the pump's up source has under 0.5 V of headroom. The bias generator also takes over 200 ns to bring vcp down from vdd there (doc/failures/startup-slow-hot-from-vdd.md). These misses are open, and the README and `signoff/pending` list them with their causes.
 
 ### Mismatch of the TDC line
 
-Ten fixed-seed samples at each of the three first corners, the core extracted (ext), from the model bench. The plan's budgets are 4 % for the units and 10 ps for the latches, and every row misses in some sample.
+Ten fixed-seed samples at each of the three first corners, the core extracted (ext), from the model bench. The plan's budgets are 4 % for the units and 10 ps for the latches; bold figures miss them in some sample.
 
 | Figure | Budget | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| Worst unit against the line's mean | 4 % | 7.0 to 13.1 % | 6.8 to 14.4 % | 5.9 to 9.5 % |
-| Unit delay sigma over mean | 4 % | 4.3 to 5.4 % | 4.3 to 5.4 % | 3.3 to 4.5 % |
-| Worst latch sampling point against the mean | 10 ps | 14.4 to 46.6 ps | 13.3 to 36.2 ps | 11.5 to 42.5 ps |
-| Latch sampling-point sigma | 10 ps | 8.8 to 20.6 ps | 7.4 to 16.2 ps | 8.2 to 18.2 ps |
-| Sampling-point shift with the held value | 10 ps | 2.8 to 4.8 ps | 10.2 to 16.2 ps | 4.3 ps |
+| Worst unit against the line's mean | 4 % | **5.4 to 8.7 %** | **5.1 to 8.1 %** | **5.1 to 8.0 %** |
+| Unit delay sigma over mean | 4 % | **2.9 to 4.9 %** | **2.7 to 4.6 %** | **2.9 to 4.7 %** |
+| Worst latch sampling point against the mean | 10 ps | **9.1 to 20.6 ps** | **10.5 to 23.9 ps** | **7.6 to 21.1 ps** |
+| Latch sampling-point sigma | 10 ps | 5.3 to 7.8 ps | 5.5 to 9.5 ps | 4.9 to 7.3 ps |
+| Sampling-point shift with the held value | 10 ps | 2.8 to 5.2 ps | **10.2 to 16.2 ps** | 2.3 to 4.3 ps |
+| Worst whole-bin DNL of 1000 lines drawn with the sample's spreads (M) | 0.3 LSB | 0.163 to 0.250 LSB | 0.169 to 0.246 LSB | 0.149 to 0.235 LSB |
 
-The DNL and INL above are met with these spreads, but the latches spend most of the DNL margin. Bin k is unit k+1 plus the difference of the sampling points of latches k and k+1, and the worst samples pair a late latch with an early neighbour.
+Bin k is unit k+1 plus the difference of the sampling points of latches k and k+1, so a large unit next to an opposed pair of latches makes a wide bin. One sample is one line, and a pixel array holds many, so each sample also draws 1000 lines from its own unit and latch spreads, and the last row holds the worst bin among them to the DNL limit (doc/model.md). The unit's first-stage NMOS switch and the latch's input NMOS, whose thresholds are read against the slow tap edge, are sized for this (doc/failures/unit-and-latch-mismatch.md).
 
 ### Operating point
 
 | Figure | typical | slow_cold | fast_hot | slow_hot | Source |
 |---|---|---|---|---|---|
-| vcn when locked | 0.997 V | 1.068 V | 0.982 V | 1.172 V | ext, top |
-| vcp when locked | 0.862 V | 0.438 V | 1.350 V | 0.747 V | ext, top |
-| vcp above the OTA's output sink saturation | 787 mV | 380 mV | 1246 mV | 664 mV | ext, ota |
-| Start offset, mean of four hits | -34.3 ps | 8.8 ps | -24.3 ps | -12.5 ps | ext, top |
-| ready after en | 0.509 us | 0.630 us | 0.499 us | does not rise | ext, top |
+| vcn when locked | 1.003 V | 1.068 V | 0.996 V | 1.118 V | ext, top |
+| vcp when locked | 0.856 V | 0.439 V | 1.338 V | 0.765 V | ext, top |
+| vcp above the OTA's output sink saturation | 781 mV | 381 mV | 1235 mV | 675 mV | ext, ota |
+| Start offset, mean of four hits | -28.3 ps | 10.5 ps | -16.3 ps | -15.3 ps | ext, top |
+| ready after en | 0.499 us | 0.640 us | 0.499 us | does not rise | ext, top |
 
 ## Power
 
@@ -130,11 +131,11 @@ At typical, with a 100 MHz reference and 10 Mhit/s (ext, top and ota benches of 
 
 | Part | Power | How it is found |
 |---|---|---|
-| Whole channel, locked, 10 Mhit/s | 671 uW | top, supply current over the 100 ns power window |
+| Whole channel, locked, 10 Mhit/s | 683 uW | top, supply current over the 100 ns power window |
 | Channel with en low | 497 uW | top, supply current with en low (276 uA): bias generator on, stops running, chain idle |
-| Bias generator (replica, reference, OTA) | 171 uW | ota bench, its own supplies |
-| Stops, hit_ctrl, latches and idle logic with en low | 326 uW | en low less the bias generator |
-| Running loop and chain, hits | 174 uW | locked less en low |
+| Bias generator (replica, reference, OTA) | 173 uW | ota bench, its own supplies |
+| Stops, hit_ctrl, latches and idle logic with en low | 324 uW | en low less the bias generator |
+| Running loop and chain, hits | 186 uW | locked less en low |
 
 Only the first three rows are measured. The last two are differences, and they assume that the bias generator draws the same current in the top bench and in the ota bench.
 
@@ -144,14 +145,14 @@ The model (`model/`, doc/model.md) takes unit delays, latch sampling points, the
 
 | Figure | typical | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|
-| vcn where the DLL chain spans 10 ns (trim) | 0.996 V | 1.068 V | 0.982 V | 1.131 V |
-| Model's mean bin at that vcn (the chain's unit) | 312.4 ps | 312.5 ps | 312.5 ps | 312.6 ps |
-| Core's mean bin there (transistors) | 308.8 ps | 309.5 ps | 309.0 ps | 309.8 ps |
-| Agreement (limit 2 %) | 1.17 % | 0.99 % | 1.12 % | 0.90 % |
-| Bin width in the whole channel (top) | 309.9 ps | 310.6 ps | 310.8 ps | 301.8 ps |
-| DNL and INL without mismatch (M) | 0.032, 0.107 LSB | 0.029, 0.109 LSB | 0.031, 0.108 LSB | 0.027, 0.110 LSB |
+| vcn where the DLL chain spans 10 ns (trim) | 1.003 V | 1.068 V | 0.996 V | 1.101 V |
+| Model's mean bin at that vcn (the chain's unit) | 312.5 ps | 312.5 ps | 312.5 ps | 312.5 ps |
+| Core's mean bin there (transistors) | 309.2 ps | 309.6 ps | 309.2 ps | 309.8 ps |
+| Agreement (limit 2 %) | 1.08 % | 0.94 % | 1.07 % | 0.86 % |
+| Bin width in the whole channel (top) | 310.1 ps | 310.8 ps | 310.8 ps | 306.6 ps |
+| DNL and INL without mismatch (M) | 0.032, 0.106 LSB | 0.027, 0.108 LSB | 0.031, 0.111 LSB | 0.026, 0.111 LSB |
 
-The core runs about 1 % faster than the chain at the same control, as the range bench also shows (0.7 to 0.8 %). In the whole channel the loop sets the chain to 10 ns, so the bin is about 1 % under 312.5 ps. Without mismatch the code density is the first-hit pile-up alone: counts rise by about 0.3 % a bin towards bin 15, and the INL sags by about 0.1 LSB in the middle.
+The core runs about 1 % faster than the chain at the same control, as the range bench also shows (0.6 to 0.7 %). In the whole channel the loop sets the chain to 10 ns, so the bin is about 1 % under 312.5 ps. Without mismatch the code density is the first-hit pile-up alone: counts rise by about 0.3 % a bin towards bin 15, and the INL sags by about 0.1 LSB in the middle.
 
 ## Logic
 
@@ -171,15 +172,15 @@ The kit has sky130hd views at 1.60 and 1.95 V, so the slow corner lies just unde
 
 ![Unit delay against vcn](unit_delay.png)
 
-The unit delay of the extracted DLL chain against vcn, with vcp from the bias generator, at three corners (`make plots` on commit 217b9f7, doc/plots.md). The dashed line is the locked unit.
+The unit delay of the extracted DLL chain against vcn, with vcp from the bias generator, at three corners (`make plots` on commit 217b9f7, doc/plots.md), before the slice was redrawn for mismatch; the present lock points are up to 14 mV higher on vcn. The dashed line is the locked unit.
 
 ![Lock transient](lock.png)
 
-vcn, vcp and ready at typical from en rising, with no hits (`make plots` on commit 71faa39).
+vcn, vcp and ready at typical from en rising, with no hits (`make plots` on commit 71faa39, before the slice was redrawn for mismatch).
 
 ![DNL and INL](linearity.png)
 
-DNL and INL from the model for the sample with the worst DNL of the sign-off run (typical, sample 5: 0.242 LSB DNL, 0.250 LSB INL).
+DNL and INL from the model for the sample with the worst DNL of the sign-off run (typical, sample 1: 0.152 LSB DNL, 0.220 LSB INL).
 
 ![Drawn TDC core](tdc_core.png)
 
@@ -189,6 +190,8 @@ The drawn core: 18 slices at a 7.2 um pitch, with the stop tree under the row an
 
 - Mismatch in the whole channel at every corner. One recorded run at slow_cold with three seeds (doc/loop_runs.md) reads the bin 15 hit as overflow in one sample, because its TDC line came out 2.5 % short against the DLL chain.
 - The recorded runs (power-up, reference gaps, external load, crossed corners) at slow_hot, which was added after them. Only the run of codes read while `ready` is high goes there, and its loop does not lock.
+- The recorded runs on the present circuits. They were made up to commit 71faa39, before the unit's first-stage switch and the latch's input inverter were redrawn for mismatch, and have not been made again.
+- A bisection of the code transitions of the extracted core with its own latches and units together. The DNL figures combine the core's units with a separate row of schematic latches (doc/mismatch.md).
 - Jitter in transient runs, because ngspice's devices are silent there. The jitter figures are estimates from .noise.
 - The zero-code offset of the channel as a whole. The start offset above comes from top's four bin-centre hits, and the latches' mean sampling point adds to it.
 - The logic at gate level with the channel's analog outputs. The logic bench drives the RTL from the model's codes.

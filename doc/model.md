@@ -24,7 +24,7 @@ The units are placed at a control voltage through the delay table: each unit bec
 
 Hits arrive as a Poisson process at 10 Mhit/s over every period, and only the first hit after each stop is measured, as the channel does. 20 million periods give about 57,000 counts a bin (the sign-off run of bbb2cbc). The measured density falls across the 5 ns window by exp(-r * 5 ns), about 5 %, so counts rise by about 0.3 % a bin towards bin 15 and the INL sags by about 0.1 LSB in the middle (design review M5). This pile-up is part of the figures, which are taken before any correction.
 
-The record holds 18 counts: hits that read no latch (below bin 0), the 16 bins, and overflow. DNL_k is count_k over the mean of the 16 counts, less one, and INL_k is the running sum of DNL up to and including k. A record is refused as truncated when it does not hold 18 counts, holds a negative or fractional count, or has no hit below bin 0 or none in overflow, because the hits then did not reach past both ends of the window and an end code may be cut short. A code that no hit reached is a missing code (DNL of -1), not a truncation. A start offset that puts latch 0's threshold before the stop cuts bin 0 short in the channel itself, because a hit after a stop belongs to the next period, and such a record is refused too. In the sign-off run of bbb2cbc the core's part of the start offset is 47 to 162 ps and the latches' mean sampling point at most 42 ps, and none of the 34 records was refused.
+The record holds 18 counts: hits that read no latch (below bin 0), the 16 bins, and overflow. DNL_k is count_k over the mean of the 16 counts, less one, and INL_k is the running sum of DNL up to and including k. A record is refused as truncated when it does not hold 18 counts, holds a negative or fractional count, or has no hit below bin 0 or none in overflow, because the hits then did not reach past both ends of the window and an end code may be cut short. A code that no hit reached is a missing code (DNL of -1), not a truncation. A start offset that puts latch 0's threshold before the stop cuts bin 0 short in the channel itself, because a hit after a stop belongs to the next period, and such a record is refused too. In the sign-off run of 63f900f the core's part of the start offset is 70 to 175 ps and the latches' mean sampling point at most 54 ps, and none of the 34 records was refused.
 
 ## Lines drawn with a sample's spreads
 

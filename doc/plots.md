@@ -17,7 +17,7 @@ The deck, `runs/unit_delay.sp`, is the trim chain of `benches/lock_point.inc` wi
 
 At slow_cold vcp reaches its lower rail (5 mV) at vcn = 1.25 V, so above that only the pull-down still gets faster and the curve flattens near 200 ps. At fast_hot the 32 units at vdd come to 3.81 ns, the figure of the range bench's fastest-control row in the README.
 
-Run on commit 217b9f7 with the command that `make plots` runs, `signoff sim runs/plots.toml unit_delay --corner typical,slow_cold,fast_hot -j 2 --out build/runs/plots/unit_delay`. The deck and its includes have not changed since. ngspice took 1460 s (typical), 1544 s (slow_cold) and 1441 s (fast_hot), and the three runs took 48 minutes of wall time on two cores. The points that are left out run the whole 40 ns window, so they take the longest.
+Run on commit 217b9f7 with the command that `make plots` runs, `signoff sim runs/plots.toml unit_delay --corner typical,slow_cold,fast_hot -j 2 --out build/runs/plots/unit_delay`. The deck and its includes have not changed since, but the slice has been redrawn (the unit's first-stage NMOS switch and the latch's input inverter, doc/failures/unit-and-latch-mismatch.md), which moves the lock points by up to 14 mV on vcn (the trim of the sign-off run of 63f900f: 1.003, 1.068 and 0.996 V), and the plot has not been made again. ngspice took 1460 s (typical), 1544 s (slow_cold) and 1441 s (fast_hot), and the three runs took 48 minutes of wall time on two cores. The points that are left out run the whole 40 ns window, so they take the longest.
 
 The plot does not cover:
 
@@ -41,15 +41,15 @@ The plot gives vcn, vcp and ready from en rising to the end of the run at typica
 
 During the 16-period hold vcn stays at vdd. It then falls in steps, one a reference period, and settles without a visible undershoot in the 2 ns samples. The ready time and the final control voltages agree with the top bench's figures in the README.
 
-Run on commit 71faa39 with the command that `make plots` runs, `signoff sim runs/plots.toml top_lock --corner typical --out build/runs/plots/top_lock`, in 792 s of ngspice time on one core, and drawn by `benches/plots.py lock`. The time axis starts at en rising as the deck measured it.
+Run on commit 71faa39 with the command that `make plots` runs, `signoff sim runs/plots.toml top_lock --corner typical --out build/runs/plots/top_lock`, in 792 s of ngspice time on one core, and drawn by `benches/plots.py lock`. It has not been made again since the slice was redrawn; top at typical in the sign-off run of 63f900f reads ready 0.499 us after en and vcn, vcp 1.003 V, 0.856 V. The time axis starts at en rising as the deck measured it.
 
 The plot does not cover other corners, the loop with hits, the external load, power-up with en high or a restart. The lock time of the specification is judged by the top bench from the tap edges, not from this plot.
 
 ## DNL and INL (`doc/linearity.png`)
 
-The plot gives the DNL (bars) and INL (line) of bins 0 to 15 from the channel model's code density at one corner and mismatch sample, read from the `bin K:` lines of a model bench log. It is the sample with the worst |DNL| of the sign-off run's 30 (typical, sample 5): 0.242 LSB at bin 10, with a worst |INL| of 0.250 LSB. The worst |INL| of the 30 is 0.380 LSB, in typical sample 4.
+The plot gives the DNL (bars) and INL (line) of bins 0 to 15 from the channel model's code density at one corner and mismatch sample, read from the `bin K:` lines of a model bench log. It is the sample with the worst |DNL| of the sign-off run's 30 (typical, sample 1): 0.152 LSB at bin 13, with a worst |INL| of 0.220 LSB. The worst |INL| of the 30 is 0.277 LSB, in slow_cold sample 7.
 
-The log is that of the sign-off run of commit bbb2cbc (`bash .ci/run` on a fresh clone, `build/signoff/dll_tdc/spec/model/typical_sample_5/command.log`), and the plot was drawn from it with `make plot-linearity LOG=<clone>/build/signoff/dll_tdc/spec/model/typical_sample_5/command.log`. The legend takes the corner and sample from the log's folder and its `header.spice`.
+The log is that of the sign-off run of commit 63f900f (`bash .ci/run` on a fresh clone, `build/signoff/dll_tdc/spec/model/typical_sample_1/command.log`), and the plot was drawn from it with `make plot-linearity LOG=<clone>/build/signoff/dll_tdc/spec/model/typical_sample_1/command.log`. The legend takes the corner and sample from the log's folder and its `header.spice`.
 
 The plot does not cover the other 29 samples, whose figures are in the datasheet, and it is the model's code density, not a transistor-level histogram. `tests/cases/model_linearity.log` is a hand-written log in the same line format, used only by the tests.
 
@@ -57,6 +57,6 @@ The plot does not cover the other 29 samples, whose figures are in the datasheet
 
     make plots
     make test
-    make plot-linearity LOG=build/signoff/dll_tdc/spec/model/typical_sample_5/command.log
+    make plot-linearity LOG=build/signoff/dll_tdc/spec/model/typical_sample_1/command.log
 
 `make plots` runs the lock on one core in the background while the sweep takes two, so it uses three cores for about 50 minutes. Both targets install matplotlib with pip if it is missing, because CI does not have it.
