@@ -31,7 +31,7 @@ The unit's first-stage NMOS switch is drawn at 0.8 um, the width of the unit's N
 
 The latch's input NMOS was first drawn at 0.8 um too. That cut passed every mismatch row it was aimed at, but top at typical read 0.701 mW against the 0.7 mW power limit (sign-off run of commit 5798ed2, stopped after the channel's rows). The idle latches on the DLL chain's 34 taps switch their input inverters on every slow tap edge, and a stronger NMOS draws more crowbar current there. A chain of 17 schematic units with their latches at the typical lock control, without mismatch, scaled to 34 slices (a scratch deck, not committed), drew 162.0 uW with the first cut's devices, 173.3 uW with the wider switch alone and 185.8 uW with both devices at 0.8 um.
 
-The latch's input NMOS is now 0.55 um by 0.25 um, which by the kit's mismatch model spreads a little less than 0.8 by 0.15 and conducts less, with its PMOS at 0.64 um (from 0.84) and the complement inverter's PMOS at 0.64 um (from 1.0), so e is loaded less. In the same scratch decks the chain draws 170.8 uW and the latch row's sigma at typical is 6.3 ps (6.7 ps with the 0.8 um NMOS, 13.6 ps with the first cut). The slice was redrawn; DRC and LVS pass. top at typical then read 0.683 mW (`signoff sim signoff/dll_tdc.toml top --corner typical`).
+The latch's input NMOS is now 0.55 um by 0.25 um, which by the kit's mismatch model spreads a little less than 0.8 by 0.15 and conducts less, with its PMOS at 0.64 um (from 0.84) and the complement inverter's PMOS at 0.64 um (from 1.0), so e is loaded less. In the same scratch decks the chain draws 170.8 uW and the latch row's sigma at typical is 6.3 ps (6.7 ps with the 0.8 um NMOS, 13.6 ps with the first cut). The slice was redrawn; DRC and LVS pass. The first redraw at these sizes failed DRC (ct.4, mcon not covered by li, 38 places): the shorter e and f contacts of the 0.64 um PMOS rows no longer reached the vias of their met2 runs, so each contact's li is now strapped to its via. top at typical then read 0.683 mW (`signoff sim signoff/dll_tdc.toml top --corner typical`).
 
 The model bench on the mended circuits (`signoff sim signoff/dll_tdc.toml model --corner typical,slow_cold,fast_hot --samples 10 -j 7`, the same seeds): `dnl_drawn` 0.163 to 0.250 LSB at typical, 0.169 to 0.246 at slow_cold and 0.149 to 0.235 at fast_hot; DNL 0.152, 0.146 and 0.136 LSB at worst; latch sigma 4.9 to 9.5 ps. The unit sigma reads 2.7 to 4.9 %, over 4 % in 7 samples, where the cut with the latch's input NMOS at 0.8 um had read 2.3 to 3.7 % on the same seeds. Sixteen schematic units at the typical lock control read 3.49 and 3.47 % rms over six seeds with either latch, so the latch's size does not move the unit's spread; the extracted core's devices take their draws in the order of the extracted netlist, which moved with the redrawn slice, and one sample's 16 units estimate a sigma only to about 18 %. The DLL chain's trim locks 7 mV higher on vcn at typical, 0.4 mV lower at slow_cold and 14 mV higher at fast_hot than before the change (1.003, 1.068 and 0.996 V).
 
