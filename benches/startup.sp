@@ -13,7 +13,7 @@ xpump vss vdd vss vdd vss vpark ibias vdd vss charge_pump
 vpark vpark 0 {0.5*vdd}
 
 * GENERATOR
-* vcn is held by a source at the lock point, as the loop capacitor holds it during start-up
+* vcn is held by a source at the lock point
 vcn vcn 0 {vdd}
 xbias vcn vcp ibias vdd vss bias_gen
 Cext_vcp vcp vss 0

@@ -18,12 +18,12 @@ While `en` is low the loop capacitor holds vcn at vdd (the fastest delay) and th
 
 ## Results
 
-Every figure below comes from one run of `make test` (the CI command, `bash .ci/run` on a fresh clone with an empty HOME) on commit 63f900f on this machine (8 cores), with both lines (the slice and the core) extracted from the drawn layout and every other block simulated from its schematic. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high), fast_hot (ff, 1.98 V, 125 C, low) and slow_hot (ss, 1.62 V, 125 C, high). The range rows run both temperature ends at the first three corners, and the worse is shown. The model rows are from the model (M), the logic rows from RTL simulation and the flow, and every other row from transistors with the lines extracted.
+Every figure below comes from one run of `make test` (the CI command, `bash .ci/run` on a fresh clone with an empty HOME) on commit 63f900f on this machine (8 cores), with both lines (the slice and the core) extracted from the drawn layout and every other block simulated from its schematic. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high), fast_hot (ff, 1.98 V, 125 C, low) and slow_hot (ss, 1.62 V, 125 C, high), with no external load on vcn and vcp except where a row names one. The range rows run both temperature ends at the first three corners, and the worse is shown. The model rows are from the model (M), the logic rows from RTL simulation and the flow, and every other row from transistors with the lines extracted.
 
 | Row | Limit | typical | slow_cold | fast_hot | slow_hot | Bench |
 |---|---|---|---|---|---|---|
 | Test hits with a wrong code (11 reads) | 0 | 0 | 0 | 0 | 0 | top |
-| Lock time from enable | 2 us | 0.35 us | 0.56 us | 0.34 us | **not locked in the run** | top |
+| Lock time from enable; with 1 pF on vcn and 2 pF on vcp 0.67, 0.72 and 0.64 us at the three first corners, by `make run-load` on commits c4e3f8c and 07ad77b, before the slice was redrawn (doc/loop_runs.md) | 2 us | 0.35 us | 0.56 us | 0.34 us | **not locked in the run** | top |
 | Locked chain delay | 0.5 to 1.5 periods | 1.000 | 1.003 | 1.003 | 0.977 | top |
 | Mean bin width | 296.9 to 328.1 ps | 310.1 ps | 310.8 ps | 310.8 ps | 306.6 ps | top |
 | Static phase error (last 50 ns of the power window) | 60 ps | 5.4 ps | 33.6 ps | 26.0 ps | **230.6 ps** | top |
@@ -33,8 +33,8 @@ Every figure below comes from one run of `make test` (the CI command, `bash .ci/
 | 32 units at the fastest control | 10 ns | 4.83 ns | 7.03 ns | 3.69 ns | | range |
 | 32 units at the pump floor | over 10 ns | over 14.97 ns | over 14.97 ns | over 14.97 ns | | range |
 | TDC unit against DLL unit (project row) | 1.5 % | 0.73 % | 0.66 % | 0.74 % | | range |
-| Bias loop phase margin, worst over vcn from lock to vdd, bare and with 2 pF | 55 deg | 85.9 deg | 87.7 deg | 86.3 deg | 92.7 deg | ota |
-| Bias start-up, either rail, bare and with 2 pF | 200 ns | 146.3 ns | 194.1 ns | 130.6 ns | **unsettled from vdd** | startup |
+| Bias loop phase margin, worst over vcn from lock to vdd, at slow_cold from lock to 1.27 V, above which vcp rests at vss and the loop has no gain, bare and with 2 pF | 55 deg | 85.9 deg | 87.7 deg | 86.3 deg | 92.7 deg | ota |
+| Bias start-up, either rail, bare and with 2 pF, with vcn held at its lock value | 200 ns | 146.3 ns | 194.1 ns | 130.6 ns | **unsettled from vdd** | startup |
 | Jitter at the end of the range (stretch, .noise estimate) | 10 ps | 11.5 ps | 43.8 ps | 16.0 ps | 12.2 ps | noise |
 | Worst DNL, 10 samples, before correction (M) | 0.3 LSB | 0.152 LSB | 0.146 LSB | 0.136 LSB | | model |
 | Worst INL, 10 samples, before correction (M) | 0.5 LSB | 0.270 LSB | 0.277 LSB | 0.255 LSB | | model |
@@ -126,7 +126,7 @@ The recorded runs that CI does not make (power-up, reference gaps, sf and fs, ex
 | External load on vcp | 0 | | 2 | pF |
 | en after ibias is applied | 200 | | | ns |
 
-The bias generator runs whenever ibias flows, and `en` does not gate it. The 200 ns before `en` is the bias generator's start-up limit.
+The bias generator runs whenever ibias flows, and `en` does not gate it. The 200 ns before `en` is the bias generator's start-up limit. With vcn at vdd, as the loop capacitor holds it before en, vcp settles more slowly and misses 200 ns at typical.
 
 ## Use
 

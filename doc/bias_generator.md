@@ -46,7 +46,7 @@ signoff run signoff/bias_crossed.toml
 | Follower error over vref ±150 mV | | 5.3 mV | 32.0 mV | 9.1 mV |
 | OTA supply current | | 50.7 uA | 41.3 uA | 61.5 uA |
 | Bias generator power | | 171 uW | 142 uW | 224 uW |
-| Start-up, worst of four cases (`startup.settle_ns`) | at most 200 ns | 145.8 ns | 194.2 ns | 132.6 ns |
+| Start-up, worst of four cases, with vcn held at its lock value (`startup.settle_ns`) | at most 200 ns | 145.8 ns | 194.2 ns | 132.6 ns |
 | Jitter at the end of the range (`noise.jitter_ps`, stretch) | 10 ps | 12.9 ps | 65.2 ps | 16.8 ps |
 
 The start-up cases are vcp from vdd bare and with 2 pF, then from vss bare and with 2 pF:

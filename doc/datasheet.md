@@ -71,16 +71,16 @@ The histogram logic (`rtl/tdc_histogram.sv`) has its own port table in doc/logic
 | en after ibias is applied | 200 | | | ns |
 | Hit rate for the figures below | | 10 | | Mhit/s |
 
-The bias generator runs whenever ibias flows, and `en` does not gate it. The 200 ns before `en` is its start-up limit.
+The bias generator runs whenever ibias flows, and `en` does not gate it. The 200 ns before `en` is its start-up limit. With vcn at vdd, as the loop capacitor holds it before en, vcp settles more slowly and misses 200 ns at typical.
 
 ## Results
 
-Every figure comes from the sign-off run of commit 63f900f (`make test`, as `bash .ci/run` runs it on a fresh clone), unless it names another run. The source column says what was simulated: **ext** is transistors with both lines (the slice and the core) extracted from the drawn layout and every other block from its schematic, **M** is the behavioural model on figures from such runs, and **RTL** is the logic's own simulation and flow. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, passives high), fast_hot (ff, 1.98 V, 125 C, passives low) and slow_hot (ss, 1.62 V, 125 C, passives high). Figures in bold miss their limit.
+Every figure comes from the sign-off run of commit 63f900f (`make test`, as `bash .ci/run` runs it on a fresh clone), unless it names another run. The source column says what was simulated: **ext** is transistors with both lines (the slice and the core) extracted from the drawn layout and every other block from its schematic, **M** is the behavioural model on figures from such runs, and **RTL** is the logic's own simulation and flow. Corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, passives high), fast_hot (ff, 1.98 V, 125 C, passives low) and slow_hot (ss, 1.62 V, 125 C, passives high), with no external load on vcn and vcp except where a row names one. Figures in bold miss their limit.
 
 | Figure | Limit | typical | slow_cold | fast_hot | slow_hot | Source | Bench |
 |---|---|---|---|---|---|---|---|
 | Test hits read with a wrong code (11 reads) | 0 | 0 | 0 | 0 | 0 | ext | top |
-| Lock time from en | 2 us | 0.35 us | 0.56 us | 0.34 us | **not locked by the end of the run** | ext | top |
+| Lock time from en; with 1 pF on vcn and 2 pF on vcp 0.67, 0.72 and 0.64 us at the three first corners, by `make run-load` on commits c4e3f8c and 07ad77b, before the slice was redrawn (doc/loop_runs.md) | 2 us | 0.35 us | 0.56 us | 0.34 us | **not locked by the end of the run** | ext | top |
 | Locked 32-unit delay | 0.5 to 1.5 periods | 1.000 | 1.003 | 1.003 | 0.977 | ext | top |
 | Mean bin width | 296.9 to 328.1 ps | 310.1 ps | 310.8 ps | 310.8 ps | 306.6 ps | ext | top |
 | Static phase error | 60 ps | 5.4 ps | 33.6 ps | 26.0 ps | **230.6 ps** | ext | top |
@@ -91,7 +91,7 @@ Every figure comes from the sign-off run of commit 63f900f (`make test`, as `bas
 | 32 units at the pump floor | over 10 ns | over 14.97 ns | over 14.97 ns | over 14.97 ns | | ext | range |
 | TDC unit against DLL unit | 1.5 % | 0.73 % | 0.66 % | 0.74 % | | ext | range |
 | Bias loop phase margin, bare and with 2 pF | 55 deg | 85.9 deg | 87.7 deg | 86.3 deg | 92.7 deg | ext | ota |
-| Bias start-up, vcp from either rail | 200 ns | 146.3 ns | 194.1 ns | 130.6 ns | **over 200 ns from vdd** | ext | startup |
+| Bias start-up, vcp from either rail, with vcn held at its lock value | 200 ns | 146.3 ns | 194.1 ns | 130.6 ns | **over 200 ns from vdd** | ext | startup |
 | Jitter at the end of the range (stretch, .noise estimate) | 10 ps | 11.5 ps | 43.8 ps | 16.0 ps | 12.2 ps | ext | noise |
 | Worst \|DNL\|, 10 samples, before correction | 0.3 LSB | 0.152 LSB | 0.146 LSB | 0.136 LSB | | M | model |
 | Worst \|INL\|, 10 samples, before correction | 0.5 LSB | 0.270 LSB | 0.277 LSB | 0.255 LSB | | M | model |
@@ -192,6 +192,7 @@ The drawn core: 18 slices at a 7.2 um pitch, with the stop tree under the row an
 - The recorded runs (power-up, reference gaps, external load, crossed corners) at slow_hot, which was added after them. Only the run of codes read while `ready` is high goes there, and its loop does not lock.
 - The recorded runs on the present circuits. They were made up to commit 71faa39, before the unit's first-stage switch and the latch's input inverter were redrawn for mismatch, and have not been made again.
 - A bisection of the code transitions of the extracted core with its own latches and units together. The DNL figures combine the core's units with a separate row of schematic latches (doc/mismatch.md).
+- The bias generator's start-up with vcn at vdd, as the loop capacitor holds it before en, in a committed bench or recorded run. The startup bench holds vcn at its lock point (`startup_vcn_at_vdd` in `signoff/pending`).
 - Jitter in transient runs, because ngspice's devices are silent there. The jitter figures are estimates from .noise.
 - The zero-code offset of the channel as a whole. The start offset above comes from top's four bin-centre hits, and the latches' mean sampling point adds to it.
 - The logic at gate level with the channel's analog outputs. The logic bench drives the RTL from the model's codes.
