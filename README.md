@@ -126,7 +126,7 @@ The recorded runs that CI does not make (power-up, reference gaps, sf and fs, ex
 | External load on vcp | 0 | | 2 | pF |
 | en after ibias is applied | 200 | | | ns |
 
-The bias generator runs whenever ibias flows, and `en` does not gate it. The 200 ns before `en` is the bias generator's start-up limit. With vcn at vdd, as the loop capacitor holds it before en, vcp settles more slowly and misses 200 ns at typical.
+The bias generator runs whenever ibias flows, and `en` does not gate it. The 200 ns before `en` is the bias generator's start-up limit. With vcn at vdd, as the loop capacitor holds it before en, vcp settles more slowly and misses 200 ns at typical: in a scratch run of the typical startup deck of commit daa95a7 with vcn at 1.8 V, vcp comes within 5 mV of its final 0.293 V at 561 ns from vdd and 556 ns from vss (doc/failures/startup-vcn-at-vdd.md).
 
 ## Use
 

@@ -57,7 +57,7 @@ The start-up cases are vcp from vdd bare and with 2 pF, then from vss bare and w
 | slow_cold | 153.7 ns | 194.2 ns | 126.8 ns | 140.3 ns |
 | fast_hot | 125.2 ns | 119.0 ns | 128.7 ns | 132.6 ns |
 
-The loaded start from vdd at slow_cold settles in 194.2 ns, inside the 200 ns limit with little margin. It was still moving at 350 ns while the lock search left the trim chain toggling during the start-up transients (see doc/failures/startup-slow-cold-loaded.md). Above the lock point at slow_cold the loop has no crossover from vcn = 1.27 V on, because vcp rests at vss there, and the ota bench ends its sweep at that point. At slow_cold the follower error over vref ±150 mV is 32 mV, because the 75 kohm degeneration drops about 0.24 V and leaves the tail short of headroom at the low end of the range.
+All four cases hold vcn at the lock point. With vcn at vdd, as the loop capacitor holds it before en, the loop crosses over at 1.14 MHz at typical (ota bench of the sign-off run of commit daa95a7) and vcp takes about 560 ns from either rail (a scratch copy of that run's startup deck, doc/failures/startup-vcn-at-vdd.md). The loaded start from vdd at slow_cold settles in 194.2 ns, inside the 200 ns limit with little margin. It was still moving at 350 ns while the lock search left the trim chain toggling during the start-up transients (see doc/failures/startup-slow-cold-loaded.md). Above the lock point at slow_cold the loop has no crossover from vcn = 1.27 V on, because vcp rests at vss there, and the ota bench ends its sweep at that point. At slow_cold the follower error over vref ±150 mV is 32 mV, because the 75 kohm degeneration drops about 0.24 V and leaves the tail short of headroom at the low end of the range.
 
 At slow_cold the stage carries 0.34 uA at its switching point, against 7.8 uA at typical and 17.8 uA at fast_hot, so its jitter estimate is far over the stretch goal.
 

@@ -71,7 +71,7 @@ The histogram logic (`rtl/tdc_histogram.sv`) has its own port table in doc/logic
 | en after ibias is applied | 200 | | | ns |
 | Hit rate for the figures below | | 10 | | Mhit/s |
 
-The bias generator runs whenever ibias flows, and `en` does not gate it. The 200 ns before `en` is its start-up limit. With vcn at vdd, as the loop capacitor holds it before en, vcp settles more slowly and misses 200 ns at typical.
+The bias generator runs whenever ibias flows, and `en` does not gate it. The 200 ns before `en` is its start-up limit. With vcn at vdd, as the loop capacitor holds it before en, vcp settles more slowly and misses 200 ns at typical: in a scratch run of the typical startup deck of commit daa95a7 with vcn at 1.8 V, vcp comes within 5 mV of its final 0.293 V at 561 ns from vdd and 556 ns from vss (doc/failures/startup-vcn-at-vdd.md).
 
 ## Results
 
@@ -192,7 +192,7 @@ The drawn core: 18 slices at a 7.2 um pitch, with the stop tree under the row an
 - The recorded runs (power-up, reference gaps, external load, crossed corners) at slow_hot, which was added after them. Only the run of codes read while `ready` is high goes there, and its loop does not lock.
 - The recorded runs on the present circuits. They were made up to commit 71faa39, before the unit's first-stage switch and the latch's input inverter were redrawn for mismatch, and have not been made again.
 - A bisection of the code transitions of the extracted core with its own latches and units together. The DNL figures combine the core's units with a separate row of schematic latches (doc/mismatch.md).
-- The bias generator's start-up with vcn at vdd, as the loop capacitor holds it before en, in a committed bench or recorded run. The startup bench holds vcn at its lock point (`startup_vcn_at_vdd` in `signoff/pending`).
+- The bias generator's start-up with vcn at vdd, as the loop capacitor holds it before en, in a committed bench. The startup bench holds vcn at its lock point; one scratch run at typical, bare, measured it (doc/failures/startup-vcn-at-vdd.md, `startup_vcn_at_vdd` in `signoff/pending`).
 - Jitter in transient runs, because ngspice's devices are silent there. The jitter figures are estimates from .noise.
 - The zero-code offset of the channel as a whole. The start offset above comes from top's four bin-centre hits, and the latches' mean sampling point adds to it.
 - The logic at gate level with the channel's analog outputs. The logic bench drives the RTL from the model's codes.
